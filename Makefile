@@ -1,0 +1,72 @@
+# dovetail-delay: cells, views and sign-off for IHP SG13G2
+
+PYTHON311 ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS := dovetail_levelup dovetail_tap dovetail_fill
+LOGIC_CELLS := dovetail_levelup
+CORNERS := typ_27C typ_m40C typ_125C slow_125C fast_m40C sf_m40C fs_125C
+
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/dovetail_site.lef
+EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+BUILT_LIB := $(CORNERS:%=build/lib/dovetail_%.lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+SOURCES := $(shell find dovetail -name '*.py') $(wildcard cells/*.spice)
+
+.PHONY: all venv gds lef extract lib verilog views update test pytest signoff clean
+
+all: views
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# layout
+gds: $(GDS)
+$(GDS) &: $(SOURCES) | venv
+	$(PY) -m dovetail.cells.build --out build/gds $(CELLS)
+
+# abstracts
+lef: $(BUILT_LEF)
+$(BUILT_LEF) &: $(GDS) | venv
+	$(PY) -m dovetail.views.lef --gds 'build/gds/{cell}.gds' --out 'build/lef/{cell}.lef' --site build/lef/dovetail_site.lef $(CELLS)
+
+# netlists with parasitics, from signoff's own extraction
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(GDS) $(wildcard cells/*.spice)
+	signoff extract signoff/dovetail.toml $(LOGIC_CELLS)
+
+# Liberty at every corner, then Verilog from the typical corner
+lib: $(BUILT_LIB)
+$(BUILT_LIB) &: $(EXTRACTED) $(BUILT_LEF) | venv
+	$(PY) -m dovetail.characterise --cells $(CELLS) --corners all --netlists build/extracted --lef build/lef --out build/lib --work build/char --jobs $(JOBS)
+
+verilog: $(BUILT_VERILOG)
+$(BUILT_VERILOG) &: $(BUILT_LIB) | venv
+	$(PY) -m dovetail.views.verilog --lib build/lib/dovetail_typ_27C.lib --out build/verilog
+
+views: gds lef lib verilog
+
+# copy the rebuilt views over the committed ones
+update: views
+	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_VERILOG) verilog/
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/dovetail.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

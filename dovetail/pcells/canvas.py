@@ -1,0 +1,326 @@
+"""Drawing on the slice with klayout.db: devices, supplies and net routing."""
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from dovetail import slice as sl
+from dovetail.pcells import rules as r
+
+SUPPLY_NETS = ("VDD", "VDDIO", "VSS")
+NMOS_BANDS = ("lvn", "hvn")
+PMOS_BANDS = ("lvp", "hvp")
+
+# y of the signal tracks on Metal3, clear of the VDDIO track
+M3_TRACKS = tuple(
+    round(0.5 + 0.5 * k, 3) for k in range(29)
+    if not (sl.VDDIO_Y - sl.VDDIO_WIDTH / 2 - 0.34 < 0.5 + 0.5 * k < sl.VDDIO_Y + sl.VDDIO_WIDTH / 2 + 0.34)
+)
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def snap(value):
+    return sl.snap(value)
+
+
+def gap_to_gate(length):
+    """Activ from a contact to the next gate, wide enough for a Metal2 strap on either."""
+    return snap(max(r.CONT_GATE_SPACE, 0.42 - r.CONT / 2 - length / 2))
+
+
+def series_space(length):
+    """Activ between two gates with no contact between them."""
+    return snap(max(0.25, 0.30 + r.POLY_SPACE + 0.05 - length))
+
+
+@dataclass
+class Terminal:
+    net: str
+    x: float
+    y: float
+    kind: str               # sd or gate
+
+
+@dataclass
+class Mos:
+    band: str
+    w: float
+    l: float
+    gates: list
+    diffusions: list
+    terminals: list = field(default_factory=list)
+    x0: float = 0.0
+
+    @property
+    def flavour(self):
+        return self.band[:2]
+
+    @property
+    def pmos(self):
+        return self.band in PMOS_BANDS
+
+    def columns(self):
+        """x of each diffusion column and each gate, from the Activ's left edge."""
+        xs, gates = [], []
+        x = 0.0
+        for index, net in enumerate(self.diffusions):
+            contacted = net is not None
+            if index == 0:
+                xs.append(snap(x + r.ACTIV_CONT_ENCLOSURE + r.CONT / 2))
+                x += r.ACTIV_CONT_ENCLOSURE + r.CONT + gap_to_gate(self.l)
+            else:
+                if contacted:
+                    gap = gap_to_gate(self.l)
+                    xs.append(snap(x + gap + r.CONT / 2))
+                    width = 2 * gap + r.CONT
+                else:
+                    xs.append(None)
+                    width = series_space(self.l)
+                if index == len(self.diffusions) - 1:
+                    width = gap_to_gate(self.l) + r.CONT + r.ACTIV_CONT_ENCLOSURE
+                x += width
+            if index < len(self.gates):
+                gates.append(snap(x + self.l / 2))
+                x += self.l
+        return xs, gates, snap(x)
+
+    @property
+    def width(self):
+        return self.columns()[2]
+
+
+def check_mos(band, w, l, gates, diffusions):
+    if band not in sl.BANDS:
+        raise LayoutError(f"band {band!r} is none of {', '.join(sl.BANDS)}")
+    flavour = band[:2]
+    low, high = sl.BANDS[band]
+    if w < r.MIN_WIDTH - 1e-9:
+        raise LayoutError(f"w = {w} um is below the least width {r.MIN_WIDTH} um")
+    if w > high - low + 1e-9:
+        raise LayoutError(f"w = {w} um does not fit the {band} band ({high - low:.2f} um)")
+    if l < r.MIN_LENGTH[flavour] - 1e-9:
+        raise LayoutError(f"l = {l} um is below the {flavour} least length {r.MIN_LENGTH[flavour]} um")
+    for name, value in (("w", w), ("l", l)):
+        if abs(value / r.GRID - round(value / r.GRID)) > 1e-6:
+            raise LayoutError(f"{name} = {value} um is off the {r.GRID} um grid")
+    if len(gates) < 1:
+        raise LayoutError("fingers must be at least 1")
+    if len(diffusions) != len(gates) + 1:
+        raise LayoutError("a device with n gates has n + 1 diffusions")
+    if diffusions[0] is None or diffusions[-1] is None:
+        raise LayoutError("the outer diffusions need contacts")
+
+
+class Canvas:
+    """One cell on the slice, with per-net bookkeeping of the routing metals."""
+
+    def __init__(self, layout, name, width, cell=None):
+        self.layout = layout
+        self.cell = cell if cell is not None else layout.create_cell(name)
+        self.width = snap(width)
+        sl.sites(self.width)
+        self.layers = {key: layout.layer(*value) for key, value in r.LAYERS.items()}
+        self.routes = defaultdict(lambda: defaultdict(list))    # layer -> net -> boxes
+        self.devices = []
+
+    # basic shapes
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        dbu = self.layout.dbu
+        shape = db.Box(round(min(x1, x2) / dbu), round(min(y1, y2) / dbu),
+                       round(max(x1, x2) / dbu), round(max(y1, y2) / dbu))
+        self.cell.shapes(self.layers[layer]).insert(shape)
+        if net is not None:
+            self.routes[layer][net].append(shape)
+        return shape
+
+    def label(self, metal, net, x1, y1, x2, y2):
+        pin, text = r.PIN_LAYERS[metal]
+        self.box(pin, x1, y1, x2, y2)
+        dbu = self.layout.dbu
+        trans = db.Trans(round((x1 + x2) / 2 / dbu), round((y1 + y2) / 2 / dbu))
+        self.cell.shapes(self.layers[text]).insert(db.Text(net, trans))
+
+    def contact(self, x, y):
+        half = r.CONT / 2
+        self.box("cont", x - half, y - half, x + half, y + half)
+
+    def via(self, layer, x, y):
+        half = r.VIA / 2
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    # slice furniture
+    def furniture(self, pselect=True, ties=False):
+        width, height = self.width, sl.HEIGHT
+        self.box("boundary", 0, 0, width, height)
+        half = sl.RAIL_WIDTH / 2
+        self.box("metal1", 0, -half, width, half, "VSS")
+        self.box("metal1", 0, height - half, width, height + half, "VDD")
+        self.label("metal1", "VSS", 0, -half, width, half)
+        self.label("metal1", "VDD", 0, height - half, width, height + half)
+        low, high = sl.VDDIO_Y - sl.VDDIO_WIDTH / 2, sl.VDDIO_Y + sl.VDDIO_WIDTH / 2
+        self.box("metal3", 0, low, width, high, "VDDIO")
+        self.label("metal3", "VDDIO", 0, low, width, high)
+        self.box("thickgateox", 0, sl.TGO_SPAN[0], width, sl.TGO_SPAN[1])
+        self.box("nwell", 0, sl.HV_NWELL_SPAN[0], width, sl.HV_NWELL_SPAN[1])
+        self.box("nwell", 0, sl.LV_NWELL_SPAN[0], width, sl.LV_NWELL_SPAN[1])
+        if pselect:
+            for band, margin in (("hvp", 0.40), ("lvp", 0.30)):     # pSD.i1, pSD.i
+                low, high = sl.BANDS[band]
+                self.box("psd", 0, low - margin, width, high + margin)
+
+    # devices
+    def mos(self, band, x0, w, l, gates, diffusions):
+        check_mos(band, w, l, gates, diffusions)
+        device = Mos(band, w, l, list(gates), list(diffusions), x0=snap(x0))
+        columns, gate_xs, activ_width = device.columns()
+        low, _ = sl.BANDS[band]
+        y1, y2 = low, snap(low + w)
+        x0 = device.x0
+        if x0 < sl.EDGE_MARGIN - 1e-9 or x0 + activ_width > self.width - sl.EDGE_MARGIN + 1e-9:
+            raise LayoutError(f"device at x = {x0} runs past the cell edge margin")
+        self.box("activ", x0, y1, x0 + activ_width, y2)
+
+        # diffusion columns
+        count = max(1, int((w - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) // (r.CONT + r.CONT_SPACE) + 1e-9))
+        pitch = r.CONT + r.CONT_SPACE
+        first = (y1 + y2) / 2 - (count - 1) * pitch / 2
+        strip_low, strip_high = y1 + r.ACTIV_CONT_ENCLOSURE, y2 - r.ACTIV_CONT_ENCLOSURE
+        for net, column in zip(diffusions, columns):
+            if net is None:
+                continue
+            x = x0 + column
+            for k in range(count):
+                self.contact(x, snap(first + k * pitch))
+            half = r.CONT / 2 + r.M1_ENDCAP
+            self.box("metal1", x - half, strip_low, x + half, strip_high, net)
+            device.terminals.append(Terminal(net, snap(x), snap((strip_low + strip_high) / 2), "sd"))
+
+        # gates, grouped by net into bars on the side away from the rail
+        bar_above = band in NMOS_BANDS
+        groups = []
+        for net, x in zip(gates, gate_xs):
+            if groups and groups[-1][0] == net:
+                groups[-1][1].append(x0 + x)
+            else:
+                groups.append((net, [x0 + x]))
+        if bar_above:
+            poly = (y2 + r.POLY_ACTIV_SPACE, y2 + r.POLY_ACTIV_SPACE + 0.30)
+            cont_y = y2 + r.POLY_CONT_ACTIV_SPACE + r.CONT / 2
+            metal = (y2 + r.POLY_CONT_ACTIV_SPACE, y2 + r.POLY_CONT_ACTIV_SPACE + 0.34)
+            finger = (y1 - r.POLY_ENDCAP, poly[1])
+        else:
+            poly = (y1 - r.POLY_ACTIV_SPACE - 0.30, y1 - r.POLY_ACTIV_SPACE)
+            cont_y = y1 - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2
+            metal = (y1 - r.POLY_CONT_ACTIV_SPACE - 0.34, y1 - r.POLY_CONT_ACTIV_SPACE)
+            finger = (poly[0], y2 + r.POLY_ENDCAP)
+        for net, xs in groups:
+            for x in xs:
+                self.box("gatpoly", x - l / 2, finger[0], x + l / 2, finger[1])
+                self.contact(x, snap(cont_y))
+            left, right = xs[0] - 0.15, xs[-1] + 0.15
+            self.box("gatpoly", min(left, xs[0] - l / 2), poly[0], max(right, xs[-1] + l / 2), poly[1])
+            self.box("metal1", left, metal[0], right, metal[1], net)
+            device.terminals.append(Terminal(net, snap(xs[0]), snap((metal[0] + metal[1]) / 2), "gate"))
+        self.devices.append(device)
+        return device
+
+    # supplies
+    def tie_to_supply(self, device):
+        """Straps each supply diffusion of a device to its rail or track."""
+        for terminal in device.terminals:
+            if terminal.kind != "sd" or terminal.net not in SUPPLY_NETS:
+                continue
+            self.strap(terminal.net, terminal.x, device)
+
+    def strap(self, net, x, device=None):
+        half = r.CONT / 2 + r.M1_ENDCAP
+        low, high = sl.BANDS[device.band] if device else (None, None)
+        y_top = low + device.w - r.ACTIV_CONT_ENCLOSURE if device else None
+        y_bottom = low + r.ACTIV_CONT_ENCLOSURE if device else None
+        if net == "VSS":
+            self.box("metal1", x - half, 0, x + half, y_bottom, net)
+        elif net == "VDD":
+            self.box("metal1", x - half, y_top, x + half, sl.HEIGHT, net)
+        elif net == "VDDIO":
+            y = sl.VDDIO_Y
+            reach_low, reach_high = min(y_bottom, y - 0.25), max(y_top, y + 0.25)
+            self.box("metal1", x - half, reach_low, x + half, reach_high, net)
+            self.via("via1", x, y)
+            self.via("via2", x, y)
+            self.box("metal2", x - r.M2_WIDTH / 2, y - 0.36, x + r.M2_WIDTH / 2, y + 0.36, net)
+        else:
+            raise LayoutError(f"{net} is no supply")
+
+    # signal routing
+    def route(self, net, track_y, extra=()):
+        """Joins every terminal of a net by Metal2 drops onto one Metal3 track."""
+        if net in SUPPLY_NETS:
+            raise LayoutError(f"{net} is a supply; use strap")
+        points = [(t.x, t.y) for device in self.devices for t in device.terminals if t.net == net]
+        points += list(extra)
+        if not points:
+            raise LayoutError(f"net {net} has no terminal")
+        half_m2 = r.M2_WIDTH / 2
+        for x, y in points:
+            if (x, y) not in extra:
+                self.via("via1", x, y)
+            self.via("via2", x, track_y)
+            low, high = min(y, track_y) - 0.145, max(y, track_y) + 0.145
+            if high - low < r.M2_AREA / r.M2_WIDTH:
+                grow = (r.M2_AREA / r.M2_WIDTH - (high - low)) / 2 + r.GRID
+                low, high = low - grow, high + grow
+            self.box("metal2", x - half_m2, snap(low), x + half_m2, snap(high), net)
+        xs = [x for x, _ in points]
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        if right - left < r.M2_AREA / r.M2_WIDTH:
+            middle = (left + right) / 2
+            left, right = middle - 0.365, middle + 0.365
+        self.box("metal3", snap(left), track_y - half_m2, snap(right), track_y + half_m2, net)
+
+    def pin(self, net, x, track_y, length=1.2):
+        """A Metal2 pin on a routing track, joined to the net's Metal3 track."""
+        if abs((x - sl.ROUTE_OFFSET) / sl.ROUTE_PITCH - round((x - sl.ROUTE_OFFSET) / sl.ROUTE_PITCH)) > 1e-6:
+            raise LayoutError(f"pin {net} at x = {x} is off the routing grid")
+        half = r.M2_WIDTH / 2
+        low, high = track_y - length / 2, track_y + length / 2
+        self.box("metal2", x - half, low, x + half, high, net)
+        self.label("metal2", net, x - half, low, x + half, high)
+        return (x, track_y)
+
+    # own spacing check of the routing metals between nets
+    def check(self):
+        dbu = self.layout.dbu
+        spaces = {"metal1": r.M1_SPACE, "metal2": r.M2_SPACE, "metal3": r.M2_SPACE}
+        for layer, space in spaces.items():
+            nets = self.routes.get(layer, {})
+            regions = {net: db.Region(boxes).merged() for net, boxes in nets.items()}
+            names = sorted(regions)
+            for i, first in enumerate(names):
+                for second in names[i + 1:]:
+                    grown = regions[first].sized(round(space / dbu) - 1)
+                    clash = grown & regions[second]
+                    if not clash.is_empty():
+                        where = clash.bbox().to_dtype(dbu)
+                        raise LayoutError(f"{layer}: {first} and {second} closer than {space} um at {where}")
+
+
+def tie(canvas, band, x1, x2, net):
+    """A well or substrate tie filling one band between x1 and x2."""
+    low, high = sl.BANDS[band]
+    ptype = band in NMOS_BANDS
+    canvas.box("activ", x1, low, x2, high)
+    if ptype:
+        canvas.box("psd", x1 - 0.20, low - 0.20, x2 + 0.20, high + 0.20)
+    x = snap((x1 + x2) / 2)
+    count = int((high - low - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) // (r.CONT + r.CONT_SPACE))
+    pitch = r.CONT + r.CONT_SPACE
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    for k in range(count):
+        canvas.contact(x, snap(first + k * pitch))
+    half = r.CONT / 2 + r.M1_ENDCAP
+    canvas.box("metal1", x - half, low + r.ACTIV_CONT_ENCLOSURE, x + half, high - r.ACTIV_CONT_ENCLOSURE, net)
+    return x

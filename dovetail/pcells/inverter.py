@@ -1,0 +1,130 @@
+"""CMOS inverter on the slice, in the 1.2 V or the 3.3 V bands."""
+
+import math
+
+from dovetail import slice as sl
+from dovetail.pcells import rules as r
+from dovetail.pcells.canvas import SUPPLY_NETS, Canvas, LayoutError, Mos, snap
+
+DEFAULTS = {
+    "lv": {"wn": 0.74, "wp": 1.12, "l": 0.13, "fingers": 1},
+    "hv": {"wn": 1.00, "wp": 2.00, "l": 0.45, "fingers": 1},
+}
+
+BANDS = {"lv": ("lvn", "lvp"), "hv": ("hvn", "hvp")}
+SUPPLY = {"lv": "VDD", "hv": "VDDIO"}
+
+# Metal3 tracks and pin places
+A_TRACK = 11.0
+Y_TRACK = 5.0
+A_PIN_X = sl.ROUTE_OFFSET
+DEVICE_X = 0.30
+
+# least Metal1 pad on a drain column that carries a Via1 (V1.c1, M1.d)
+PAD_HEIGHT = 0.35
+
+
+# parameter checks shared by the primitives
+def check_flavour(name, value):
+    if value not in r.FLAVOURS:
+        raise LayoutError(f"{name} = {value!r} is none of {', '.join(r.FLAVOURS)}")
+
+
+def check_grid(name, value):
+    if abs(value / r.GRID - round(value / r.GRID)) > 1e-6:
+        raise LayoutError(f"{name} = {value} um is off the {r.GRID} um grid")
+
+
+def check_width(name, value, largest=None):
+    if value < r.MIN_WIDTH - 1e-9:
+        raise LayoutError(f"{name} = {value} um is below the least width {r.MIN_WIDTH} um")
+    if largest is not None and value > largest + 1e-9:
+        raise LayoutError(f"{name} = {value} um is wider than the {largest:.2f} um band")
+    check_grid(name, value)
+
+
+def check_length(name, value, flavour):
+    least = r.MIN_LENGTH[flavour]
+    if value < least - 1e-9:
+        raise LayoutError(f"{name} = {value} um is below the {flavour} least length {least} um")
+    check_grid(name, value)
+
+
+def check_fingers(name, value):
+    if value != int(value) or value < 1:
+        raise LayoutError(f"{name} = {value} must be a whole number of at least 1")
+    if value > r.MAX_FINGERS:
+        raise LayoutError(f"{name} = {value} is more than {r.MAX_FINGERS}")
+
+
+def check_inverter(flavour, wn, wp, l, fingers):
+    check_flavour("flavour", flavour)
+    nmos, pmos = BANDS[flavour]
+    for name, value, band in (("wn", wn, nmos), ("wp", wp, pmos)):
+        low, high = sl.BANDS[band]
+        check_width(name, value, high - low)
+    check_length("l", l, flavour)
+    check_fingers("fingers", fingers)
+
+
+def pad_drains(canvas, device):
+    """Grows each signal column of a narrow device to hold its Via1, away from the gate bar."""
+    strip_low = sl.BANDS[device.band][0] + r.ACTIV_CONT_ENCLOSURE
+    strip_high = sl.BANDS[device.band][0] + device.w - r.ACTIV_CONT_ENCLOSURE
+    if strip_high - strip_low >= PAD_HEIGHT - 1e-9:
+        return
+    half = r.CONT / 2 + r.M1_ENDCAP
+    for terminal in device.terminals:
+        if terminal.kind != "sd" or terminal.net in SUPPLY_NETS:
+            continue
+        if device.pmos:
+            low, high = strip_low, strip_low + PAD_HEIGHT
+        else:
+            low, high = strip_high - PAD_HEIGHT, strip_high
+        canvas.box("metal1", terminal.x - half, low, terminal.x + half, high, terminal.net)
+        terminal.y = snap((low + high) / 2)
+
+
+def inverter_size(l, fingers):
+    """Cell width and the x of the Y pin."""
+    diffusions = ["VSS" if k % 2 == 0 else "Y" for k in range(fingers + 1)]
+    device = Mos("lvn", r.MIN_WIDTH, l, ["A"] * fingers, diffusions, x0=DEVICE_X)
+    columns, _, activ_width = device.columns()
+    last_column = DEVICE_X + columns[-1]
+    steps = math.ceil((last_column + 0.42 - sl.ROUTE_OFFSET) / sl.ROUTE_PITCH - 1e-6)
+    y_pin = sl.ROUTE_OFFSET + sl.ROUTE_PITCH * steps
+    right = max(y_pin + sl.ROUTE_OFFSET, DEVICE_X + activ_width + sl.EDGE_MARGIN)
+    width = sl.SITE_WIDTH * math.ceil(right / sl.SITE_WIDTH - 1e-6)
+    return snap(width), snap(y_pin)
+
+
+def draw_inverter(layout, name, flavour, wn, wp, l, fingers, cell=None):
+    """Y = !A on the slice; wn and wp are the widths of one finger."""
+    check_inverter(flavour, wn, wp, l, fingers)
+    fingers = int(fingers)
+    width, y_pin = inverter_size(l, fingers)
+    canvas = Canvas(layout, name, width, cell=cell)
+    canvas.furniture()
+
+    # devices, sources on the outer columns
+    nmos_band, pmos_band = BANDS[flavour]
+    supply = SUPPLY[flavour]
+    gates = ["A"] * fingers
+    for band, w, source in ((nmos_band, wn, "VSS"), (pmos_band, wp, supply)):
+        diffusions = [source if k % 2 == 0 else "Y" for k in range(fingers + 1)]
+        device = canvas.mos(band, DEVICE_X, w, l, gates, diffusions)
+        canvas.tie_to_supply(device)
+        pad_drains(canvas, device)
+
+    # pins and routing
+    a_pin = canvas.pin("A", A_PIN_X, A_TRACK)
+    canvas.route("A", A_TRACK, extra=[a_pin])
+    y_pin = canvas.pin("Y", y_pin, Y_TRACK)
+    canvas.route("Y", Y_TRACK, extra=[y_pin])
+    canvas.check()
+    return canvas.cell
+
+
+def draw_default(layout, flavour, name=None):
+    name = name or f"dovetail_inv_{flavour}"
+    return draw_inverter(layout, name, flavour, **DEFAULTS[flavour])

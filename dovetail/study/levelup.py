@@ -1,0 +1,888 @@
+"""Pre-layout sizing study of the level converter dovetail_levelup."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from dovetail.slice import GRID
+
+REPO = Path(__file__).resolve().parents[2]
+LIMITS = REPO / "signoff" / "dovetail.limits.toml"
+BUILD = REPO / "build" / "study" / "levelup"
+DOC = REPO / "doc" / "levelup_study.rst"
+
+KIT = "ihp-sg13g2"
+KIT_IO_NETLIST = Path("libs.ref/sg13g2_io/spice/sg13g2_io.spi")
+KIT_SPICEINIT = Path("libs.tech/ngspice/.spiceinit")
+KIT_LEVELUP = "sg13g2_LevelUp"
+
+# largest width of one finger, per device band of the slice (um)
+FINGER_MAX = {"lv": 2.3, "hv": 2.4}
+LENGTH = {"lv": 0.13, "hv": 0.45}
+MODEL = {
+    ("lv", "n"): "sg13_lv_nmos",
+    ("lv", "p"): "sg13_lv_pmos",
+    ("hv", "n"): "sg13_hv_nmos",
+    ("hv", "p"): "sg13_hv_pmos",
+}
+
+# testbench
+EDGE = 0.05e-9 / 0.6          # 0 to 100 % time of a 50 ps (20 to 80 %) ramp
+HALF = 10e-9                  # time each input level is held
+LOAD_WN, LOAD_WP = 2.0, 4.0   # 3.3 V inverter standing in for the taper's first stage
+WIRE = 5e-15
+SETTLE = 0.10                 # Y within 10 % of its rail
+LOW_VDD = 0.9                 # switching check at sf_m40C
+POWERUP_RAMPS = (100e-9, 10e-6)
+POWERUP_VDDIO = 3.3
+POWERUP_POINTS = (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125),
+                  ("sf", -40), ("sf", 125), ("fs", -40), ("fs", 125))
+BALANCE_LIMIT = 0.10
+FIX_DELAY_LIMIT = 0.05
+FIX_CURRENT_LIMIT = 1e-6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddio: float
+    temp: float
+
+
+def load_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    if limits.get("kit") != KIT:
+        raise ValueError(f"{path}: kit is {limits.get('kit')!r}, expected {KIT}")
+    return [Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                   float(entry["params"]["vddio"]), float(entry["temp"]))
+            for entry in limits["corner"]]
+
+
+def low_vdd_corner(corners):
+    base = next(corner for corner in corners if corner.name == "sf_m40C")
+    return replace(base, name="sf_m40C_0v9", vdd=LOW_VDD)
+
+
+# devices
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    flavour: str              # lv or hv
+    polarity: str             # n or p
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float              # total width (um)
+    length: float = 0.0       # 0 takes the flavour's minimum
+
+    @property
+    def model(self):
+        return MODEL[self.flavour, self.polarity]
+
+    @property
+    def fingers(self):
+        return max(1, math.ceil(self.width / FINGER_MAX[self.flavour] - 1e-9))
+
+    @property
+    def finger_width(self):
+        return snap(self.width / self.fingers)
+
+    @property
+    def total_width(self):
+        return round(self.finger_width * self.fingers, 3)
+
+    @property
+    def gate_length(self):
+        return self.length or LENGTH[self.flavour]
+
+    def spice(self):
+        nodes = f"{self.drain} {self.gate} {self.source} {self.bulk}"
+        line = f"X{self.name} {nodes} {self.model} w={self.total_width:g}u l={self.gate_length:g}u"
+        if self.fingers > 1:
+            line += f" ng={self.fingers}"
+        return line
+
+
+def nmos(name, flavour, drain, gate, source, width, length=0.0):
+    return Device(name, flavour, "n", drain, gate, source, "VSS", width, length)
+
+
+def pmos(name, flavour, drain, gate, source, width, length=0.0):
+    bulk = "VDDIO" if flavour == "hv" else "VDD"
+    return Device(name, flavour, "p", drain, gate, source, bulk, width, length)
+
+
+# candidates
+
+FAMILIES = ("kit", "cascode", "stacked")
+FAMILY_TITLE = {
+    "kit": "kit-style input pair",
+    "cascode": "cascoded thin-oxide leg",
+    "stacked": "stacked pull-up (baseline)",
+}
+
+
+@dataclass(frozen=True)
+class Sizing:
+    family: str
+    leg: float                # NMOS leg (thin-oxide input device for the cascode family)
+    cross: float              # cross-coupled PMOS
+    series: float = 0.0       # series PMOS of the stacked family
+    cascode: float = 0.0      # 3.3 V cascode of the cascode family
+    out_n: float = 2.0
+    out_p: float = 4.0
+    in_n: float = 1.0
+    in_p: float = 2.0
+    cross_xb: float = 0.0     # xb-side cross-coupled PMOS when it differs from the x side
+    series_x: float = 0.0     # x-side series PMOS when it differs from the xb side
+    keeper: float = 0.0       # NMOS pulling x low while xb is high
+    guard: bool = False       # pull xb low while VDD is missing
+
+    @property
+    def label(self):
+        parts = [self.family, f"l{self.leg:g}", f"p{self.cross:g}"]
+        if self.family == "stacked":
+            parts.append(f"s{self.series:g}")
+        if self.family == "cascode":
+            parts.append(f"c{self.cascode:g}")
+        parts.append(f"o{self.out_n:g}-{self.out_p:g}")
+        if self.cross_xb:
+            parts.append(f"pxb{self.cross_xb:g}")
+        if self.series_x:
+            parts.append(f"sx{self.series_x:g}")
+        if self.keeper:
+            parts.append(f"k{self.keeper:g}")
+        if self.guard:
+            parts.append("guard")
+        return "_".join(parts).replace(".", "p")
+
+
+# devices of the VDD-missing guard: a ratioed 3.3 V inverter from VDD drives a hold NMOS on xb
+GUARD_DETECT_N = 1.0
+GUARD_DETECT_P = (0.15, 8.0)
+GUARD_HOLD_N = 0.5
+
+
+def devices(sizing):
+    s = sizing
+    cells = [
+        nmos("in_n", "lv", "an", "A", "VSS", s.in_n),
+        pmos("in_p", "lv", "an", "A", "VDD", s.in_p),
+    ]
+
+    if s.family == "cascode":
+        cells += [
+            nmos("leg_xb", "lv", "cxb", "A", "VSS", s.leg),
+            nmos("cas_xb", "hv", "xb", "VDD", "cxb", s.cascode),
+            nmos("leg_x", "lv", "cx", "an", "VSS", s.leg),
+            nmos("cas_x", "hv", "x", "VDD", "cx", s.cascode),
+        ]
+    else:
+        cells += [
+            nmos("leg_xb", "hv", "xb", "A", "VSS", s.leg),
+            nmos("leg_x", "hv", "x", "an", "VSS", s.leg),
+        ]
+
+    cross_xb = s.cross_xb or s.cross
+    if s.family == "stacked":
+        cells += [
+            pmos("ser_x", "hv", "sx", "an", "VDDIO", s.series_x or s.series),
+            pmos("cross_x", "hv", "x", "xb", "sx", s.cross),
+            pmos("ser_xb", "hv", "sxb", "A", "VDDIO", s.series),
+            pmos("cross_xb", "hv", "xb", "x", "sxb", cross_xb),
+        ]
+    else:
+        cells += [
+            pmos("cross_x", "hv", "x", "xb", "VDDIO", s.cross),
+            pmos("cross_xb", "hv", "xb", "x", "VDDIO", cross_xb),
+        ]
+
+    if s.keeper:
+        cells.append(nmos("keep_x", "hv", "x", "xb", "VSS", s.keeper))
+    if s.guard:
+        cells += [
+            nmos("det_n", "hv", "vddmiss", "VDD", "VSS", GUARD_DETECT_N),
+            pmos("det_p", "hv", "vddmiss", "VSS", "VDDIO", *GUARD_DETECT_P),
+            nmos("hold_xb", "hv", "xb", "vddmiss", "VSS", GUARD_HOLD_N),
+        ]
+
+    cells += [
+        nmos("out_n", "hv", "Y", "xb", "VSS", s.out_n),
+        pmos("out_p", "hv", "Y", "xb", "VDDIO", s.out_p),
+    ]
+    return cells
+
+
+def subckt(sizing):
+    lines = [f"* {sizing.label}", ".subckt dovetail_levelup A Y VDD VDDIO VSS"]
+    lines += [device.spice() for device in devices(sizing)]
+    lines.append(".ends dovetail_levelup")
+    return "\n".join(lines) + "\n"
+
+
+def kit_subckt(pdk_root):
+    text = (Path(pdk_root) / KIT / KIT_IO_NETLIST).read_text()
+    match = re.search(rf"^\.subckt {KIT_LEVELUP} .*?^\.ends {KIT_LEVELUP}\s*$",
+                      text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"{KIT_LEVELUP} not found in the kit's I/O netlist")
+    return match.group(0) + "\n"
+
+
+def instance(sizing):
+    if sizing is None:
+        return f"Xdut VDD VDDIO VSS A Y {KIT_LEVELUP}"
+    return "Xdut A Y VDD VDDIO VSS dovetail_levelup"
+
+
+# decks
+
+instance_marker = "@DUT@"
+
+
+def _header(title, corner, process=None, temp=None):
+    process = process or corner.process
+    temp = corner.temp if temp is None else temp
+    return [
+        f"* {title}",
+        f".lib cornerMOSlv.lib mos_{process}",
+        f".lib cornerMOShv.lib mos_{process}",
+        ".include dut.sp",
+        f".temp {temp:g}",
+        "",
+    ]
+
+
+def _load():
+    return [
+        "* load: the first stage of the 3.3 V taper plus wire",
+        f"Xload_n Yload Y VSS VSS sg13_hv_nmos w={LOAD_WN:g}u l=0.45u",
+        f"Xload_p Yload Y VDDIO VDDIO sg13_hv_pmos w={LOAD_WP:g}u l=0.45u",
+        f"Cwire Y VSS {WIRE:.3g}",
+    ]
+
+
+def _control(tstep, tstop):
+    return [
+        "",
+        f".tran {tstep:.9g} {tstop:.9g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        ".endc",
+        ".end",
+    ]
+
+
+DELAY_MEASURES = ("delay_rise", "delay_fall", "y_high", "y_low")
+
+
+def delay_deck(label, corner):
+    rise = 1e-9
+    fall = rise + HALF
+    stop = fall + HALF
+    vdd, vddio = corner.vdd, corner.vddio
+    lines = _header(f"dovetail_levelup delay, {label}, {corner.name}", corner)
+    lines += [
+        "VSS VSS 0 0",
+        f"VDD VDD 0 {vdd:g}",
+        f"VDDIO VDDIO 0 {vddio:g}",
+        f"VA A 0 PWL(0 0 {rise:.9g} 0 {rise + EDGE:.9g} {vdd:g} {fall:.9g} {vdd:g} {fall + EDGE:.9g} 0)",
+        instance_marker,
+        "",
+    ]
+    lines += _load()
+    lines += [
+        "",
+        f".meas tran delay_rise TRIG v(A) VAL={vdd / 2:g} RISE=1 TARG v(Y) VAL={vddio / 2:g} RISE=1",
+        f".meas tran delay_fall TRIG v(A) VAL={vdd / 2:g} FALL=1 TARG v(Y) VAL={vddio / 2:g} FALL=1",
+        f".meas tran y_high FIND v(Y) AT={fall - 0.1e-9:.9g}",
+        f".meas tran y_low FIND v(Y) AT={stop - 0.1e-9:.9g}",
+    ]
+    lines += _control(5e-12, stop)
+    return lines
+
+
+POWERUP_MEASURES = ("y_peak_pct", "y_final_pct")
+
+
+def powerup_deck(label, process, temp, ramp):
+    start = 10e-9
+    end = start + ramp
+    stop = end + max(200e-9, 0.2 * ramp)
+    above = start + ramp * 1.5 / POWERUP_VDDIO
+    corner = Corner("powerup", process, 0.0, POWERUP_VDDIO, temp)
+    lines = _header(f"dovetail_levelup power-up, {label}, {process} {temp:g} C, "
+                    f"ramp {ramp * 1e9:g} ns", corner)
+    lines += [
+        "VSS VSS 0 0",
+        "VDD VDD 0 0",
+        f"VDDIO VDDIO 0 PWL(0 0 {start:.9g} 0 {end:.9g} {POWERUP_VDDIO:g})",
+        "VA A 0 0",
+        instance_marker,
+        "",
+    ]
+    lines += _load()
+    lines += [
+        "Bratio ratio 0 V=100*v(Y)/max(v(VDDIO),0.1)",
+        "",
+        "* Y in % of VDDIO once VDDIO has passed 1.5 V",
+        f".meas tran y_peak_pct MAX v(ratio) FROM={above:.9g} TO={stop:.9g}",
+        f".meas tran y_final_pct FIND v(ratio) AT={stop - 1e-9:.9g}",
+    ]
+    lines += _control(min(1e-9, ramp / 200), stop)
+    return lines
+
+
+BROWNOUT_MEASURES = ("y_start_pct", "y_min_pct", "y_final_pct")
+BROWNOUT_DIP = 1.0
+BROWNOUT_RAMP = 10e-6
+HELD_LOWEST = 50.0           # % of VDDIO, while VDDIO is low
+
+
+def brownout_deck(label, process, temp):
+    vdd, vddio = 1.2, 3.3
+    vdd_off = (50e-9, 150e-9)
+    dip = (200e-9, 300e-9)
+    back = dip[1] + 1e-6
+    top = back + BROWNOUT_RAMP
+    stop = top + 1e-6
+    corner = Corner("brownout", process, vdd, vddio, temp)
+    lines = _header(f"dovetail_levelup issue 8 case 1, {label}, {process} {temp:g} C", corner)
+    lines += [
+        "VSS VSS 0 0",
+        f"VDD VDD 0 PWL(0 {vdd:g} {vdd_off[0]:.9g} {vdd:g} {vdd_off[1]:.9g} 0)",
+        f"VA A 0 PWL(0 {vdd:g} {vdd_off[0]:.9g} {vdd:g} {vdd_off[1]:.9g} 0)",
+        f"VDDIO VDDIO 0 PWL(0 {vddio:g} {dip[0]:.9g} {vddio:g} {dip[1]:.9g} {BROWNOUT_DIP:g} "
+        f"{back:.9g} {BROWNOUT_DIP:g} {top:.9g} {vddio:g})",
+        instance_marker,
+        "",
+    ]
+    lines += _load()
+    lines += [
+        "Bratio ratio 0 V=100*v(Y)/max(v(VDDIO),0.1)",
+        "",
+        f".meas tran y_start_pct FIND v(ratio) AT={vdd_off[0]:.9g}",
+        f".meas tran y_min_pct MIN v(ratio) FROM={vdd_off[0]:.9g} TO={stop:.9g}",
+        f".meas tran y_final_pct FIND v(ratio) AT={stop - 1e-9:.9g}",
+    ]
+    lines += _control(1e-9, stop)
+    return lines
+
+
+STATIC_MEASURES = ("i_vddio_high", "i_vddio_low", "i_vdd_high", "i_vdd_low")
+
+
+def static_deck(label, corner):
+    vdd, vddio = corner.vdd, corner.vddio
+    switch = 5e-9
+    stop = 10e-9
+    lines = _header(f"dovetail_levelup static current, {label}, {corner.name}", corner)
+    lines += [
+        "VSS VSS 0 0",
+        f"VDD VDD 0 {vdd:g}",
+        f"VDDIO VDDIO 0 {vddio:g}",
+        f"VA A 0 PWL(0 {vdd:g} {switch:.9g} {vdd:g} {switch + EDGE:.9g} 0)",
+        instance_marker,
+        "",
+    ]
+    lines += _load()
+    lines += [
+        "",
+        "* supply currents flow into the + node, so a load draws a negative figure",
+        f".meas tran i_vddio_high FIND i(VDDIO) AT={switch - 0.5e-9:.9g}",
+        f".meas tran i_vddio_low FIND i(VDDIO) AT={stop - 0.5e-9:.9g}",
+        f".meas tran i_vdd_high FIND i(VDD) AT={switch - 0.5e-9:.9g}",
+        f".meas tran i_vdd_low FIND i(VDD) AT={stop - 0.5e-9:.9g}",
+    ]
+    lines += _control(10e-12, stop)
+    return lines
+
+
+
+# measures
+
+_MEASURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I)
+_FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+\w+\s+([a-z_][a-z0-9_]*)\s.*failed!", re.I)
+
+
+def parse_measures(text, names):
+    """Values of the named .meas results in an ngspice log.
+
+    A measure that ngspice reports as failed (no crossing) comes back as None.
+    A measure that is absent or whose value is not a number raises MeasureError.
+    """
+    found = {}
+    failed = set()
+    for line in text.splitlines():
+        failure = _FAILED_LINE.match(line)
+        if failure:
+            failed.add(failure.group(1).lower())
+            continue
+        match = _MEASURE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"measure {name}: value {match.group(2)!r} is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"measure {name}: value {match.group(2)!r} is not finite")
+        found[name] = value
+
+    values = {}
+    for name in names:
+        if name in found:
+            values[name] = found[name]
+        elif name in failed:
+            values[name] = None
+        else:
+            raise MeasureError(f"measure {name} missing from the ngspice log")
+    return values
+
+
+# running
+
+@dataclass(frozen=True)
+class Job:
+    run: str
+    deck: tuple
+    dut: str
+    measures: tuple
+
+
+@dataclass
+class Result:
+    run: str
+    values: dict = field(default_factory=dict)
+    error: str = ""
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def run_job(job):
+    folder = BUILD / job.run
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(pdk_root() / KIT / KIT_SPICEINIT, folder / ".spiceinit")
+    (folder / "dut.sp").write_text(job.dut)
+    deck = "\n".join(job.deck) + "\n"
+    (folder / "deck.sp").write_text(deck)
+
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                               capture_output=True, text=True)
+    log = completed.stdout + completed.stderr
+    (folder / "ngspice.log").write_text(log)
+    try:
+        return Result(job.run, parse_measures(log, job.measures))
+    except MeasureError as error:
+        return Result(job.run, {}, f"{error} (ngspice exit {completed.returncode})")
+
+
+def run_jobs(jobs, workers=None):
+    workers = workers or os.cpu_count() or 1
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return {result.run: result for result in pool.map(run_job, jobs)}
+
+
+def make_job(run, deck_lines, sizing, measures, kit_text=None):
+    dut = subckt(sizing) if sizing is not None else kit_text
+    deck = tuple(instance(sizing) if line == instance_marker else line for line in deck_lines)
+    return Job(run, deck, dut, measures)
+
+
+# evaluation and selection
+
+@dataclass
+class Point:
+    sizing: object            # Sizing, or None for the kit's cell
+    label: str
+    delays: dict = field(default_factory=dict)    # corner -> (rise, fall) in s, None where missing
+    levels: dict = field(default_factory=dict)    # corner -> (high, low) in V
+    errors: dict = field(default_factory=dict)
+
+    def switches(self, corner):
+        if corner.name in self.errors:
+            return False
+        rise, fall = self.delays.get(corner.name, (None, None))
+        high, low = self.levels.get(corner.name, (None, None))
+        if rise is None or fall is None or high is None or low is None:
+            return False
+        return high >= (1 - SETTLE) * corner.vddio and low <= SETTLE * corner.vddio
+
+    def worst(self, corners):
+        return worst_delay(self.delays, [corner.name for corner in corners])
+
+
+def worst_delay(delays, names):
+    """Largest delay over both edges of the named corners, None if any is missing."""
+    worst = 0.0
+    for name in names:
+        pair = delays.get(name)
+        if pair is None or None in pair:
+            return None
+        worst = max(worst, *pair)
+    return worst
+
+
+def imbalance(rise, fall):
+    return (rise - fall) / (0.5 * (rise + fall))
+
+
+def select(points, corners, check):
+    """Point with the smallest worst-case delay that switches at every corner and at check."""
+    best = None
+    best_worst = None
+    for point in points:
+        if not all(point.switches(corner) for corner in list(corners) + [check]):
+            continue
+        worst = point.worst(corners)
+        if worst is None:
+            continue
+        if best is None or worst < best_worst:
+            best, best_worst = point, worst
+    return best
+
+
+def delay_jobs(prefix, sizing, corners, kit_text=None):
+    label = sizing.label if sizing is not None else "sg13g2_LevelUp"
+    return [make_job(f"{prefix}/{label}/{corner.name}", delay_deck(label, corner), sizing,
+                     DELAY_MEASURES, kit_text)
+            for corner in corners]
+
+
+def collect(prefix, sizing, corners, results):
+    label = sizing.label if sizing is not None else "sg13g2_LevelUp"
+    point = Point(sizing, label)
+    for corner in corners:
+        result = results[f"{prefix}/{label}/{corner.name}"]
+        if result.error:
+            point.errors[corner.name] = result.error
+            continue
+        values = result.values
+        point.delays[corner.name] = (values["delay_rise"], values["delay_fall"])
+        point.levels[corner.name] = (values["y_high"], values["y_low"])
+    return point
+
+
+def evaluate(prefix, sizings, corners, kit_text=None):
+    jobs = []
+    for sizing in sizings:
+        jobs += delay_jobs(prefix, sizing, corners, kit_text)
+    results = run_jobs(jobs)
+    return [collect(prefix, sizing, corners, results) for sizing in sizings]
+
+
+# the sweep
+
+def _input_inverter(leg):
+    in_n = snap(max(0.5, 0.4 * leg))
+    return {"in_n": in_n, "in_p": snap(2 * in_n)}
+
+
+def sweep():
+    outputs = ((1.0, 2.0), (2.0, 4.0))
+    sizings = []
+    for leg in (1.9, 3.0, 4.8):
+        for cross in (0.3, 0.6):
+            for out_n, out_p in outputs:
+                sizings.append(Sizing("kit", leg, cross, out_n=out_n, out_p=out_p,
+                                      **_input_inverter(leg)))
+    for leg in (2.0, 4.0):
+        for cross in (0.3, 0.6):
+            for out_n, out_p in outputs:
+                sizings.append(Sizing("cascode", leg, cross, cascode=leg, out_n=out_n,
+                                      out_p=out_p, **_input_inverter(leg)))
+    for leg in (3.0, 4.8):
+        for cross in (0.6, 1.2):
+            for series in (0.6, 1.2, 2.4):
+                for out_n, out_p in outputs:
+                    sizings.append(Sizing("stacked", leg, cross, series, out_n=out_n,
+                                          out_p=out_p, **_input_inverter(leg)))
+    return sizings
+
+
+def balance_variants(sizing):
+    """Output inverters of the same total width (the load on xb) and P/N ratios from 0.75 to 2.5."""
+    total = sizing.out_n + sizing.out_p
+    variants = []
+    for ratio in (0.75, 1.0, 1.25, 1.5, 2.0, 2.5):
+        out_n = snap(total / (1 + ratio))
+        variants.append(replace(sizing, out_n=out_n, out_p=snap(total - out_n)))
+    return variants
+
+
+def powerup_fixes(sizing):
+    """Power-up variants in order of cost: none, a wider xb-side PMOS, then a keeper."""
+    fixes = [sizing]
+    for factor in (1.5, 2.0):
+        fixes.append(replace(sizing, cross_xb=snap(sizing.cross * factor)))
+    for keeper in (0.3, 0.6):
+        fixes.append(replace(sizing, keeper=keeper))
+        fixes.append(replace(sizing, keeper=keeper, cross_xb=snap(sizing.cross * 1.5)))
+    return fixes
+
+
+@dataclass
+class Check:
+    label: str
+    process: str
+    temp: float
+    ramp: float
+    values: dict
+    error: str = ""
+
+    @property
+    def passed(self):
+        if self.error:
+            return False
+        return self.values["y_final_pct"] is not None and self.values["y_final_pct"] <= 100 * SETTLE \
+            and self.values["y_peak_pct"] is not None and self.values["y_peak_pct"] <= 100 * SETTLE
+
+
+@dataclass
+class Brownout:
+    label: str
+    process: str
+    temp: float
+    values: dict
+    error: str = ""
+
+    @property
+    def held(self):
+        if self.error:
+            return False
+        final = self.values["y_final_pct"]
+        lowest = self.values["y_min_pct"]
+        if final is None or lowest is None:
+            return False
+        return final >= 100 * (1 - SETTLE) and lowest >= HELD_LOWEST
+
+
+def powerup(prefix, sizings, kit_text=None):
+    jobs = []
+    keys = []
+    for sizing in sizings:
+        label = sizing.label if sizing is not None else "sg13g2_LevelUp"
+        for process, temp in POWERUP_POINTS:
+            for ramp in POWERUP_RAMPS:
+                run = f"{prefix}/{label}/{process}_{temp:g}C_{ramp * 1e9:g}ns"
+                jobs.append(make_job(run, powerup_deck(label, process, temp, ramp), sizing,
+                                     POWERUP_MEASURES, kit_text))
+                keys.append((label, process, temp, ramp, run))
+    results = run_jobs(jobs)
+    return [Check(label, process, temp, ramp, results[run].values, results[run].error)
+            for label, process, temp, ramp, run in keys]
+
+
+def brownout(prefix, sizings, kit_text=None):
+    jobs = []
+    keys = []
+    for sizing in sizings:
+        label = sizing.label if sizing is not None else "sg13g2_LevelUp"
+        for process, temp in POWERUP_POINTS:
+            run = f"{prefix}/{label}/{process}_{temp:g}C"
+            jobs.append(make_job(run, brownout_deck(label, process, temp), sizing,
+                                 BROWNOUT_MEASURES, kit_text))
+            keys.append((label, process, temp, run))
+    results = run_jobs(jobs)
+    return [Brownout(label, process, temp, results[run].values, results[run].error)
+            for label, process, temp, run in keys]
+
+
+def static_current(prefix, sizing, corner):
+    label = sizing.label
+    job = make_job(f"{prefix}/{label}/{corner.name}", static_deck(label, corner), sizing,
+                   STATIC_MEASURES)
+    result = run_jobs([job])[job.run]
+    if result.error:
+        raise MeasureError(result.error)
+    return result.values
+
+
+# study
+
+@dataclass
+class Study:
+    corners: list
+    check: Corner
+    points: list
+    kit: Point
+    chosen: Point = None
+    balanced: list = field(default_factory=list)
+    final: Point = None
+    final_stage: str = "balance"
+    powerup_tries: list = field(default_factory=list)     # (sizing, [Check])
+    kit_powerup: list = field(default_factory=list)
+    brownout: list = field(default_factory=list)
+    guard: Point = None
+    guard_brownout: list = field(default_factory=list)
+    guard_powerup: list = field(default_factory=list)
+    static: dict = field(default_factory=dict)
+    guard_static: dict = field(default_factory=dict)
+
+
+def run_study(log=print):
+    corners = load_corners()
+    check = low_vdd_corner(corners)
+    every = corners + [check]
+    kit_text = kit_subckt(pdk_root())
+
+    log(f"sweep: {len(sweep())} sizings, {len(every)} corners each")
+    points = evaluate("sweep", sweep(), every)
+    kit = evaluate("kit", [None], every, kit_text)[0]
+    study = Study(corners, check, points, kit)
+
+    study.chosen = select(points, corners, check)
+    if study.chosen is None:
+        raise SystemExit("no sizing switches at every corner")
+    log(f"chosen: {study.chosen.label}")
+
+    typ = corners[0].name
+    study.balanced = evaluate("balance", balance_variants(study.chosen.sizing), every)
+    final = pick_balanced(study.balanced, corners, check, typ)
+    log(f"balanced: {final.label}")
+
+    for sizing in powerup_fixes(final.sizing):
+        checks = powerup("powerup", [sizing])
+        study.powerup_tries.append((sizing, checks))
+        if all(check_.passed for check_ in checks):
+            break
+    fixed = study.powerup_tries[-1][0]
+    if fixed != final.sizing:
+        final = evaluate("final", [fixed], every)[0]
+        study.final_stage = "final"
+    study.final = final
+    study.kit_powerup = powerup("powerup", [None], kit_text)
+    log(f"final: {final.label}")
+
+    study.brownout = brownout("issue8", [final.sizing])
+    study.static = static_current("static", final.sizing, corners[0])
+    if all(case.held for case in study.brownout):
+        return study
+
+    guarded = replace(final.sizing, guard=True)
+    study.guard = evaluate("guard", [guarded], every)[0]
+    study.guard_brownout = brownout("issue8", [guarded])
+    study.guard_powerup = powerup("powerup", [guarded])
+    study.guard_static = static_current("static", guarded, corners[0])
+    return study
+
+
+def pick_balanced(points, corners, check, typ):
+    """Fastest variant within the balance limit at typ, else the best balanced one."""
+    usable = [point for point in points
+              if all(point.switches(corner) for corner in list(corners) + [check])]
+    if not usable:
+        raise SystemExit("no balance variant switches at every corner")
+    inside = [point for point in usable
+              if abs(imbalance(*point.delays[typ])) <= BALANCE_LIMIT]
+    if inside:
+        return min(inside, key=lambda point: point.worst(corners))
+    return min(usable, key=lambda point: abs(imbalance(*point.delays[typ])))
+
+
+# outputs
+
+def ps(value):
+    return "" if value is None else f"{value * 1e12:.0f}"
+
+
+def write_csv(study):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    every = study.corners + [study.check]
+    path = BUILD / "delays.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["stage", "label", "corner", "rise_ps", "fall_ps", "y_high_v", "y_low_v",
+                         "switches", "error"])
+        rows = [("sweep", point) for point in study.points]
+        rows += [("kit", study.kit)]
+        rows += [("balance", point) for point in study.balanced]
+        rows += [("final", study.final), ("guard", study.guard)]
+        for stage, point in rows:
+            for corner in every:
+                rise, fall = point.delays.get(corner.name, (None, None))
+                high, low = point.levels.get(corner.name, (None, None))
+                writer.writerow([stage, point.label, corner.name, ps(rise), ps(fall),
+                                 "" if high is None else f"{high:.3f}",
+                                 "" if low is None else f"{low:.3f}",
+                                 int(point.switches(corner)), point.errors.get(corner.name, "")])
+
+    path = BUILD / "powerup.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["label", "process", "temp_c", "ramp_ns", "y_peak_pct", "y_final_pct",
+                         "passed", "error"])
+        checks = [check for _, tries in study.powerup_tries for check in tries]
+        checks += study.kit_powerup + study.guard_powerup
+        for check in checks:
+            writer.writerow([check.label, check.process, f"{check.temp:g}",
+                             f"{check.ramp * 1e9:g}", _pct(check.values.get("y_peak_pct")),
+                             _pct(check.values.get("y_final_pct")), int(check.passed),
+                             check.error])
+
+    path = BUILD / "issue8.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["label", "process", "temp_c", "y_start_pct", "y_min_pct",
+                         "y_final_pct", "held", "error"])
+        for case in study.brownout + study.guard_brownout:
+            writer.writerow([case.label, case.process, f"{case.temp:g}",
+                             _pct(case.values.get("y_start_pct")),
+                             _pct(case.values.get("y_min_pct")),
+                             _pct(case.values.get("y_final_pct")), int(case.held), case.error])
+
+
+def _pct(value):
+    return "" if value is None else f"{value:.1f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-doc", action="store_true", help="leave doc/levelup_study.rst alone")
+    args = parser.parse_args(argv)
+
+    if shutil.which("ngspice") is None:
+        raise SystemExit("ngspice not found on PATH")
+    study = run_study(log=lambda text: print(text, file=sys.stderr))
+    write_csv(study)
+    if not args.no_doc:
+        from dovetail.study.levelup_report import write_report
+        DOC.write_text(write_report(study))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,162 @@
+"""Parser and selection code of the levelup sizing study."""
+
+import pytest
+
+from dovetail.study import levelup
+from dovetail.study.levelup import (
+    Corner, Device, MeasureError, Point, Sizing, imbalance, parse_measures, select, worst_delay,
+)
+
+NAMES = ("delay_rise", "delay_fall", "y_high", "y_low")
+
+LOG = """
+  Measurements for Transient Analysis
+
+delay_rise          =  5.916597e-10 targ=  1.633310e-09 trig=  1.041650e-09
+delay_fall          =  6.806595e-10 targ=  1.172231e-08 trig=  1.104165e-08
+y_high              =  3.300000e+00
+y_low               =  6.799706e-10
+
+Total analysis time (seconds) = 1.2
+"""
+
+FAILED = """
+Error: measure  delay_fall  trig(TARG) : out of interval
+ .meas tran delay_fall trig v(a) val=0.6 fall=1 targ v(y) val=1.65 fall=1 failed!
+
+delay_rise          =  5.916597e-10 targ=  1.633310e-09 trig=  1.041650e-09
+y_high              =  3.300000e+00
+y_low               =  2.100000e+00
+"""
+
+CORNERS = [Corner("typ_27C", "tt", 1.2, 3.3, 27), Corner("slow_125C", "ss", 1.08, 3.0, 125)]
+CHECK = Corner("sf_m40C_0v9", "sf", 0.9, 3.6, -40)
+
+
+# parser
+
+def test_parse_measures_reads_values():
+    values = parse_measures(LOG, NAMES)
+    assert values["delay_rise"] == pytest.approx(5.916597e-10)
+    assert values["y_high"] == pytest.approx(3.3)
+
+
+def test_failed_measure_is_none():
+    values = parse_measures(FAILED, NAMES)
+    assert values["delay_fall"] is None
+    assert values["delay_rise"] == pytest.approx(5.916597e-10)
+
+
+def test_missing_measure_raises():
+    text = LOG.replace("y_low               =  6.799706e-10\n", "")
+    with pytest.raises(MeasureError, match="y_low"):
+        parse_measures(text, NAMES)
+
+
+def test_garbled_measure_raises():
+    text = LOG.replace("6.806595e-10", "6.80#6595e-10")
+    with pytest.raises(MeasureError, match="delay_fall"):
+        parse_measures(text, NAMES)
+
+
+def test_empty_log_raises():
+    with pytest.raises(MeasureError):
+        parse_measures("", NAMES)
+
+
+# worst case
+
+def test_worst_delay_either_edge():
+    assert worst_delay({"a": (1e-10, 2e-10)}, ["a"]) == 2e-10
+    assert worst_delay({"a": (2e-10, 1e-10)}, ["a"]) == 2e-10
+
+
+def test_worst_delay_either_corner():
+    assert worst_delay({"a": (1e-10, 1e-10), "b": (3e-10, 1e-10)}, ["a", "b"]) == 3e-10
+    assert worst_delay({"a": (3e-10, 1e-10), "b": (1e-10, 1e-10)}, ["a", "b"]) == 3e-10
+
+
+def test_worst_delay_missing_is_none():
+    assert worst_delay({"a": (1e-10, None)}, ["a"]) is None
+    assert worst_delay({"a": (1e-10, 1e-10)}, ["a", "b"]) is None
+
+
+def test_imbalance_sign():
+    assert imbalance(1.1, 0.9) == pytest.approx(0.2)
+    assert imbalance(0.9, 1.1) == pytest.approx(-0.2)
+
+
+# selection
+
+def point(label, delay, check_switches=True):
+    result = Point(None, label)
+    for corner in CORNERS:
+        result.delays[corner.name] = (delay, delay * 0.9)
+        result.levels[corner.name] = (corner.vddio, 0.0)
+    if check_switches:
+        result.delays[CHECK.name] = (5 * delay, 5 * delay)
+        result.levels[CHECK.name] = (CHECK.vddio, 0.0)
+    else:
+        result.delays[CHECK.name] = (None, None)
+        result.levels[CHECK.name] = (0.0, 0.0)
+    return result
+
+
+def test_select_fastest():
+    slow, fast = point("slow", 5e-10), point("fast", 3e-10)
+    assert select([slow, fast], CORNERS, CHECK) is fast
+    assert select([fast, slow], CORNERS, CHECK) is fast
+
+
+def test_select_skips_candidate_that_fails_to_switch():
+    slow, stuck = point("slow", 5e-10), point("stuck", 1e-10, check_switches=False)
+    assert select([stuck, slow], CORNERS, CHECK) is slow
+    assert select([slow, stuck], CORNERS, CHECK) is slow
+
+
+def test_unsettled_output_does_not_switch():
+    weak = point("weak", 1e-10)
+    weak.levels[CHECK.name] = (0.85 * CHECK.vddio, 0.0)
+    assert not weak.switches(CHECK)
+    assert select([weak], CORNERS, CHECK) is None
+
+
+def test_error_at_one_corner_does_not_switch():
+    broken = point("broken", 1e-10)
+    broken.errors["slow_125C"] = "measure delay_rise missing from the ngspice log"
+    assert select([broken, point("slow", 4e-10)], CORNERS, CHECK).label == "slow"
+
+
+# devices and decks
+
+def test_fingers_follow_the_bands():
+    hv = Device("leg", "hv", "n", "x", "an", "VSS", "VSS", 4.8)
+    assert (hv.fingers, hv.finger_width) == (2, 2.4)
+    lv = Device("in", "lv", "n", "an", "A", "VSS", "VSS", 4.8)
+    assert (lv.fingers, lv.finger_width) == (3, 1.6)
+    assert "ng=3" in lv.spice()
+    odd = Device("p", "hv", "p", "x", "xb", "VDDIO", "VDDIO", 0.3333)
+    assert odd.total_width == 0.335
+
+
+def test_every_width_on_the_grid():
+    for sizing in levelup.sweep():
+        for device in levelup.devices(sizing):
+            steps = device.finger_width / 0.005
+            assert abs(steps - round(steps)) < 1e-6
+            assert device.finger_width <= levelup.FINGER_MAX[device.flavour] + 1e-9
+
+
+def test_deck_title_first():
+    sizing = Sizing("stacked", 3.0, 0.6, 0.6)
+    deck = levelup.delay_deck(sizing.label, CORNERS[0])
+    assert deck[0].startswith("* ")
+    assert ".lib cornerMOShv.lib mos_tt" in deck
+    assert "set num_threads=1" in deck
+
+
+def test_wrong_kit_raises(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "cells"\nkit = "nokit"\n')
+    with pytest.raises(ValueError, match="nokit"):
+        levelup.load_corners(limits)
