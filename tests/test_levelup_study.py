@@ -160,3 +160,38 @@ def test_wrong_kit_raises(tmp_path):
     limits.write_text('kind = "cells"\nkit = "nokit"\n')
     with pytest.raises(ValueError, match="nokit"):
         levelup.load_corners(limits)
+
+
+# balance, power-up and supply loss
+
+def test_pick_balanced_prefers_the_limit_then_speed():
+    lopsided = point("lopsided", 2e-10)
+    lopsided.delays["typ_27C"] = (2e-10, 4e-10)
+    even, faster_even = point("even", 4e-10), point("faster_even", 3e-10)
+    picked = levelup.pick_balanced([lopsided, even, faster_even], CORNERS, CHECK, "typ_27C")
+    assert picked is faster_even
+    picked = levelup.pick_balanced([faster_even, even, lopsided], CORNERS, CHECK, "typ_27C")
+    assert picked is faster_even
+
+
+def test_pick_balanced_skips_a_stuck_variant():
+    stuck = point("stuck", 3e-10, check_switches=False)
+    lopsided = point("lopsided", 2e-10)
+    lopsided.delays["typ_27C"] = (2e-10, 4e-10)
+    assert levelup.pick_balanced([stuck, lopsided], CORNERS, CHECK, "typ_27C") is lopsided
+
+
+def test_powerup_needs_both_figures_low():
+    good = levelup.Check("a", "tt", 27, 1e-7, {"y_peak_pct": 0.1, "y_final_pct": 0.0})
+    glitch = levelup.Check("a", "tt", 27, 1e-7, {"y_peak_pct": 80.0, "y_final_pct": 0.0})
+    missing = levelup.Check("a", "tt", 27, 1e-7, {"y_peak_pct": 0.1, "y_final_pct": None})
+    assert good.passed and not glitch.passed and not missing.passed
+
+
+def test_brownout_held_and_full():
+    full = levelup.Brownout("a", "tt", 27, {"y_start_pct": 100, "y_min_pct": 95, "y_final_pct": 99})
+    sagging = levelup.Brownout("a", "tt", 27, {"y_start_pct": 100, "y_min_pct": 88, "y_final_pct": 88})
+    flipped = levelup.Brownout("a", "tt", 27, {"y_start_pct": 100, "y_min_pct": 2, "y_final_pct": 99})
+    assert full.held and full.full
+    assert sagging.held and not sagging.full
+    assert not flipped.held

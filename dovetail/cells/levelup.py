@@ -1,52 +1,55 @@
 """dovetail_levelup: cross-coupled converter from the 1.2 V to the 3.3 V domain."""
 
+from dovetail.cells import schematic
 from dovetail.pcells.canvas import Canvas
 
 NAME = "dovetail_levelup"
-
-# device sizes (um), shared with cells/dovetail_levelup.spice
-SIZES = {
-    "input_n": (1.00, 0.13),
-    "input_p": (2.00, 0.13),
-    "leg": (2.00, 0.45),
-    "cross": (0.50, 0.45),
-    "limit": (0.50, 0.45),
-    "out_n": (1.50, 0.45),
-    "out_p": (2.00, 0.45),
-}
+WIDTH = 16.0
+GAP = 0.50
 
 
-def draw(layout, sizes=SIZES):
-    canvas = Canvas(layout, NAME, 10.5)
+def fingers(device, count):
+    """Diffusion nets of a device folded into fingers around its drain."""
+    drain, _, source, _ = device.nodes
+    if count != device.m:
+        raise ValueError(f"{device.name} has m = {device.m}; the layout folds it into {count}")
+    nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
+    return nets
+
+
+def draw(layout):
+    devices = schematic.read(NAME)
+    canvas = Canvas(layout, NAME, WIDTH)
     canvas.furniture()
-    gap = 0.50
 
-    # input inverter, A to an
-    w, l = sizes["input_n"]
-    inverter = canvas.mos("lvn", 0.30, w, l, ["A"], ["VSS", "an"])
-    canvas.tie_to_supply(inverter)
-    w, l = sizes["input_p"]
-    canvas.tie_to_supply(canvas.mos("lvp", 0.30, w, l, ["A"], ["VDD", "an"]))
-    x = inverter.x0 + inverter.width + gap
+    def place(band, x, gates, diffusions, size):
+        device = canvas.mos(band, x, size.w, size.l, gates, diffusions)
+        canvas.tie_to_supply(device)
+        return device
 
-    # legs: x | A | VSS | an | xb
-    w, l = sizes["leg"]
-    legs = canvas.mos("hvn", x, w, l, ["A", "an"], ["x", "VSS", "xb"])
-    canvas.tie_to_supply(legs)
-    x = legs.x0 + legs.width + gap
+    # input inverter, A to an, two fingers
+    n, p = devices["XIN_N"], devices["XIN_P"]
+    inverter = place("lvn", 0.55, ["A"] * 2, fingers(n, 2), n)
+    place("lvp", 0.55, ["A"] * 2, fingers(p, 2), p)
+    x = inverter.x0 + inverter.width + GAP
 
-    # limiters and cross-coupled pair: x | xb | s1 | A | VDDIO | an | s2 | x | xb
-    w, l = sizes["cross"]
-    pair = canvas.mos("hvp", x, w, l, ["xb", "A", "an", "x"], ["x", None, "VDDIO", None, "xb"])
-    canvas.tie_to_supply(pair)
-    x = pair.x0 + pair.width + gap
+    # legs side by side: VSS | A | xb | A | VSS | an | x | an | VSS
+    leg_xb, leg_x = devices["XLEG_XB"], devices["XLEG_X"]
+    legs = place("hvn", x, ["A", "A", "an", "an"],
+                 fingers(leg_xb, 2) + fingers(leg_x, 2)[1:], leg_xb)
+    x = legs.x0 + legs.width + GAP
 
-    # output inverter on x
-    w, l = sizes["out_n"]
-    canvas.tie_to_supply(canvas.mos("hvn", x, w, l, ["x"], ["VSS", "Y"]))
-    w, l = sizes["out_p"]
-    output = canvas.mos("hvp", x, w, l, ["x"], ["VDDIO", "Y"])
-    canvas.tie_to_supply(output)
+    # series limiters and the cross-coupled pair, each its own Activ
+    for name in ("XSER_XB", "XCROSS_XB", "XSER_X", "XCROSS_X"):
+        device = devices[name]
+        drain, gate, source, _ = device.nodes
+        placed = place("hvp", x, [gate], [source, drain], device)
+        x = placed.x0 + placed.width + GAP
+
+    # output inverter on xb
+    n, p = devices["XOUT_N"], devices["XOUT_P"]
+    place("hvn", x, [n.nodes[1]], [n.nodes[2], n.nodes[0]], n)
+    output = place("hvp", x, [p.nodes[1]], [p.nodes[2], p.nodes[0]], p)
 
     # signal routing on Metal3 tracks
     a_pin = canvas.pin("A", 0.25, 11.0)
@@ -54,7 +57,9 @@ def draw(layout, sizes=SIZES):
     canvas.route("an", 10.5)
     canvas.route("x", 6.5)
     canvas.route("xb", 6.0)
-    y_pin = canvas.pin("Y", 10.25, 5.0)
+    canvas.route("sx", 9.0)
+    canvas.route("sxb", 9.5)
+    y_pin = canvas.pin("Y", WIDTH - 0.25, 5.0)
     canvas.route("Y", 5.0, extra=[y_pin])
     canvas.check()
     return canvas.cell

@@ -196,8 +196,12 @@ class Canvas:
             for k in range(count):
                 self.contact(x, snap(first + k * pitch))
             half = r.CONT / 2 + r.M1_ENDCAP
-            self.box("metal1", x - half, strip_low, x + half, strip_high, net)
-            device.terminals.append(Terminal(net, snap(x), snap((strip_low + strip_high) / 2), "sd"))
+            low, high = strip_low, strip_high
+            if high - low < 0.35 and net not in SUPPLY_NETS:
+                # a narrow device needs a longer strip to hold a Via1 (V1.c1) and to meet M1.d
+                low, high = (low, low + 0.35) if band in PMOS_BANDS else (high - 0.35, high)
+            self.box("metal1", x - half, low, x + half, high, net)
+            device.terminals.append(Terminal(net, snap(x), snap((low + high) / 2), "sd"))
 
         # gates, grouped by net into bars on the side away from the rail
         bar_above = band in NMOS_BANDS

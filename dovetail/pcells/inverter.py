@@ -4,7 +4,7 @@ import math
 
 from dovetail import slice as sl
 from dovetail.pcells import rules as r
-from dovetail.pcells.canvas import SUPPLY_NETS, Canvas, LayoutError, Mos, snap
+from dovetail.pcells.canvas import Canvas, LayoutError, Mos, snap
 
 DEFAULTS = {
     "lv": {"wn": 0.74, "wp": 1.12, "l": 0.13, "fingers": 1},
@@ -21,7 +21,6 @@ A_PIN_X = sl.ROUTE_OFFSET
 DEVICE_X = 0.30
 
 # least Metal1 pad on a drain column that carries a Via1 (V1.c1, M1.d)
-PAD_HEIGHT = 0.35
 
 
 # parameter checks shared by the primitives
@@ -67,24 +66,6 @@ def check_inverter(flavour, wn, wp, l, fingers):
     check_fingers("fingers", fingers)
 
 
-def pad_drains(canvas, device):
-    """Grows each signal column of a narrow device to hold its Via1, away from the gate bar."""
-    strip_low = sl.BANDS[device.band][0] + r.ACTIV_CONT_ENCLOSURE
-    strip_high = sl.BANDS[device.band][0] + device.w - r.ACTIV_CONT_ENCLOSURE
-    if strip_high - strip_low >= PAD_HEIGHT - 1e-9:
-        return
-    half = r.CONT / 2 + r.M1_ENDCAP
-    for terminal in device.terminals:
-        if terminal.kind != "sd" or terminal.net in SUPPLY_NETS:
-            continue
-        if device.pmos:
-            low, high = strip_low, strip_low + PAD_HEIGHT
-        else:
-            low, high = strip_high - PAD_HEIGHT, strip_high
-        canvas.box("metal1", terminal.x - half, low, terminal.x + half, high, terminal.net)
-        terminal.y = snap((low + high) / 2)
-
-
 def inverter_size(l, fingers):
     """Cell width and the x of the Y pin."""
     diffusions = ["VSS" if k % 2 == 0 else "Y" for k in range(fingers + 1)]
@@ -114,7 +95,6 @@ def draw_inverter(layout, name, flavour, wn, wp, l, fingers, cell=None):
         diffusions = [source if k % 2 == 0 else "Y" for k in range(fingers + 1)]
         device = canvas.mos(band, DEVICE_X, w, l, gates, diffusions)
         canvas.tie_to_supply(device)
-        pad_drains(canvas, device)
 
     # pins and routing
     a_pin = canvas.pin("A", A_PIN_X, A_TRACK)

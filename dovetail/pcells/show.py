@@ -58,11 +58,13 @@ PAIRS = [
 
 PAIR_SPACE = 3.0
 ROW_SPACE = 6.0
+PAIR_ROW_HEIGHT = 6.0
 
 
 def place(top, cell, x, y):
+    """Places a slice cell with its left edge at x and returns its width."""
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell.dbbox().width()
+    return sl.snap(cell.dbbox().right)
 
 
 def build(layout):
@@ -77,14 +79,15 @@ def build(layout):
 
     # row of inverters between taps, abutted on the slice
     edge_tap = pcell("tap", {})
-    x = 0.0
-    x += place(top, edge_tap, x, 0.0)
+    x = place(top, edge_tap, 0.0, 0.0)
     for parameters in INVERTERS:
-        inverter = pcell("inverter", parameters)
-        x += sl.snap(inverter.dbbox().right)
-        place(top, inverter, x - inverter.dbbox().right, 0.0)
-        place(top, edge_tap, x, 0.0)
-        x += edge_tap.dbbox().right
+        x += place(top, pcell("inverter", parameters), x, 0.0)
+        x += place(top, edge_tap, x, 0.0)
+
+    # the same row flipped above, sharing the VDD rail and the 1.2 V NWell
+    flipped = db.DCplxTrans(1.0, 0.0, True, 0.0, 2 * sl.HEIGHT)
+    for instance in list(top.each_inst()):
+        top.insert(db.DCellInstArray(instance.cell_index, flipped * instance.dcplx_trans))
 
     # taps alone, in a flipped row under the first so the two share the VSS rail
     x = 0.0
@@ -94,7 +97,7 @@ def build(layout):
         x += cell.dbbox().right + 2.0
 
     # stacked pairs
-    x, y = 0.0, -sl.HEIGHT - ROW_SPACE - 8.0
+    x, y = 0.0, -sl.HEIGHT - ROW_SPACE - PAIR_ROW_HEIGHT
     for parameters in PAIRS:
         cell = pcell("stacked_pair", parameters)
         box = cell.dbbox()

@@ -22,6 +22,8 @@ X0 = 0.70
 Y0 = 2.20
 
 GATE_SPACE = 0.25           # Gat.b1, uncontacted middle node
+STEP_SPACE = r.POLY_ACTIV_SPACE     # Activ step from the narrower gate (Gat.d)
+STEPPED_SPACE = 0.30        # the step is Act.c (0.23) from the wider gate
 MIXED_MIDDLE = 0.68         # TGO.c + TGO.d
 TGO_MARGIN = 0.45           # TGO.a, TGO.c, and room for pSD inside it
 PSD_MARGIN = 0.40           # pSD.i1
@@ -80,6 +82,8 @@ def pair_plan(flavour1, flavour2, w1, w2, l1, l2, fingers, middle_contact):
         else:
             contacted = diffusion["net"] is not None
             length = 2 * gap + r.CONT if contacted else GATE_SPACE
+            if diffusion["kind"] == "middle" and snap(w1) != snap(w2):
+                length = max(length, STEPPED_SPACE)
             if diffusion["kind"] == "middle" and mixed:
                 length = max(length, MIXED_MIDDLE)
             column = x + length / 2
@@ -116,13 +120,19 @@ def draw_stacked_pair(layout, name, flavour1="hv", flavour2="hv", type="pmos", w
     def region(x1, y1, x2, y2):
         return db.Region(db.DBox(x1, y1, x2, y2).to_itype(dbu))
 
-    # Activ, stepped at the middle node where the widths differ
+    # Activ, stepped beside the narrower gate where the widths differ
     activ = db.Region()
     for gate in gates:
-        before, after = gate["before"], gate["after"]
-        x1 = before["left"] if before["kind"] == "outer" else before["x"]
-        x2 = after["right"] if after["kind"] == "outer" else after["x"]
-        activ += region(x1, Y0, x2, Y0 + gate["w"])
+        activ += region(gate["left"], Y0, gate["right"], Y0 + gate["w"])
+    for index, diffusion in enumerate(diffusions):
+        activ += region(diffusion["left"], Y0, diffusion["right"], Y0 + diffusion["w"])
+        neighbours = gates[max(0, index - 1):index + 1]
+        if len(neighbours) == 2 and snap(neighbours[0]["w"]) != snap(neighbours[1]["w"]):
+            if neighbours[0]["w"] < neighbours[1]["w"]:
+                x1, x2 = neighbours[0]["right"] + STEP_SPACE, neighbours[1]["left"]
+            else:
+                x1, x2 = neighbours[0]["right"], neighbours[1]["left"] - STEP_SPACE
+            activ += region(x1, Y0, x2, Y0 + max(w1, w2))
     canvas.cell.shapes(canvas.layers["activ"]).insert(activ.merged())
 
     # gates with their bars, G1 above and G2 below

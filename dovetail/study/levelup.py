@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import os
+import pickle
 import re
 import shutil
 import subprocess
@@ -261,7 +262,7 @@ def instance(sizing):
 
 # decks
 
-instance_marker = "@DUT@"
+INSTANCE = "@DUT@"            # replaced by the cell instance in make_job
 
 
 def _header(title, corner, process=None, temp=None):
@@ -313,7 +314,7 @@ def delay_deck(label, corner):
         f"VDD VDD 0 {vdd:g}",
         f"VDDIO VDDIO 0 {vddio:g}",
         f"VA A 0 PWL(0 0 {rise:.9g} 0 {rise + EDGE:.9g} {vdd:g} {fall:.9g} {vdd:g} {fall + EDGE:.9g} 0)",
-        instance_marker,
+        INSTANCE,
         "",
     ]
     lines += _load()
@@ -344,7 +345,7 @@ def powerup_deck(label, process, temp, ramp):
         "VDD VDD 0 0",
         f"VDDIO VDDIO 0 PWL(0 0 {start:.9g} 0 {end:.9g} {POWERUP_VDDIO:g})",
         "VA A 0 0",
-        instance_marker,
+        INSTANCE,
         "",
     ]
     lines += _load()
@@ -362,7 +363,8 @@ def powerup_deck(label, process, temp, ramp):
 BROWNOUT_MEASURES = ("y_start_pct", "y_min_pct", "y_final_pct")
 BROWNOUT_DIP = 1.0
 BROWNOUT_RAMP = 10e-6
-HELD_LOWEST = 50.0           # % of VDDIO, while VDDIO is low
+BROWNOUT_HOLD = 5e-6
+HELD_LOWEST = 50.0           # % of VDDIO, a logic high for the taper
 
 
 def brownout_deck(label, process, temp):
@@ -371,7 +373,7 @@ def brownout_deck(label, process, temp):
     dip = (200e-9, 300e-9)
     back = dip[1] + 1e-6
     top = back + BROWNOUT_RAMP
-    stop = top + 1e-6
+    stop = top + BROWNOUT_HOLD
     corner = Corner("brownout", process, vdd, vddio, temp)
     lines = _header(f"dovetail_levelup issue 8 case 1, {label}, {process} {temp:g} C", corner)
     lines += [
@@ -380,7 +382,7 @@ def brownout_deck(label, process, temp):
         f"VA A 0 PWL(0 {vdd:g} {vdd_off[0]:.9g} {vdd:g} {vdd_off[1]:.9g} 0)",
         f"VDDIO VDDIO 0 PWL(0 {vddio:g} {dip[0]:.9g} {vddio:g} {dip[1]:.9g} {BROWNOUT_DIP:g} "
         f"{back:.9g} {BROWNOUT_DIP:g} {top:.9g} {vddio:g})",
-        instance_marker,
+        INSTANCE,
         "",
     ]
     lines += _load()
@@ -395,34 +397,31 @@ def brownout_deck(label, process, temp):
     return lines
 
 
-STATIC_MEASURES = ("i_vddio_high", "i_vddio_low", "i_vdd_high", "i_vdd_low")
+STATIC_MEASURES = ("i_vddio", "i_vdd")
 
 
-def static_deck(label, corner):
+def static_deck(label, corner, level):
     vdd, vddio = corner.vdd, corner.vddio
-    switch = 5e-9
-    stop = 10e-9
-    lines = _header(f"dovetail_levelup static current, {label}, {corner.name}", corner)
+    stop = 20e-9
+    state = "high" if level else "low"
+    lines = _header(f"dovetail_levelup static current, A {state}, {label}, {corner.name}", corner)
     lines += [
         "VSS VSS 0 0",
         f"VDD VDD 0 {vdd:g}",
         f"VDDIO VDDIO 0 {vddio:g}",
-        f"VA A 0 PWL(0 {vdd:g} {switch:.9g} {vdd:g} {switch + EDGE:.9g} 0)",
-        instance_marker,
+        f"VA A 0 {vdd if level else 0:g}",
+        INSTANCE,
         "",
     ]
     lines += _load()
     lines += [
         "",
-        "* supply currents flow into the + node, so a load draws a negative figure",
-        f".meas tran i_vddio_high FIND i(VDDIO) AT={switch - 0.5e-9:.9g}",
-        f".meas tran i_vddio_low FIND i(VDDIO) AT={stop - 0.5e-9:.9g}",
-        f".meas tran i_vdd_high FIND i(VDD) AT={switch - 0.5e-9:.9g}",
-        f".meas tran i_vdd_low FIND i(VDD) AT={stop - 0.5e-9:.9g}",
+        "* a source delivering current reads negative",
+        f".meas tran i_vddio FIND i(VDDIO) AT={stop - 1e-9:.9g}",
+        f".meas tran i_vdd FIND i(VDD) AT={stop - 1e-9:.9g}",
     ]
-    lines += _control(10e-12, stop)
+    lines += _control(100e-12, stop)
     return lines
-
 
 
 # measures
@@ -519,7 +518,7 @@ def run_jobs(jobs, workers=None):
 
 def make_job(run, deck_lines, sizing, measures, kit_text=None):
     dut = subckt(sizing) if sizing is not None else kit_text
-    deck = tuple(instance(sizing) if line == instance_marker else line for line in deck_lines)
+    deck = tuple(instance(sizing) if line == INSTANCE else line for line in deck_lines)
     return Job(run, deck, dut, measures)
 
 
@@ -635,24 +634,30 @@ def sweep():
 
 
 def balance_variants(sizing):
-    """Output inverters of the same total width (the load on xb) and P/N ratios from 0.75 to 2.5."""
-    total = sizing.out_n + sizing.out_p
+    """Wider output NMOS against the same output PMOS, with and without a weak x-side series PMOS.
+
+    The output PMOS keeps its width because its gate couples xb to VDDIO, which is what sets
+    the power-up state. The weak series PMOS on x only matters for the falling edge.
+    """
+    series = [0.0]
+    if sizing.family == "stacked":
+        series.append(snap(min(0.3, sizing.series)))
     variants = []
-    for ratio in (0.75, 1.0, 1.25, 1.5, 2.0, 2.5):
-        out_n = snap(total / (1 + ratio))
-        variants.append(replace(sizing, out_n=out_n, out_p=snap(total - out_n)))
+    for series_x in series:
+        for ratio in (0.5, 0.65, 0.8, 1.0, 1.25):
+            variants.append(replace(sizing, out_n=snap(sizing.out_p * ratio), series_x=series_x))
+
+    # the same total output width with a smaller PMOS, and a wider xb-side pull-up
+    total = sizing.out_n + sizing.out_p
+    variants.append(replace(sizing, out_n=snap(total / 2), out_p=snap(total / 2)))
+    for factor in (1.5, 2.0):
+        variants.append(replace(sizing, cross_xb=snap(sizing.cross * factor)))
     return variants
 
 
 def powerup_fixes(sizing):
-    """Power-up variants in order of cost: none, a wider xb-side PMOS, then a keeper."""
-    fixes = [sizing]
-    for factor in (1.5, 2.0):
-        fixes.append(replace(sizing, cross_xb=snap(sizing.cross * factor)))
-    for keeper in (0.3, 0.6):
-        fixes.append(replace(sizing, keeper=keeper))
-        fixes.append(replace(sizing, keeper=keeper, cross_xb=snap(sizing.cross * 1.5)))
-    return fixes
+    """Keepers that pull x low once xb is high, in order of size."""
+    return [replace(sizing, keeper=keeper) for keeper in (0.3, 0.6, 1.0)]
 
 
 @dataclass
@@ -688,7 +693,12 @@ class Brownout:
         lowest = self.values["y_min_pct"]
         if final is None or lowest is None:
             return False
-        return final >= 100 * (1 - SETTLE) and lowest >= HELD_LOWEST
+        return final >= HELD_LOWEST and lowest >= HELD_LOWEST
+
+    @property
+    def full(self):
+        final = self.values.get("y_final_pct")
+        return self.held and final >= 100 * (1 - SETTLE)
 
 
 def powerup(prefix, sizings, kit_text=None):
@@ -723,13 +733,21 @@ def brownout(prefix, sizings, kit_text=None):
 
 
 def static_current(prefix, sizing, corner):
-    label = sizing.label
-    job = make_job(f"{prefix}/{label}/{corner.name}", static_deck(label, corner), sizing,
-                   STATIC_MEASURES)
-    result = run_jobs([job])[job.run]
-    if result.error:
-        raise MeasureError(result.error)
-    return result.values
+    """Supply currents with A held high and low, keyed i_vddio_high and so on (A)."""
+    jobs = {}
+    for level, state in ((True, "high"), (False, "low")):
+        run = f"{prefix}/{sizing.label}/{corner.name}_a_{state}"
+        jobs[state] = make_job(run, static_deck(sizing.label, corner, level), sizing,
+                               STATIC_MEASURES)
+    results = run_jobs(list(jobs.values()))
+    values = {}
+    for state, job in jobs.items():
+        result = results[job.run]
+        if result.error:
+            raise MeasureError(result.error)
+        for name, value in result.values.items():
+            values[f"{name}_{state}"] = value
+    return values
 
 
 # study
@@ -771,27 +789,34 @@ def run_study(log=print):
     log(f"chosen: {study.chosen.label}")
 
     typ = corners[0].name
-    study.balanced = evaluate("balance", balance_variants(study.chosen.sizing), every)
-    final = pick_balanced(study.balanced, corners, check, typ)
+    variants = balance_variants(study.chosen.sizing)
+    study.balanced = evaluate("balance", variants, every)
+    checks = powerup("powerup", variants)
+    study.powerup_tries = [(sizing, [check_ for check_ in checks if check_.label == sizing.label])
+                           for sizing in variants]
+    starts = {sizing.label for sizing, tries in study.powerup_tries
+              if all(check_.passed for check_ in tries)}
+    final = pick_balanced([point for point in study.balanced if point.label in starts]
+                          or study.balanced, corners, check, typ)
     log(f"balanced: {final.label}")
 
-    for sizing in powerup_fixes(final.sizing):
-        checks = powerup("powerup", [sizing])
-        study.powerup_tries.append((sizing, checks))
-        if all(check_.passed for check_ in checks):
-            break
-    fixed = study.powerup_tries[-1][0]
-    if fixed != final.sizing:
-        final = evaluate("final", [fixed], every)[0]
-        study.final_stage = "final"
+    if final.label not in starts:
+        for sizing in powerup_fixes(final.sizing):
+            point = evaluate("final", [sizing], every)[0]
+            if not all(point.switches(corner) for corner in every):
+                continue
+            tries = powerup("powerup", [sizing])
+            study.powerup_tries.append((sizing, tries))
+            if all(check_.passed for check_ in tries):
+                final = point
+                study.final_stage = "final"
+                break
     study.final = final
     study.kit_powerup = powerup("powerup", [None], kit_text)
     log(f"final: {final.label}")
 
     study.brownout = brownout("issue8", [final.sizing])
     study.static = static_current("static", final.sizing, corners[0])
-    if all(case.held for case in study.brownout):
-        return study
 
     guarded = replace(final.sizing, guard=True)
     study.guard = evaluate("guard", [guarded], every)[0]
@@ -873,11 +898,20 @@ def _pct(value):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-doc", action="store_true", help="leave doc/levelup_study.rst alone")
+    parser.add_argument("--report-only", action="store_true",
+                        help="rewrite the CSV files and the page from the last run's results")
     args = parser.parse_args(argv)
 
-    if shutil.which("ngspice") is None:
-        raise SystemExit("ngspice not found on PATH")
-    study = run_study(log=lambda text: print(text, file=sys.stderr))
+    saved = BUILD / "study.pickle"
+    if args.report_only:
+        with open(saved, "rb") as handle:
+            study = pickle.load(handle)
+    else:
+        if shutil.which("ngspice") is None:
+            raise SystemExit("ngspice not found on PATH")
+        study = run_study(log=lambda text: print(text, file=sys.stderr))
+        with open(saved, "wb") as handle:
+            pickle.dump(study, handle)
     write_csv(study)
     if not args.no_doc:
         from dovetail.study.levelup_report import write_report

@@ -1,7 +1,7 @@
 """Text of doc/levelup_study.rst from a finished levelup study."""
 
 from dovetail.study.levelup import (
-    BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_RAMP, FAMILY_TITLE, FIX_CURRENT_LIMIT,
+    BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_HOLD, BROWNOUT_RAMP, FAMILY_TITLE, FIX_CURRENT_LIMIT,
     FIX_DELAY_LIMIT, HELD_LOWEST, LOAD_WN, LOAD_WP, LOW_VDD, POWERUP_RAMPS, SETTLE, WIRE,
     devices, imbalance, ps,
 )
@@ -22,7 +22,7 @@ def table(header, rows):
 
 
 def heading(text, mark):
-    return f"{text}\n{mark * len(text)}\n"
+    return f"\n{text}\n{mark * len(text)}\n"
 
 
 def pct(value):
@@ -153,33 +153,51 @@ series PMOS of the stacked pull-up lets us widen it without losing that corner.
 """)
 
     # balance
-    out.append(heading("Edge balance", "-"))
+    out.append(heading("Edge balance and power-up", "-"))
     out.append(f"""
-We then kept the total width of the output inverter (the load on xb) and varied its P/N ratio
-to bring the rise and fall delays at {typ} within about {BALANCE_LIMIT * 100:g} % of each
-other. The runs are in {FOLDER}/balance/<sizing>/<corner>/.
+The rising edge of Y only needs the leg on xb to win against the xb-side pull-up, while the
+falling edge waits for x to fall and then for the narrow cross-coupled PMOS to charge xb and
+the gates of the output inverter. The falling edge is therefore the slow one. We tried to
+bring the two within about {BALANCE_LIMIT * 100:g} % at {typ} with the variants below.
+
+Every variant also ran the power-up testbench (section Power-up), because the P/N ratio of
+the output inverter turned out to decide the power-up state. The gate of the output PMOS
+couples xb to VDDIO while VDDIO rises, and the gate of the output NMOS couples it to VSS.
+The study keeps the variants that switch at all eight corners and settle low in every
+power-up run. Among those it takes the fastest inside the limit, or failing that the best
+balanced one. The delay runs are in {FOLDER}/balance/<sizing>/<corner>/ and the power-up runs
+in {FOLDER}/powerup/<sizing>/.
 
 """)
+    tries = {sizing.label: checks for sizing, checks in study.powerup_tries}
     rows = []
     for point in study.balanced:
+        s = point.sizing
         rise, fall = point.delays.get(typ, (None, None))
         balance = "" if None in (rise, fall) else f"{imbalance(rise, fall) * 100:+.0f}"
-        every = all(point.switches(c) for c in corners + [check])
-        rows.append([f"{point.sizing.out_n:g}/{point.sizing.out_p:g}", ps(rise), ps(fall), balance,
-                     ps(point.worst(corners)) if every else "fails"])
-    out.append(table(["Out n/p (um)", f"{typ} rise (ps)", f"{typ} fall (ps)",
-                      "Rise against fall (%)", "Worst (ps)"], rows))
+        every = all(point.switches(c) for c in corners)
+        checks = tries.get(point.label, [])
+        rows.append([f"{s.out_n:g}/{s.out_p:g}", f"{s.series_x or s.series:g}",
+                     f"{s.cross_xb or s.cross:g}", ps(rise), ps(fall), balance,
+                     ps(point.worst(corners)) if every else "fails",
+                     "yes" if point.switches(check) else "no",
+                     f"{sum(c.passed for c in checks)} of {len(checks)}"])
+    out.append(table(["Out n/p (um)", "x series (um)", "xb cross (um)", f"{typ} rise (ps)",
+                      f"{typ} fall (ps)", "Rise against fall (%)", "Worst (ps)",
+                      f"{check.name}", "Power-up low"], rows))
     rise, fall = final.delays[typ]
     inside = abs(imbalance(rise, fall)) <= BALANCE_LIMIT
     out.append(f"""
-The study keeps {'the fastest variant inside the limit' if inside else 'the best balanced variant'},
-which gives {ps(rise)}/{ps(fall)} ps at {typ} ({imbalance(rise, fall) * 100:+.0f} %).
+The study keeps {final.label}, which gives {ps(rise)}/{ps(fall)} ps at {typ}
+({imbalance(rise, fall) * 100:+.0f} %).
 """)
     if not inside:
         out.append(f"""
-No ratio of the output inverter brings the two edges within {BALANCE_LIMIT * 100:g} %, because
-most of the difference sits in the slow charge of xb by the cross-coupled PMOS. The matching
-delay has separate rise and fall delays, so it can take up the rest.
+No variant that keeps both the {check.name} check and the power-up state brings the two
+edges within {BALANCE_LIMIT * 100:g} %. A wider output NMOS or a smaller output PMOS lets Y
+rise at power-up, and a wider xb-side pull-up loses the contention at {check.name}. The weak
+x-side series PMOS speeds up the falling edge a little and costs nothing elsewhere. The rest
+of the difference is left to the matching delay, which has separate rise and fall delays.
 """)
 
     # chosen design
@@ -234,7 +252,7 @@ At {check.name} our cell switches, and Y settles at {high:.2f} V and {low * 1e3:
         out.append(f"""
 The static supply current at {typ} is {amps(values['i_vddio_high'])} from VDDIO and
 {amps(values['i_vdd_high'])} from VDD with A high, and {amps(values['i_vddio_low'])} and
-{amps(values['i_vdd_low'])} with A low (run {FOLDER}/static/{final.label}/{typ}/).
+{amps(values['i_vdd_low'])} with A low (runs {FOLDER}/static/{final.label}/{typ}_a_high/ and _a_low/).
 """)
 
     # power-up
@@ -249,16 +267,19 @@ highest Y after VDDIO passed 1.5 V and the final Y, both in % of VDDIO. The runs
 {FOLDER}/powerup/<sizing>/<process>_<temperature>C_<ramp>ns/.
 
 """)
-    tries = study.powerup_tries
-    for sizing, checks in tries:
-        passed = all(check_.passed for check_ in checks)
-        out.append(f"Sizing {sizing.label} {'settles low in every run' if passed else 'fails'}.\n\n")
-    out.append(_powerup_table(tries[-1][1], study.kit_powerup))
-    if len(tries) == 1:
+    final_checks = next(checks for sizing, checks in study.powerup_tries
+                        if sizing.label == final.label)
+    out.append(_powerup_table(final_checks, study.kit_powerup))
+    if not final.sizing.keeper:
         out.append("""
-The chosen sizing needs no change for power-up. The gate of the large output PMOS couples xb
-to VDDIO while VDDIO rises, which pulls the pair towards xb high and Y low. The kit's
-sg13g2_LevelUp settles low in the same way.
+The final sizing needs no keeper. Its output PMOS couples xb to VDDIO and the weak x-side pull-up
+lets xb win, so Y stays low while VDDIO rises. The kit's sg13g2_LevelUp is shown beside it on
+the same testbench.
+""")
+    else:
+        out.append(f"""
+The final sizing carries a keeper, an sg13_hv_nmos of {final.sizing.keeper:g}/0.45 um from x
+to VSS gated by xb, which pulls x low once xb has risen.
 """)
 
     # issue 8
@@ -266,16 +287,27 @@ sg13g2_LevelUp settles low in the same way.
     out.append(f"""
 Both supplies start up with A = 1, so Y is high. VDD then falls to 0 V in 100 ns and A falls
 with it, which turns both legs off. VDDIO dips to {BROWNOUT_DIP:g} V and ramps back to 3.3 V
-over {ramp_text(BROWNOUT_RAMP)}. We ask whether the latch keeps its old state, which we take as
-a final Y of at least {100 * (1 - SETTLE):g} % of VDDIO with Y never below {HELD_LOWEST:g} %
-of VDDIO on the way. The runs are in {FOLDER}/issue8/<sizing>/<process>_<temperature>C/.
+over {ramp_text(BROWNOUT_RAMP)}. The run ends {BROWNOUT_HOLD * 1e6:g} us after VDDIO is back.
+We take the latch as having kept its state (Held) when Y never falls below {HELD_LOWEST:g} % of
+VDDIO, which is still a high for the taper, and also list whether Y ends within
+{SETTLE * 100:g} % of VDDIO. The runs are in {FOLDER}/issue8/<sizing>/<process>_<temperature>C/.
 
 """)
     out.append(_brownout_table(study.brownout))
     held = all(case.held for case in study.brownout)
-    out.append(f"""
-{'Y stays high at every point, so the latch keeps its state through the dip.' if held else 'Y does not stay high at every point.'}
+    full = all(case.full for case in study.brownout)
+    lowest = min(case.values["y_min_pct"] for case in study.brownout if case.values.get("y_min_pct") is not None)
+    if held and full:
+        out.append("\nY stays high at every point and returns to the rail, so the latch keeps its state.\n")
+    elif held:
+        out.append(f"""
+Y stays high at every point, never below {lowest:.1f} % of VDDIO, so the latch keeps its
+state. It does not return to the full rail at every point, because nothing drives xb low
+while both legs are off. The gate of the output PMOS couples xb up while VDDIO ramps back, and
+only leakage of the xb leg pulls it down again, so Y can end a few percent short of VDDIO.
 """)
+    else:
+        out.append("\nY does not stay high at every point, so the latch loses its state.\n")
     if study.guard is not None:
         out.append(_guard_text(study))
 
@@ -305,9 +337,9 @@ def _powerup_table(checks, kit_checks):
 def _brownout_table(cases):
     rows = [[case.process, f"{case.temp:g}", pct(case.values.get("y_start_pct")),
              pct(case.values.get("y_min_pct")), pct(case.values.get("y_final_pct")),
-             "yes" if case.held else "no"] for case in cases]
+             "yes" if case.held else "no", "yes" if case.full else "no"] for case in cases]
     return table(["Process", "Temp (C)", "Y before (%)", "Lowest Y (%)", "Final Y (%)",
-                  "Held"], rows)
+                  "Held", "At 90 %"], rows)
 
 
 def _guard_text(study):
@@ -318,9 +350,11 @@ def _guard_text(study):
     worst = study.final.worst(study.corners)
     guard_worst = study.guard.worst(study.corners)
     cost = None if guard_worst is None else guard_worst / worst - 1
+    base = study.static
     current = study.guard_static.get("i_vddio_high")
     current_low = study.guard_static.get("i_vddio_low")
-    static = max(abs(current or 0), abs(current_low or 0))
+    static = max(abs(current or 0) - abs(base.get("i_vddio_high") or 0),
+                 abs(current_low or 0) - abs(base.get("i_vddio_low") or 0))
     adopt = cost is not None and cost < FIX_DELAY_LIMIT and static < FIX_CURRENT_LIMIT
     held = all(case.held for case in study.guard_brownout)
     powerup_ok = all(check.passed for check in study.guard_powerup)
@@ -335,11 +369,14 @@ holds xb low, so Y is held high. The runs are in {{folder}}/guard/, {{folder}}/i
 """.replace("{folder}", FOLDER)
     text += _brownout_table(study.guard_brownout)
     text += f"""
-With the guard, Y {'stays high at every point' if held else 'still drops at some points'}.
+With the guard, Y {'stays high at every point' if held else 'still drops at some points'}
+{'and ends at the rail' if all(case.full for case in study.guard_brownout) else ''}.
 At {typ} its delays are {ps(guarded[0])}/{ps(guarded[1])} ps against {ps(ours[0])}/{ps(ours[1])} ps,
 the worst delay over the seven corners changes by {'' if cost is None else f'{cost * 100:+.1f} %'},
 and the static current from VDDIO at VDD = 1.2 V is {amps(current)} with A high and
-{amps(current_low)} with A low. Note that the guard acts whenever VDD is missing, so it also
+{amps(current_low)} with A low, up to {amps(static)} more than without the guard. The limits
+for taking it into the design are {FIX_DELAY_LIMIT * 100:g} % of delay and
+{FIX_CURRENT_LIMIT * 1e6:g} uA of static current at {typ}. Note that the guard acts whenever VDD is missing, so it also
 forces Y high during power-up, which
 {'still passes' if powerup_ok else 'then fails, because Y must settle low there'}.
 The guard is {'kept' if adopt and powerup_ok else 'not part of the chosen design'}.

@@ -1,0 +1,102 @@
+import klayout.db as db
+import pytest
+
+from dovetail.pcells import library, rules
+from dovetail.pcells.canvas import LayoutError
+from dovetail.pcells.inverter import draw_inverter
+from dovetail.pcells.stacked_pair import draw_stacked_pair
+from dovetail.pcells.tap import draw_tap
+
+
+@pytest.fixture
+def layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def inverter(layout, **changes):
+    parameters = {"flavour": "lv", "wn": 0.74, "wp": 1.12, "l": 0.13, "fingers": 1}
+    parameters.update(changes)
+    return draw_inverter(layout, f"inv{layout.cells()}", **parameters)
+
+
+def pair(layout, **changes):
+    return draw_stacked_pair(layout, f"pair{layout.cells()}", **changes)
+
+
+# parameter limits
+@pytest.mark.parametrize("changes, parameter", [
+    ({"wn": 0.295}, "wn"),
+    ({"wp": 0.295}, "wp"),
+    ({"wn": 0.302}, "wn"),
+    ({"l": 0.125}, "l"),
+    ({"flavour": "hv", "wn": 1.0, "wp": 2.0, "l": 0.445}, "l"),
+    ({"fingers": 0}, "fingers"),
+    ({"flavour": "mv"}, "flavour"),
+])
+def test_inverter_rejects(layout, changes, parameter):
+    with pytest.raises(LayoutError, match=rf"^{parameter} ="):
+        inverter(layout, **changes)
+
+
+@pytest.mark.parametrize("changes", [
+    {"wn": 0.30, "wp": 0.30},
+    {"l": 0.13},
+    {"flavour": "hv", "wn": 0.30, "wp": 0.30, "l": 0.45},
+])
+def test_inverter_accepts_limits(layout, changes):
+    assert inverter(layout, **changes).bbox().width() > 0
+
+
+@pytest.mark.parametrize("changes, parameter", [
+    ({"w1": 0.295}, "w1"),
+    ({"w2": 0.302}, "w2"),
+    ({"flavour1": "lv", "l1": 0.125}, "l1"),
+    ({"l2": 0.445}, "l2"),
+    ({"fingers": 0}, "fingers"),
+    ({"flavour2": "mv"}, "flavour2"),
+    ({"type": "bjt"}, "type"),
+])
+def test_stacked_pair_rejects(layout, changes, parameter):
+    with pytest.raises(LayoutError, match=rf"^{parameter} ="):
+        pair(layout, **changes)
+
+
+def test_stacked_pair_accepts_limits(layout):
+    cell = pair(layout, flavour1="lv", flavour2="hv", w1=0.30, w2=0.30, l1=0.13, l2=0.45,
+                middle_contact=True)
+    labels = {shape.text.string for shape in cell.shapes(layout.layer(8, 25)).each()}
+    assert labels == {"D", "G1", "G2", "S", "M", "B"}
+
+
+def test_tap_rejects(layout):
+    with pytest.raises(LayoutError, match="substrate"):
+        draw_tap(layout, "tap_none", False, False, False, 2.0)
+    with pytest.raises(LayoutError, match="^width ="):
+        draw_tap(layout, "tap_narrow", width=1.5)
+    with pytest.raises(LayoutError, match="^width ="):
+        draw_tap(layout, "tap_off_site", width=2.25)
+
+
+# the KLayout library
+@pytest.mark.parametrize("name, layers", [
+    ("inverter", ("activ", "gatpoly", "metal1", "metal2")),
+    ("stacked_pair", ("activ", "gatpoly", "metal1")),
+    ("tap", ("activ", "metal1")),
+])
+def test_library_defaults(layout, name, layers):
+    registered = library.register()
+    assert db.Library.library_by_name("dovetail") is registered
+    assert registered.layout().pcell_declaration(name) is not None
+
+    cell = layout.create_cell(name, "dovetail", {})
+    assert cell is not None
+    for layer in layers:
+        index = layout.layer(*rules.LAYERS[layer])
+        assert not cell.begin_shapes_rec(index).at_end(), f"{name} has nothing on {layer}"
+
+
+def test_library_unknown_pcell(layout):
+    library.register()
+    assert layout.create_cell("no_such_cell", "dovetail", {}) is None
