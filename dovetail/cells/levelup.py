@@ -1,11 +1,14 @@
 """dovetail_levelup: cross-coupled converter from the 1.2 V to the 3.3 V domain."""
 
+import math
+
 from dovetail.cells import schematic
-from dovetail.pcells.canvas import Canvas
+from dovetail.pcells.canvas import Canvas, snap
 
 NAME = "dovetail_levelup"
-WIDTH = 16.0
+WIDTH = 19.0
 GAP = 0.50
+GUARD_X = 2.25
 
 
 def fingers(device, count):
@@ -51,15 +54,33 @@ def draw(layout):
     place("hvn", x, [n.nodes[1]], [n.nodes[2], n.nodes[0]], n)
     output = place("hvp", x, [p.nodes[1]], [p.nodes[2], p.nodes[0]], p)
 
+    # VDD-missing guard: diode-biased detector over the legs, its pull-down and the hold device at the right end
+    chain = [devices[name] for name in ("XDIODE_1", "XDIODE_2", "XDET_P")]
+    place("hvp", GUARD_X, [d.nodes[1] for d in chain],
+          [chain[0].nodes[2]] + [d.nodes[0] for d in chain], chain[0])
+    y_pin_x = snap(math.ceil((output.terminals[1].x + 0.42 - 0.25) / 0.5) * 0.5 + 0.25)
+    x = y_pin_x + GAP
+    rail_x = None
+    for name in ("XDET_N", "XHOLD"):
+        device = devices[name]
+        drain, gate, source, _ = device.nodes
+        placed = place("hvn", x, [gate], [source, drain], device)
+        rail_x = rail_x or placed.terminals[-1].x
+        x = placed.x0 + placed.width + GAP
+
     # signal routing on Metal3 tracks
-    a_pin = canvas.pin("A", 0.25, 11.0)
-    canvas.route("A", 11.0, extra=[a_pin])
-    canvas.route("an", 10.5)
-    canvas.route("x", 6.5)
-    canvas.route("xb", 6.0)
+    a_pin = canvas.pin("A", 0.25, 1.0)
+    canvas.route("A", 1.0, extra=[a_pin])
+    canvas.route("an", 1.5)
+    canvas.route("x", 6.0)
+    canvas.route("xb", 6.5)
     canvas.route("sx", 9.0)
     canvas.route("sxb", 9.5)
-    y_pin = canvas.pin("Y", WIDTH - 0.25, 5.0)
+    canvas.route("n1", 8.5)
+    canvas.route("n2", 10.0)
+    canvas.route("miss", 11.5)
+    canvas.route("VDD", 12.0, rail_x=rail_x)
+    y_pin = canvas.pin("Y", y_pin_x, 5.0)
     canvas.route("Y", 5.0, extra=[y_pin])
     canvas.check()
     return canvas.cell

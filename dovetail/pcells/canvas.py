@@ -260,11 +260,21 @@ class Canvas:
             raise LayoutError(f"{net} is no supply")
 
     # signal routing
-    def route(self, net, track_y, extra=()):
-        """Joins every terminal of a net by Metal2 drops onto one Metal3 track."""
-        if net in SUPPLY_NETS:
-            raise LayoutError(f"{net} is a supply; use strap")
-        points = [(t.x, t.y) for device in self.devices for t in device.terminals if t.net == net]
+    def route(self, net, track_y, extra=(), rail_x=None):
+        """Joins every terminal of a net by Metal2 drops onto one Metal3 track.
+
+        Gates on VDD or VSS are joined the same way, with one more drop from the track
+        to the rail at rail_x.
+        """
+        rails = {"VDD": sl.HEIGHT, "VSS": 0.0}
+        if net in SUPPLY_NETS and (net not in rails or rail_x is None):
+            raise LayoutError(f"{net} is a supply; use strap, or give a gate on a rail its rail_x")
+        terminals = [t for device in self.devices for t in device.terminals if t.net == net]
+        if net in rails:
+            terminals = [t for t in terminals if t.kind == "gate"]
+        points = [(t.x, t.y) for t in terminals]
+        if net in rails:
+            points.append((rail_x, rails[net]))
         points += list(extra)
         if not points:
             raise LayoutError(f"net {net} has no terminal")
