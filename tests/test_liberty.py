@@ -157,3 +157,27 @@ def test_value_outside_the_table_is_refused():
 def test_ragged_table_is_refused():
     with pytest.raises(liberty.LibertyError):
         Table(SLEWS, LOADS, [[1.0, 2.0, 3.0], [1.0, 2.0]])
+
+
+def test_level_shifter_carries_its_ranges(tmp_path):
+    path = tmp_path / "dovetail_typ_27C.lib"
+    ranges = {"VDD": (1.08, 1.32), "VDDIO": (3.0, 3.6)}
+    liberty.write(path, TYPICAL, [levelup_view(), CellView("dovetail_tap", 7.56, kind="tap")],
+                  "build/extracted", ranges)
+    parsed = liberty.read(path)
+    levelup = parsed.child("cell", "dovetail_levelup")
+    assert levelup.attributes["is_level_shifter"] == "true"
+    assert levelup.attributes["level_shifter_type"] == "LH"
+    assert levelup.complex["input_voltage_range"] == [["1.08", "1.32"]]
+    assert levelup.complex["output_voltage_range"] == [["3", "3.6"]]
+    assert levelup.child("pin", "A").attributes["level_shifter_data_pin"] == "true"
+    assert "is_level_shifter" not in parsed.child("cell", "dovetail_tap").attributes
+
+
+def test_single_domain_cell_is_no_level_shifter(tmp_path):
+    inverter = levelup_view()
+    inverter.name = "dovetail_inv_lv"
+    inverter.pins[1].power = "VDD"
+    inverter.pins[1].function = "!A"
+    parsed = liberty.read(library(tmp_path, [inverter]))
+    assert "is_level_shifter" not in parsed.child("cell", "dovetail_inv_lv").attributes

@@ -47,6 +47,8 @@ def main(argv=None):
 
     cells = [catalog.cell(name) for name in options.cells]
     corners = bench.read_corners(options.limits)
+    ranges = {"VDD": (min(c.vdd for c in corners), max(c.vdd for c in corners)),
+              "VDDIO": (min(c.vddio for c in corners), max(c.vddio for c in corners))}
     if options.corners != ["all"]:
         known = {corner.name: corner for corner in corners}
         unknown = [name for name in options.corners if name not in known]
@@ -74,7 +76,7 @@ def main(argv=None):
         views = [run.assemble(cell, corner, groups.get((corner.name, cell.name), []),
                               areas[cell.name]) for cell in cells]
         path = out / f"dovetail_{corner.name}.lib"
-        liberty.write(path, corner, views, source)
+        liberty.write(path, corner, views, source, ranges)
         print(f"wrote {path}")
     print(f"done in {time.monotonic() - started:.1f} s")
     return 0
