@@ -52,3 +52,29 @@ The first plan was read by a design review that worked its cases through pre-lay
      - medium
      - Path delays are compared within 5%, the difference in skew is reported as a figure, and all tuning is done on the Magic netlist.
      - The skew study's extraction table and its test just past 5% (pending with the study).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. Each held for the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25
+
+   * - Case
+     - What fails
+     - What we did
+     - Covered by
+   * - 1
+     - The converter keeps an old Y = 1 state when VDD is lost while A is high, because both legs turn off and nothing decides the latch again. After VDDIO dips and comes back, Y stays at 100% of VDDIO, so the pad's pull-up stays on. The planned power-up bench starts from VDD already off and cannot see this.
+     - dovetail_levelup gained a guard powered from VDDIO. Two diode-connected 3.3 V PMOS bias a detector whose gate is on VDD, so it is off while VDD is up and draws nanoamps. With VDD gone, the detector raises a node that turns on a small NMOS on x, the pair flips and Y goes low. With the hold device opened, the extracted cell ends the brownout with Y at 99.997 to 100% of VDDIO at all seven corners (the faults check of ``signoff run signoff/dovetail.toml``).
+     - Row brownout_y (benches/levelup_brownout.sp) at every corner, with brownout_y_before showing that each run starts from Y high. The fault levelup_guard_open opens the hold device and must fail brownout_y.
+   * - 2
+     - A fixed matching delay cannot hold skew_rise and skew_fall to 50 ps at every corner (R3 measured -340 ps at slow_125C), and no release may ship while the pending list holds a row.
+     - Not built yet. The pull-down path must be held to the locked skew rows at every corner as they stand. A path that tracks the converter (a replica converter and 3.3 V stages stepping down into the 1.2 V taper) is the first candidate for it.
+     - The skew rows, with the taper buffers and the matching delay (pending).
+   * - 3
+     - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
+     - Not built yet. A lane's cell placement and internal routes must be fixed, and its extracted wire parasitics must be part of the skew bench, so the same skew rows judge the routed pre-driver.
+     - The skew bench and the routed block (pending).
