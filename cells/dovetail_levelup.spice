@@ -12,11 +12,11 @@ XCROSS_X x xb sx VDDIO sg13_hv_pmos w=0.60u l=0.45u
 XSER_XB sxb A VDDIO VDDIO sg13_hv_pmos w=2.40u l=0.45u
 XCROSS_XB xb x sxb VDDIO sg13_hv_pmos w=0.60u l=0.45u
 * VDD-missing guard: the diode-biased detector raises miss only while VDD is off, and the hold device then pulls x low
-XDIODE_1 n1 n1 VDDIO VDDIO sg13_hv_pmos w=0.30u l=1.00u
-XDIODE_2 n2 n2 n1 VDDIO sg13_hv_pmos w=0.30u l=1.00u
-XDET_P miss VDD n2 VDDIO sg13_hv_pmos w=0.30u l=1.00u
+XDIODE_1 n1 n1 VDDIO VDDIO sg13_hv_pmos w=0.60u l=0.45u
+XDIODE_2 n2 n2 n1 VDDIO sg13_hv_pmos w=0.60u l=0.45u
+XDET_P miss VDD n2 VDDIO sg13_hv_pmos w=0.60u l=0.45u
 XDET_N miss VDD VSS VSS sg13_hv_nmos w=1.00u l=0.45u
-XHOLD x miss VSS VSS sg13_hv_nmos w=0.50u l=0.45u
+XHOLD x miss VSS VSS sg13_hv_nmos w=1.00u l=0.45u
 * output inverter
 XOUT_N Y xb VSS VSS sg13_hv_nmos w=1.60u l=0.45u
 XOUT_P Y xb VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.45u

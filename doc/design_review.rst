@@ -68,7 +68,7 @@ A second reading of the plan and the specification found three more cases. Each 
      - Covered by
    * - 1
      - The converter keeps an old Y = 1 state when VDD is lost while A is high, because both legs turn off and nothing decides the latch again. After VDDIO dips and comes back, Y stays at 100% of VDDIO, so the pad's pull-up stays on. The planned power-up bench starts from VDD already off and cannot see this.
-     - dovetail_levelup gained a guard powered from VDDIO. Two diode-connected 3.3 V PMOS bias a detector whose gate is on VDD, so it is off while VDD is up and draws nanoamps. With VDD gone, the detector raises a node that turns on a small NMOS on x, the pair flips and Y goes low. With the hold device opened, the extracted cell ends the brownout with Y at 99.997 to 100% of VDDIO at all seven corners (the faults check of ``signoff run signoff/dovetail.toml``).
+     - dovetail_levelup gained a guard powered from VDDIO. Two diode-connected 3.3 V PMOS bias a detector whose gate is on VDD, so it is off while VDD is up and draws at most 106 nA from VDDIO (typ_125C, in the sizing study's static runs). With VDD gone, the detector raises a node that turns on a small NMOS on x, the pair flips and Y goes low. With the hold device opened, the extracted cell ends the brownout with Y at 99.997 to 100% of VDDIO at all seven corners (the faults check of ``signoff run signoff/dovetail.toml``).
      - Row brownout_y (benches/levelup_brownout.sp) at every corner, with brownout_y_before showing that each run starts from Y high. The fault levelup_guard_open opens the hold device and must fail brownout_y.
    * - 2
      - A fixed matching delay cannot hold skew_rise and skew_fall to 50 ps at every corner (R3 measured -340 ps at slow_125C), and no release may ship while the pending list holds a row.

@@ -108,7 +108,7 @@ def test_select_fastest():
     assert select([fast, slow], CORNERS, CHECK) is fast
 
 
-def test_select_skips_candidate_that_fails_to_switch():
+def test_select_passes_over_a_candidate_that_fails_to_switch():
     slow, stuck = point("slow", 5e-10), point("stuck", 1e-10, check_switches=False)
     assert select([stuck, slow], CORNERS, CHECK) is slow
     assert select([slow, stuck], CORNERS, CHECK) is slow
@@ -174,7 +174,7 @@ def test_pick_balanced_prefers_the_limit_then_speed():
     assert picked is faster_even
 
 
-def test_pick_balanced_skips_a_stuck_variant():
+def test_pick_balanced_passes_over_a_stuck_variant():
     stuck = point("stuck", 3e-10, check_switches=False)
     lopsided = point("lopsided", 2e-10)
     lopsided.delays["typ_27C"] = (2e-10, 4e-10)
@@ -188,10 +188,49 @@ def test_powerup_needs_both_figures_low():
     assert good.passed and not glitch.passed and not missing.passed
 
 
-def test_brownout_held_and_full():
-    full = levelup.Brownout("a", "tt", 27, {"y_start_pct": 100, "y_min_pct": 95, "y_final_pct": 99})
-    sagging = levelup.Brownout("a", "tt", 27, {"y_start_pct": 100, "y_min_pct": 88, "y_final_pct": 88})
-    flipped = levelup.Brownout("a", "tt", 27, {"y_start_pct": 100, "y_min_pct": 2, "y_final_pct": 99})
-    assert full.held and full.full
-    assert sagging.held and not sagging.full
-    assert not flipped.held
+def brownout(highest, final=0.0, start=100.0):
+    return levelup.Brownout("a", "tt", 27, {"y_start_pct": start, "y_max_pct": highest,
+                                            "y_final_pct": final})
+
+
+def test_brownout_needs_y_low_once_vddio_is_back():
+    assert brownout(9.9).passed
+    assert not brownout(10.1).passed
+    assert not brownout(0.0, final=10.1).passed
+    assert not brownout(None).passed
+    assert not brownout(0.0, final=None).passed
+
+
+def test_brownout_that_never_started_high_fails():
+    assert not brownout(0.0, start=None).passed
+    assert not brownout(0.0, start=5.0).passed
+    failed_run = levelup.Brownout("a", "tt", 27, {}, "measure y_max_pct missing")
+    assert not failed_run.passed
+
+
+def test_brownout_deck_window_and_step():
+    deck = levelup.brownout_deck("a", "tt", 27)
+    analysis = next(line for line in deck if line.startswith(".tran"))
+    assert analysis.split()[3:] == ["0", "1e-08"]
+    window = next(line for line in deck if line.startswith(".meas tran y_max_pct"))
+    start = float(window.split("FROM=")[1].split()[0])
+    # VDDIO ramps from 1 V at 1.3 us to 3.3 V at 11.3 us
+    assert start == pytest.approx(1.3e-6 + 10e-6 * 0.5 / 2.3)
+
+
+def test_guard_matches_the_committed_cell():
+    cell = levelup.REPO / "cells" / "dovetail_levelup.spice"
+    committed = {}
+    for line in cell.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith(("XDIODE", "XDET", "XHOLD")):
+            sizes = dict(field.split("=") for field in fields[6:])
+            committed[fields[0].upper()] = (fields[1:5], fields[5], float(sizes["w"][:-1]),
+                                            float(sizes["l"][:-1]))
+    ours = {f"X{device.name}".upper(): ([device.drain, device.gate, device.source, device.bulk],
+                                        device.model, device.total_width, device.gate_length)
+            for device in levelup.guard_devices()}
+    assert ours == committed
+    sizing = Sizing("stacked", 4.8, 0.6, 2.4, guard=True)
+    hold = next(device for device in levelup.devices(sizing) if device.name == "hold")
+    assert (hold.drain, hold.gate) == ("x", "miss")

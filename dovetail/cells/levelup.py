@@ -8,7 +8,6 @@ from dovetail.pcells.canvas import Canvas, snap
 NAME = "dovetail_levelup"
 WIDTH = 19.0
 GAP = 0.50
-GUARD_X = 2.25
 
 
 def fingers(device, count):
@@ -56,7 +55,8 @@ def draw(layout):
 
     # VDD-missing guard: diode-biased detector over the legs, its pull-down and the hold device at the right end
     chain = [devices[name] for name in ("XDIODE_1", "XDIODE_2", "XDET_P")]
-    place("hvp", GUARD_X, [d.nodes[1] for d in chain],
+    # aligned with the legs so the drop from xb passes between two of its gate contacts
+    place("hvp", legs.x0, [d.nodes[1] for d in chain],
           [chain[0].nodes[2]] + [d.nodes[0] for d in chain], chain[0])
     y_pin_x = snap(math.ceil((output.terminals[1].x + 0.42 - 0.25) / 0.5) * 0.5 + 0.25)
     x = y_pin_x + GAP

@@ -161,7 +161,7 @@ class Sizing:
     cross_xb: float = 0.0     # xb-side cross-coupled PMOS when it differs from the x side
     series_x: float = 0.0     # x-side series PMOS when it differs from the xb side
     keeper: float = 0.0       # NMOS pulling x low while xb is high
-    guard: bool = False       # pull xb low while VDD is missing
+    guard: bool = False       # VDD-missing guard, pulls x low while VDD is off
 
     @property
     def label(self):
@@ -182,10 +182,23 @@ class Sizing:
         return "_".join(parts).replace(".", "p")
 
 
-# devices of the VDD-missing guard: a ratioed 3.3 V inverter from VDD drives a hold NMOS on xb
-GUARD_DETECT_N = 1.0
-GUARD_DETECT_P = (0.15, 8.0)
-GUARD_HOLD_N = 0.5
+# VDD-missing guard (width, length in um), as in the committed cell
+GUARD_DIODE = (0.6, 0.45)
+GUARD_DETECT_P = (0.6, 0.45)
+GUARD_DETECT_N = (1.0, 0.45)
+GUARD_HOLD = (1.0, 0.45)
+
+
+def guard_devices():
+    # The two diodes drop the source of det_p to about VDDIO minus two thresholds,
+    # so that VDD on its gate turns it off.
+    return [
+        pmos("diode_1", "hv", "n1", "n1", "VDDIO", *GUARD_DIODE),
+        pmos("diode_2", "hv", "n2", "n2", "n1", *GUARD_DIODE),
+        pmos("det_p", "hv", "miss", "VDD", "n2", *GUARD_DETECT_P),
+        nmos("det_n", "hv", "miss", "VDD", "VSS", *GUARD_DETECT_N),
+        nmos("hold", "hv", "x", "miss", "VSS", *GUARD_HOLD),
+    ]
 
 
 def devices(sizing):
@@ -225,11 +238,7 @@ def devices(sizing):
     if s.keeper:
         cells.append(nmos("keep_x", "hv", "x", "xb", "VSS", s.keeper))
     if s.guard:
-        cells += [
-            nmos("det_n", "hv", "vddmiss", "VDD", "VSS", GUARD_DETECT_N),
-            pmos("det_p", "hv", "vddmiss", "VSS", "VDDIO", *GUARD_DETECT_P),
-            nmos("hold_xb", "hv", "xb", "vddmiss", "VSS", GUARD_HOLD_N),
-        ]
+        cells += guard_devices()
 
     cells += [
         nmos("out_n", "hv", "Y", "xb", "VSS", s.out_n),
@@ -287,10 +296,13 @@ def _load():
     ]
 
 
-def _control(tstep, tstop):
+def _control(tstep, tstop, tmax=None):
+    analysis = f".tran {tstep:.9g} {tstop:.9g}"
+    if tmax:
+        analysis += f" 0 {tmax:.9g}"
     return [
         "",
-        f".tran {tstep:.9g} {tstop:.9g}",
+        analysis,
         "",
         ".control",
         "set num_threads=1",
@@ -360,22 +372,29 @@ def powerup_deck(label, process, temp, ramp):
     return lines
 
 
-BROWNOUT_MEASURES = ("y_start_pct", "y_min_pct", "y_final_pct")
+BROWNOUT_MEASURES = ("y_start_pct", "y_max_pct", "y_final_pct", "vddio_at_low")
+BROWNOUT_VDD, BROWNOUT_VDDIO = 1.2, 3.3
+BROWNOUT_VDD_OFF = (50e-9, 150e-9)   # VDD and A fall
+BROWNOUT_FALL = (200e-9, 300e-9)     # VDDIO falls to the dip
 BROWNOUT_DIP = 1.0
+BROWNOUT_LOW = 1.0e-6        # time VDDIO spends at the dip
 BROWNOUT_RAMP = 10e-6
 BROWNOUT_HOLD = 5e-6
-HELD_LOWEST = 50.0           # % of VDDIO, a logic high for the taper
+BROWNOUT_RETURN = 1.5        # VDDIO from which Y must be low (V)
+BROWNOUT_START = 90.0        # Y before VDD is lost, lowest % of VDDIO for a valid case
+BROWNOUT_MAX_STEP = 10e-9
 
 
 def brownout_deck(label, process, temp):
-    vdd, vddio = 1.2, 3.3
-    vdd_off = (50e-9, 150e-9)
-    dip = (200e-9, 300e-9)
-    back = dip[1] + 1e-6
+    vdd, vddio = BROWNOUT_VDD, BROWNOUT_VDDIO
+    vdd_off = BROWNOUT_VDD_OFF
+    dip = BROWNOUT_FALL
+    back = dip[1] + BROWNOUT_LOW
     top = back + BROWNOUT_RAMP
     stop = top + BROWNOUT_HOLD
+    returned = back + BROWNOUT_RAMP * (BROWNOUT_RETURN - BROWNOUT_DIP) / (vddio - BROWNOUT_DIP)
     corner = Corner("brownout", process, vdd, vddio, temp)
-    lines = _header(f"dovetail_levelup issue 8 case 1, {label}, {process} {temp:g} C", corner)
+    lines = _header(f"dovetail_levelup supply loss with A high, {label}, {process} {temp:g} C", corner)
     lines += [
         "VSS VSS 0 0",
         f"VDD VDD 0 PWL(0 {vdd:g} {vdd_off[0]:.9g} {vdd:g} {vdd_off[1]:.9g} 0)",
@@ -389,11 +408,17 @@ def brownout_deck(label, process, temp):
     lines += [
         "Bratio ratio 0 V=100*v(Y)/max(v(VDDIO),0.1)",
         "",
+        "* Y in % of VDDIO, before VDD is lost and once VDDIO is back above 1.5 V",
         f".meas tran y_start_pct FIND v(ratio) AT={vdd_off[0]:.9g}",
-        f".meas tran y_min_pct MIN v(ratio) FROM={vdd_off[0]:.9g} TO={stop:.9g}",
+        f".meas tran y_max_pct MAX v(ratio) FROM={returned:.9g} TO={stop:.9g}",
         f".meas tran y_final_pct FIND v(ratio) AT={stop - 1e-9:.9g}",
+        "* VDDIO when Y last fell through 10 %, failed if it never did",
+        f".meas tran vddio_at_low FIND v(VDDIO) WHEN v(ratio)={100 * SETTLE:g} FALL=LAST",
     ]
-    lines += _control(1e-9, stop)
+
+    # Cap the time step in these long runs. Without it ngspice can stop with
+    # "timestep too small" at node an around the edge of A.
+    lines += _control(2e-9, stop, BROWNOUT_MAX_STEP)
     return lines
 
 
@@ -686,19 +711,20 @@ class Brownout:
     error: str = ""
 
     @property
-    def held(self):
-        if self.error:
-            return False
-        final = self.values["y_final_pct"]
-        lowest = self.values["y_min_pct"]
-        if final is None or lowest is None:
-            return False
-        return final >= HELD_LOWEST and lowest >= HELD_LOWEST
+    def started_high(self):
+        start = self.values.get("y_start_pct")
+        return not self.error and start is not None and start >= BROWNOUT_START
 
     @property
-    def full(self):
+    def passed(self):
+        """Y at most 10 % of VDDIO from VDDIO back above 1.5 V to the end of the run."""
+        if not self.started_high:
+            return False
+        highest = self.values.get("y_max_pct")
         final = self.values.get("y_final_pct")
-        return self.held and final >= 100 * (1 - SETTLE)
+        if highest is None or final is None:
+            return False
+        return highest <= 100 * SETTLE and final <= 100 * SETTLE
 
 
 def powerup(prefix, sizings, kit_text=None):
@@ -732,21 +758,22 @@ def brownout(prefix, sizings, kit_text=None):
             for label, process, temp, run in keys]
 
 
-def static_current(prefix, sizing, corner):
-    """Supply currents with A held high and low, keyed i_vddio_high and so on (A)."""
+def static_current(prefix, sizing, corners):
+    """Supply currents per corner with A held high and low, keyed i_vddio_high and so on (A)."""
     jobs = {}
-    for level, state in ((True, "high"), (False, "low")):
-        run = f"{prefix}/{sizing.label}/{corner.name}_a_{state}"
-        jobs[state] = make_job(run, static_deck(sizing.label, corner, level), sizing,
-                               STATIC_MEASURES)
+    for corner in corners:
+        for level, state in ((True, "high"), (False, "low")):
+            run = f"{prefix}/{sizing.label}/{corner.name}_a_{state}"
+            jobs[corner.name, state] = make_job(run, static_deck(sizing.label, corner, level),
+                                                sizing, STATIC_MEASURES)
     results = run_jobs(list(jobs.values()))
-    values = {}
-    for state, job in jobs.items():
+    values = {corner.name: {} for corner in corners}
+    for (name, state), job in jobs.items():
         result = results[job.run]
         if result.error:
-            raise MeasureError(result.error)
-        for name, value in result.values.items():
-            values[f"{name}_{state}"] = value
+            raise MeasureError(f"{job.run}: {result.error}")
+        for measure, value in result.values.items():
+            values[name][f"{measure}_{state}"] = value
     return values
 
 
@@ -765,11 +792,13 @@ class Study:
     powerup_tries: list = field(default_factory=list)     # (sizing, [Check])
     kit_powerup: list = field(default_factory=list)
     brownout: list = field(default_factory=list)
-    guard: Point = None
-    guard_brownout: list = field(default_factory=list)
-    guard_powerup: list = field(default_factory=list)
-    static: dict = field(default_factory=dict)
-    guard_static: dict = field(default_factory=dict)
+    static: dict = field(default_factory=dict)            # corner -> currents
+
+    # the chosen design, the final sizing with the VDD-missing guard
+    guarded: Point = None
+    guarded_brownout: list = field(default_factory=list)
+    guarded_powerup: list = field(default_factory=list)
+    guarded_static: dict = field(default_factory=dict)
 
 
 def run_study(log=print):
@@ -816,13 +845,14 @@ def run_study(log=print):
     log(f"final: {final.label}")
 
     study.brownout = brownout("issue8", [final.sizing])
-    study.static = static_current("static", final.sizing, corners[0])
+    study.static = static_current("static", final.sizing, corners)
 
     guarded = replace(final.sizing, guard=True)
-    study.guard = evaluate("guard", [guarded], every)[0]
-    study.guard_brownout = brownout("issue8", [guarded])
-    study.guard_powerup = powerup("powerup", [guarded])
-    study.guard_static = static_current("static", guarded, corners[0])
+    study.guarded = evaluate("guard", [guarded], every)[0]
+    study.guarded_brownout = brownout("issue8", [guarded])
+    study.guarded_powerup = powerup("powerup", [guarded])
+    study.guarded_static = static_current("static", guarded, corners)
+    log(f"guarded: {guarded.label}")
     return study
 
 
@@ -856,7 +886,7 @@ def write_csv(study):
         rows = [("sweep", point) for point in study.points]
         rows += [("kit", study.kit)]
         rows += [("balance", point) for point in study.balanced]
-        rows += [("final", study.final), ("guard", study.guard)]
+        rows += [("final", study.final), ("guard", study.guarded)]
         for stage, point in rows:
             for corner in every:
                 rise, fall = point.delays.get(corner.name, (None, None))
@@ -872,7 +902,7 @@ def write_csv(study):
         writer.writerow(["label", "process", "temp_c", "ramp_ns", "y_peak_pct", "y_final_pct",
                          "passed", "error"])
         checks = [check for _, tries in study.powerup_tries for check in tries]
-        checks += study.kit_powerup + study.guard_powerup
+        checks += study.kit_powerup + study.guarded_powerup
         for check in checks:
             writer.writerow([check.label, check.process, f"{check.temp:g}",
                              f"{check.ramp * 1e9:g}", _pct(check.values.get("y_peak_pct")),
@@ -882,17 +912,34 @@ def write_csv(study):
     path = BUILD / "issue8.csv"
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["label", "process", "temp_c", "y_start_pct", "y_min_pct",
-                         "y_final_pct", "held", "error"])
-        for case in study.brownout + study.guard_brownout:
+        writer.writerow(["label", "process", "temp_c", "y_start_pct", "y_max_pct",
+                         "y_final_pct", "vddio_at_low_v", "passed", "error"])
+        for case in study.brownout + study.guarded_brownout:
+            fell = case.values.get("vddio_at_low")
             writer.writerow([case.label, case.process, f"{case.temp:g}",
                              _pct(case.values.get("y_start_pct")),
-                             _pct(case.values.get("y_min_pct")),
-                             _pct(case.values.get("y_final_pct")), int(case.held), case.error])
+                             _pct(case.values.get("y_max_pct")),
+                             _pct(case.values.get("y_final_pct")),
+                             "" if fell is None else f"{fell:.2f}", int(case.passed), case.error])
+
+    path = BUILD / "static.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["label", "corner", "i_vddio_high_na", "i_vdd_high_na", "i_vddio_low_na",
+                         "i_vdd_low_na"])
+        for point, static in ((study.final, study.static), (study.guarded, study.guarded_static)):
+            for name, values in static.items():
+                writer.writerow([point.label, name] + [
+                    _nanoamps(values.get(key))
+                    for key in ("i_vddio_high", "i_vdd_high", "i_vddio_low", "i_vdd_low")])
 
 
 def _pct(value):
-    return "" if value is None else f"{value:.1f}"
+    return "" if value is None else f"{round(value, 1) + 0.0:.1f}"
+
+
+def _nanoamps(value):
+    return "" if value is None else f"{abs(value) * 1e9:.2f}"
 
 
 def main(argv=None):

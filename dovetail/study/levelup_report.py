@@ -1,9 +1,14 @@
 """Text of doc/levelup_study.rst from a finished levelup study."""
 
+import re
+import textwrap
+
 from dovetail.study.levelup import (
-    BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_HOLD, BROWNOUT_RAMP, FAMILY_TITLE, FIX_CURRENT_LIMIT,
-    FIX_DELAY_LIMIT, HELD_LOWEST, LOAD_WN, LOAD_WP, LOW_VDD, POWERUP_RAMPS, SETTLE, WIRE,
-    devices, imbalance, ps,
+    BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_FALL, BROWNOUT_HOLD, BROWNOUT_LOW, BROWNOUT_MAX_STEP,
+    BROWNOUT_RAMP, BROWNOUT_RETURN, BROWNOUT_START, BROWNOUT_VDD, BROWNOUT_VDD_OFF,
+    BROWNOUT_VDDIO, FAMILY_TITLE,
+    FIX_CURRENT_LIMIT, FIX_DELAY_LIMIT, LOAD_WN, LOAD_WP, LOW_VDD, POWERUP_RAMPS, SETTLE, WIRE,
+    devices, guard_devices, imbalance, ps,
 )
 
 COMMAND = ".venv/bin/python -m dovetail.study.levelup"
@@ -25,14 +30,34 @@ def heading(text, mark):
     return f"\n{text}\n{mark * len(text)}\n"
 
 
+UNIT = re.compile(r"(\d) (%|ps|ns|us|mV|V|nA|uA|um|fF|C)(?=[\s.,)]|$)")
+
+
+def prose(text):
+    """Refill each paragraph of plain text to the page width, keeping numbers on their units."""
+    paragraphs = [UNIT.sub("\\1\0\\2", " ".join(block.split()))
+                  for block in text.strip().split("\n\n")]
+    filled = [textwrap.fill(block, 96, break_on_hyphens=False, break_long_words=False)
+              for block in paragraphs]
+    return "\n" + "\n\n".join(filled).replace("\0", " ") + "\n\n"
+
+
 def pct(value):
-    return "none" if value is None else f"{value:.1f}"
+    return "none" if value is None else f"{round(value, 1) + 0.0:.1f}"
 
 
 def amps(value):
     if value is None:
         return "none"
     return f"{abs(value) * 1e9:.1f} nA"
+
+
+def nanoamps(value):
+    return "none" if value is None else f"{abs(value) * 1e9:.2f}"
+
+
+def percent(fraction):
+    return f"{fraction * 100:+.0f}"
 
 
 def ramp_text(ramp):
@@ -43,21 +68,27 @@ def write_report(study):
     corners = study.corners
     check = study.check
     final = study.final
+    guarded = study.guarded
     typ = corners[0].name
     out = []
 
     out.append(heading("Sizing study of dovetail_levelup", "="))
-    out.append(f"""
+    out.append(prose("""
 dovetail_levelup turns the 0 to VDD data signal A into Y, a copy of it that swings 0 to VDDIO.
-The cell contains a 1.2 V inverter that makes an (the complement of A), two pull-down legs,
-a cross-coupled pair of 3.3 V PMOS on the nodes x and xb, and a 3.3 V output inverter from xb
-to Y, as the kit's own sg13g2_LevelUp does. A high A pulls xb low and Y goes high. A low A
-turns on the leg on x, the pair flips and Y goes low.
+The cell contains a 1.2 V inverter that makes an (the complement of A), two pull-down legs, a
+cross-coupled pair of 3.3 V PMOS on the nodes x and xb, and a 3.3 V output inverter from xb to
+Y, as the kit's own sg13g2_LevelUp does. A high A pulls xb low and Y goes high. A low A turns on
+the leg on x, the pair flips and Y goes low. A small guard pulls x low whenever VDD is off, so
+that Y is low and the pad's pull-up stays off after the core supply has been lost.
+
+This page is the pre-layout study that sized the cell. We chose the stacked pull-up described
+below and added the guard to it.
 
 We compared three ways of building the legs and the pull-up, as the dovetail-delay architecture
 asks in its section Converter, and as finding R2 of the Design review of the first architecture
 asks for the contention corner.
-
+"""))
+    out.append("""\
 .. list-table::
    :header-rows: 1
 
@@ -76,13 +107,15 @@ asks for the contention corner.
      - as the kit-style pair
      - each cross-coupled PMOS under a series sg13_hv_pmos (nodes sx and sxb) gated by the
        input of its own side, so the side being pulled down has a weaker pull-up to fight
-
-Every 3.3 V device has L = 0.45 um and every 1.2 V device L = 0.13 um. The input inverter
-grows with the legs (wn = 0.4 of the leg width, at least 0.5 um, and wp = 2 wn).
 """)
+    out.append(prose("""
+Every 3.3 V device of the converter has L = 0.45 um and every 1.2 V device L = 0.13 um. The
+input inverter grows with the legs (wn = 0.4 of the leg width, at least 0.5 um, and wp = 2 wn).
+"""))
 
+    # testbench
     out.append(heading("Testbench", "-"))
-    out.append(f"""
+    out.append(prose(f"""
 Y drives one 3.3 V inverter with wn = {LOAD_WN:g} um, wp = {LOAD_WP:g} um and l = 0.45 um,
 which stands in for the first stage of the 3.3 V taper buffer, plus {WIRE * 1e15:g} fF of wire.
 A is an ideal 0 to VDD source with a 50 ps ramp (20 to 80 %). It rises at 1 ns and falls 10 ns
@@ -92,36 +125,33 @@ both edges. Y is taken as switched when it has settled within {SETTLE * 100:g} %
 
 Each cell ran at the seven corners of the library (below) and at one extra corner,
 {check.name}, which is sf_m40C with VDD lowered to {LOW_VDD:g} V.
-
-""")
+"""))
     out.append(table(["Corner", "Process", "VDD (V)", "VDDIO (V)", "Temperature (C)"],
                      [[c.name, c.process, f"{c.vdd:g}", f"{c.vddio:g}", f"{c.temp:g}"]
                       for c in corners + [check]]))
-
-    out.append(f"""
+    out.append(prose("""
 The whole study is one command, run from the top of the work tree with ngspice 45 on PATH and
 PDK_ROOT set::
-
-    {COMMAND}
-
+"""))
+    out.append(f"    {COMMAND}\n")
+    out.append(prose(f"""
 It writes one folder per ngspice run under {FOLDER}/, each with its deck (deck.sp), the cell
 (dut.sp), a copy of the kit's .spiceinit and the ngspice log. Every ngspice run uses one
 thread, and the runs go through a process pool with one worker per core. The command also
-writes the CSV summaries {FOLDER}/delays.csv, {FOLDER}/powerup.csv and {FOLDER}/issue8.csv and
-the text of this page. Each table below names the folder of its runs. The study has no random
+writes the summaries delays.csv, powerup.csv, issue8.csv and static.csv in {FOLDER}/ and the
+text of this page, and every table below names the folder of its runs. With --report-only it
+rebuilds the summaries and the page from the results of the last run. The study has no random
 element, so a second run gives the same figures.
-
-""")
+"""))
 
     # sweep
     out.append(heading("Sweep", "-"))
-    out.append(f"""
-The sweep covers {len(study.points)} sizings. Widths are in um. The table gives the worst
-delay over both edges and the seven corners, the two delays at {typ}, and whether Y switches
-at {check.name}. The runs are in {FOLDER}/sweep/<sizing>/<corner>/ and the kit's cell in
+    out.append(prose(f"""
+The sweep covers {len(study.points)} sizings. Widths are in um. The table gives the worst delay
+over both edges and the seven corners, the two delays at {typ}, and whether Y switches at
+{check.name}. The runs are in {FOLDER}/sweep/<sizing>/<corner>/ and those of the kit's cell in
 {FOLDER}/kit/sg13g2_LevelUp/<corner>/.
-
-""")
+"""))
     rows = []
     for point in study.points + [study.kit]:
         s = point.sizing
@@ -142,39 +172,36 @@ at {check.name}. The runs are in {FOLDER}/sweep/<sizing>/<corner>/ and the kit's
                       f"Switches at {check.name}"], rows))
 
     chosen = study.chosen
-    out.append(f"""
-The chosen sizing is the one with the smallest worst delay among those that switch at all
-eight corners, {chosen.label} ({FAMILY_TITLE[chosen.sizing.family]}), with a worst delay of
+    out.append(prose(f"""
+The sweep picks the sizing with the smallest worst delay among those that switch at all eight
+corners, {chosen.label} ({FAMILY_TITLE[chosen.sizing.family]}), with a worst delay of
 {ps(chosen.worst(corners))} ps. Note that a slow Y at the contention corner mostly comes from
-the weak PMOS charging xb, which carries the gate of the output inverter. A wider
-cross-coupled PMOS charges xb faster but makes the contention at {check.name} harder, and the
-series PMOS of the stacked pull-up lets us widen it without losing that corner.
-
-""")
+the weak PMOS charging xb, which carries the gate of the output inverter. A wider cross-coupled
+PMOS charges xb faster but makes the contention at {check.name} harder, and the series PMOS of
+the stacked pull-up lets us widen it without losing that corner.
+"""))
 
     # balance
     out.append(heading("Edge balance and power-up", "-"))
-    out.append(f"""
+    out.append(prose(f"""
 The rising edge of Y only needs the leg on xb to win against the xb-side pull-up, while the
-falling edge waits for x to fall and then for the narrow cross-coupled PMOS to charge xb and
-the gates of the output inverter. The falling edge is therefore the slow one. We tried to
-bring the two within about {BALANCE_LIMIT * 100:g} % at {typ} with the variants below.
+falling edge waits for x to fall and then for the narrow cross-coupled PMOS to charge xb and the
+gates of the output inverter. The falling edge is therefore the slow one. We tried to bring the
+two within {BALANCE_LIMIT * 100:g} % of each other at {typ} with the variants below.
 
-Every variant also ran the power-up testbench (section Power-up), because the P/N ratio of
-the output inverter turned out to decide the power-up state. The gate of the output PMOS
-couples xb to VDDIO while VDDIO rises, and the gate of the output NMOS couples it to VSS.
-The study keeps the variants that switch at all eight corners and settle low in every
-power-up run. Among those it takes the fastest inside the limit, or failing that the best
-balanced one. The delay runs are in {FOLDER}/balance/<sizing>/<corner>/ and the power-up runs
-in {FOLDER}/powerup/<sizing>/.
-
-""")
+Every variant also ran the power-up testbench (section Power-up), because the P/N ratio of the
+output inverter turned out to decide the power-up state. The gate of the output PMOS couples xb
+to VDDIO while VDDIO rises, and the gate of the output NMOS couples it to VSS. The study keeps
+the variants that switch at all eight corners and settle low in every power-up run. Among those
+it takes the fastest inside the limit, or failing that the best balanced one. The delay runs are
+in {FOLDER}/balance/<sizing>/<corner>/ and the power-up runs in {FOLDER}/powerup/<sizing>/.
+"""))
     tries = {sizing.label: checks for sizing, checks in study.powerup_tries}
     rows = []
     for point in study.balanced:
         s = point.sizing
         rise, fall = point.delays.get(typ, (None, None))
-        balance = "" if None in (rise, fall) else f"{imbalance(rise, fall) * 100:+.0f}"
+        balance = "" if None in (rise, fall) else percent(imbalance(rise, fall))
         every = all(point.switches(c) for c in corners)
         checks = tries.get(point.label, [])
         rows.append([f"{s.out_n:g}/{s.out_p:g}", f"{s.series_x or s.series:g}",
@@ -186,30 +213,40 @@ in {FOLDER}/powerup/<sizing>/.
                       f"{typ} fall (ps)", "Rise against fall (%)", "Worst (ps)",
                       f"{check.name}", "Power-up low"], rows))
     rise, fall = final.delays[typ]
-    inside = abs(imbalance(rise, fall)) <= BALANCE_LIMIT
-    out.append(f"""
+    out.append(prose(f"""
 The study keeps {final.label}, which gives {ps(rise)}/{ps(fall)} ps at {typ}
-({imbalance(rise, fall) * 100:+.0f} %).
-""")
-    if not inside:
-        out.append(f"""
-No variant that keeps both the {check.name} check and the power-up state brings the two
-edges within {BALANCE_LIMIT * 100:g} %. A wider output NMOS or a smaller output PMOS lets Y
-rise at power-up, and a wider xb-side pull-up loses the contention at {check.name}. The weak
-x-side series PMOS speeds up the falling edge a little and costs nothing elsewhere. The rest
-of the difference is left to the matching delay, which has separate rise and fall delays.
-""")
+({percent(imbalance(rise, fall))} %).
+"""))
+    if abs(imbalance(rise, fall)) > BALANCE_LIMIT:
+        guarded_rise, guarded_fall = guarded.delays.get(typ, (None, None))
+        with_guard = ""
+        if None not in (guarded_rise, guarded_fall):
+            balance = percent(imbalance(guarded_rise, guarded_fall))
+            with_guard = (f" With the guard it differs by {balance} %"
+                          f" ({ps(guarded_rise)}/{ps(guarded_fall)} ps).")
+        out.append(prose(f"""
+No variant that keeps both the {check.name} check and the power-up state brings the two edges
+within {BALANCE_LIMIT * 100:g} %. A wider output NMOS or a smaller output PMOS lets Y rise at
+power-up, and a wider xb-side pull-up loses the contention at {check.name}. The weak x-side
+series PMOS speeds up the falling edge a little and costs nothing elsewhere.
+
+The edge balance at {typ} is therefore not within {BALANCE_LIMIT * 100:g} %. The rise differs
+from the fall by {percent(imbalance(rise, fall))} % for this sizing.{with_guard} This remains an
+open item, and until it is closed the matching delay, which has separate rise and fall delays,
+has to take up the difference.
+"""))
 
     # chosen design
-    out.append("\n" + heading("Chosen design", "-"))
-    out.append(f"""
-The final sizing is {final.label}. Widths are total widths, and a device wider than one
-finger of its band (2.3 um for 1.2 V, 2.4 um for 3.3 V devices) is split into equal fingers
-on the 0.005 um grid. The pins are A, Y, VDD, VDDIO and VSS.
-
-""")
+    out.append(heading("Chosen design", "-"))
+    out.append(prose(f"""
+The chosen design is the stacked pull-up at the final sizing {final.label} with the VDD-missing
+guard added ({guarded.label}). Widths are total widths, and in the study a device wider than
+2.3 um (1.2 V) or 2.4 um (3.3 V) is split into equal fingers on the 0.005 um grid. The cell's
+schematic, cells/dovetail_levelup.spice, folds the devices to fit the bands of the slice, so its
+1.2 V input NMOS has two fingers of 0.96 um. The pins are A, Y, VDD, VDDIO and VSS.
+"""))
     rows = []
-    for device in devices(final.sizing):
+    for device in devices(guarded.sizing):
         rows.append([f"X{device.name}", device.model, f"{device.total_width:g}",
                      f"{device.gate_length:g}", str(device.fingers),
                      f"{device.drain} {device.gate} {device.source} {device.bulk}"])
@@ -217,168 +254,285 @@ on the 0.005 um grid. The pins are A, Y, VDD, VDDIO and VSS.
                       "Drain, gate, source, bulk"], rows))
     out.append("\nThe same in SPICE form::\n\n")
     out.append("    .subckt dovetail_levelup A Y VDD VDDIO VSS\n")
-    for device in devices(final.sizing):
+    for device in devices(guarded.sizing):
         out.append(f"    {device.spice()}\n")
-    out.append("    .ends dovetail_levelup\n\n")
+    out.append("    .ends dovetail_levelup\n")
 
-    stage = study.final_stage
-    out.append(f"""Its delays at every corner are set beside those of the kit's sg13g2_LevelUp on the same load.
-The runs are in {FOLDER}/{stage}/{final.label}/<corner>/ and
-{FOLDER}/kit/sg13g2_LevelUp/<corner>/.
+    names = [f"X{device.name}" for device in guard_devices()]
+    out.append(prose(f"""
+The guard is the five devices from {names[0]} to {names[-1]}. The two diode-connected 3.3 V
+PMOS ({names[0]} and {names[1]}) hold the source of the detector PMOS {names[2]} about two
+thresholds below VDDIO, so a gate at VDD (1.08 to 1.32 V) keeps it off and {names[3]} holds the
+node miss low. When VDD is off, {names[2]} turns on and miss rises, so {names[4]} pulls x low,
+the pair flips and Y goes low. While VDD is up the guard only adds the gate and drain of
+{names[4]} to x and a leakage current from VDDIO.
+"""))
 
-""")
+    out.append(prose(f"""
+The delays at every corner are set beside those of the same sizing without the guard and those
+of the kit's sg13g2_LevelUp on the same load. The runs are in
+{FOLDER}/guard/{guarded.label}/<corner>/, {FOLDER}/{study.final_stage}/{final.label}/<corner>/
+and {FOLDER}/kit/sg13g2_LevelUp/<corner>/.
+"""))
     rows = []
     for corner in corners + [check]:
-        ours = final.delays.get(corner.name, (None, None))
+        ours = guarded.delays.get(corner.name, (None, None))
+        bare = final.delays.get(corner.name, (None, None))
         kit = study.kit.delays.get(corner.name, (None, None))
         ratio = ""
-        if None not in ours and None not in kit and study.kit.switches(corner):
+        if None not in ours and None not in kit and study.kit.switches(corner) \
+                and guarded.switches(corner):
             ratio = f"{ours[0] / kit[0]:.2f}/{ours[1] / kit[1]:.2f}"
-        rows.append([corner.name,
-                     ps(ours[0]) if final.switches(corner) else "fails",
-                     ps(ours[1]) if final.switches(corner) else "fails",
-                     ps(kit[0]) if study.kit.switches(corner) else "fails",
-                     ps(kit[1]) if study.kit.switches(corner) else "fails", ratio])
-    out.append(table(["Corner", "Rise (ps)", "Fall (ps)", "Kit rise (ps)", "Kit fall (ps)",
-                      "Ours/kit"], rows))
-    high, low = final.levels[check.name]
-    out.append(f"""
-At {check.name} our cell switches, and Y settles at {high:.2f} V and {low * 1e3:.1f} mV
-(VDDIO = {check.vddio:g} V). The kit's sg13g2_LevelUp
-{'switches' if study.kit.switches(check) else 'does not switch'} there.
-""")
-    if study.static:
-        values = study.static
-        out.append(f"""
-The static supply current at {typ} is {amps(values['i_vddio_high'])} from VDDIO and
-{amps(values['i_vdd_high'])} from VDD with A high, and {amps(values['i_vddio_low'])} and
-{amps(values['i_vdd_low'])} with A low (runs {FOLDER}/static/{final.label}/{typ}_a_high/ and _a_low/).
-""")
+        rows.append([corner.name]
+                    + _pair(guarded, corner, ours) + _pair(final, corner, bare)
+                    + _pair(study.kit, corner, kit) + [ratio])
+    out.append(table(["Corner", "Rise (ps)", "Fall (ps)", "Unguarded rise (ps)",
+                      "Unguarded fall (ps)", "Kit rise (ps)", "Kit fall (ps)", "Ours/kit"], rows))
+    out.append(_low_vdd_text(study))
+    out.append(_static_text(study))
+    out.append(_cost_text(study))
 
     # power-up
-    out.append("\n" + heading("Power-up", "-"))
-    out.append(f"""
-With VDD held at 0 V, A is 0 and both legs are off, so the pair settles by its own imbalance.
+    out.append(heading("Power-up", "-"))
+    out.append(prose(f"""
+With VDD held at 0 V, A is 0 and both legs are off. Without the guard the pair settles by its
+own imbalance, and with it the hold device pulls x low once VDDIO is high enough to raise miss.
 The testbench holds VDD and A at 0 V and ramps VDDIO from 0 to 3.3 V in
 {ramp_text(POWERUP_RAMPS[0])} and in {ramp_text(POWERUP_RAMPS[1])}. Y must stay within
 {SETTLE * 100:g} % of VDDIO once VDDIO has passed 1.5 V and at the end of the run, so that PU
 (after the inverting taper) is high and the pad's pull-up stays off. The figures are the
 highest Y after VDDIO passed 1.5 V and the final Y, both in % of VDDIO. The runs are in
-{FOLDER}/powerup/<sizing>/<process>_<temperature>C_<ramp>ns/.
-
-""")
+{FOLDER}/powerup/<sizing>/<process>_<temperature>C_<ramp>ns/ for the chosen design
+({guarded.label}), the sizing without the guard ({final.label}) and the kit's cell
+(sg13g2_LevelUp).
+"""))
     final_checks = next(checks for sizing, checks in study.powerup_tries
                         if sizing.label == final.label)
-    out.append(_powerup_table(final_checks, study.kit_powerup))
-    if not final.sizing.keeper:
-        out.append("""
-The final sizing needs no keeper. Its output PMOS couples xb to VDDIO and the weak x-side pull-up
-lets xb win, so Y stays low while VDDIO rises. The kit's sg13g2_LevelUp is shown beside it on
-the same testbench.
-""")
-    else:
-        out.append(f"""
-The final sizing carries a keeper, an sg13_hv_nmos of {final.sizing.keeper:g}/0.45 um from x
-to VSS gated by xb, which pulls x low once xb has risen.
-""")
+    out.append(_powerup_table(study.guarded_powerup, final_checks, study.kit_powerup))
+    out.append(_powerup_text(study, final_checks))
 
-    # issue 8
-    out.append("\n" + heading("Supply loss with A high (issue 8, case 1)", "-"))
-    out.append(f"""
-Both supplies start up with A = 1, so Y is high. VDD then falls to 0 V in 100 ns and A falls
-with it, which turns both legs off. VDDIO dips to {BROWNOUT_DIP:g} V and ramps back to 3.3 V
-over {ramp_text(BROWNOUT_RAMP)}. The run ends {BROWNOUT_HOLD * 1e6:g} us after VDDIO is back.
-We take the latch as having kept its state (Held) when Y never falls below {HELD_LOWEST:g} % of
-VDDIO, which is still a high for the taper, and also list whether Y ends within
-{SETTLE * 100:g} % of VDDIO. The runs are in {FOLDER}/issue8/<sizing>/<process>_<temperature>C/.
+    # second review, case 1
+    out.append(heading("Supply loss with A high (second review, case 1)", "-"))
+    returned = BROWNOUT_RETURN
+    gap = BROWNOUT_FALL[0] - BROWNOUT_VDD_OFF[1]
+    out.append(prose(f"""
+The case starts with both supplies up ({BROWNOUT_VDD:g} V and {BROWNOUT_VDDIO:g} V) and
+A = 1, so Y is high. PU, after the inverting taper, is low, and the pad's pull-up is on. VDD
+then falls to 0 V in {ramp_text(BROWNOUT_VDD_OFF[1] - BROWNOUT_VDD_OFF[0])} and A falls with
+it, which turns both legs off. {ramp_text(gap)} after VDD has reached 0 V, VDDIO falls to
+{BROWNOUT_DIP:g} V in {ramp_text(BROWNOUT_FALL[1] - BROWNOUT_FALL[0])}, stays there for
+{ramp_text(BROWNOUT_LOW)} and ramps back to {BROWNOUT_VDDIO:g} V over
+{ramp_text(BROWNOUT_RAMP)}. The run ends {ramp_text(BROWNOUT_HOLD)} after VDDIO is back.
 
-""")
+If the latch keeps its old state, Y stays high and the pull-up stays on, which is the failure.
+Y must be at most {SETTLE * 100:g} % of VDDIO from the moment VDDIO is back above
+{returned:g} V to the end of the run, so that PU is high and the pull-up is off. The tables
+give Y just before VDD falls, the highest Y in that window and the final Y, all in % of VDDIO,
+and the VDDIO at which Y last fell through {SETTLE * 100:g} %. A run in which Y does not start above {BROWNOUT_START:g} % fails as well, because it would not
+test the case. The runs are in {FOLDER}/issue8/<sizing>/<process>_<temperature>C/ and cap the
+time step at {BROWNOUT_MAX_STEP * 1e9:g} ns, to avoid a "timestep too small" stop around the
+edge of A.
+
+Without the guard ({final.label}):
+"""))
     out.append(_brownout_table(study.brownout))
-    held = all(case.held for case in study.brownout)
-    full = all(case.full for case in study.brownout)
-    lowest = min(case.values["y_min_pct"] for case in study.brownout if case.values.get("y_min_pct") is not None)
-    if held and full:
-        out.append("\nY stays high at every point and returns to the rail, so the latch keeps its state.\n")
-    elif held:
-        out.append(f"""
-Y stays high at every point, never below {lowest:.1f} % of VDDIO, so the latch keeps its
-state. It does not return to the full rail at every point, because nothing drives xb low
-while both legs are off. The gate of the output PMOS couples xb up while VDDIO ramps back, and
-only leakage of the xb leg pulls it down again, so Y can end a few percent short of VDDIO.
-""")
-    else:
-        out.append("\nY does not stay high at every point, so the latch loses its state.\n")
-    if study.guard is not None:
-        out.append(_guard_text(study))
+    out.append(prose(f"With the guard ({guarded.label}):"))
+    out.append(_brownout_table(study.guarded_brownout))
+    out.append(_brownout_text(study))
 
-    out.append("\n" + heading("Limits of this study", "-"))
-    out.append("""
+    out.append(heading("Limits of this study", "-"))
+    out.append(prose("""
 Every figure is pre-layout, so extraction will add delay. A is an ideal source, so the input
-capacitance of the cell does not show in its delay. It loads the driver of D instead.
+capacitance of the cell does not show in its delay. It adds to the load of whatever drives A.
 The study tried a few dozen sizings, not an optimum, and one output load.
+"""))
+    return re.sub(r"\n{3,}", "\n\n", "".join(out)).strip() + "\n"
+
+
+def _pair(point, corner, delays):
+    if not point.switches(corner):
+        return ["fails", "fails"]
+    return [ps(delays[0]), ps(delays[1])]
+
+
+def _low_vdd_text(study):
+    check = study.check
+    guarded = study.guarded
+    bare = study.final.delays.get(check.name, (None, None))
+    kit_text = "switches" if study.kit.switches(check) else "does not switch"
+    if not guarded.switches(check):
+        reason = guarded.errors.get(check.name, "Y does not settle")
+        return prose(f"""
+At {check.name} the chosen design does not switch ({reason}). The kit's sg13g2_LevelUp
+{kit_text} there.
 """)
-    return "".join(out)
+    rise, fall = guarded.delays[check.name]
+    high, low = guarded.levels[check.name]
+    return prose(f"""
+At {check.name} the chosen design switches, with a rise of {ps(rise)} ps and a fall of
+{ps(fall)} ps ({ps(bare[0])} ps and {ps(bare[1])} ps without the guard). Y settles at
+{high:.2f} V and {low * 1e3:.1f} mV (VDDIO = {check.vddio:g} V). The kit's sg13g2_LevelUp
+{kit_text} there. The runs are in {FOLDER}/guard/{guarded.label}/{check.name}/ and
+{FOLDER}/{study.final_stage}/{study.final.label}/{check.name}/.
+""")
 
 
-def _powerup_table(checks, kit_checks):
+def _static_text(study):
+    guarded = study.guarded
+    text = prose(f"""
+The static supply currents at the seven corners come from runs that hold A high or low at the
+corner's supplies and read both currents after 20 ns. The runs are in
+{FOLDER}/static/{guarded.label}/<corner>_a_high/ and _a_low/, and those without the guard in
+{FOLDER}/static/{study.final.label}/.
+""")
+    rows = []
+    for corner in study.corners:
+        ours = study.guarded_static.get(corner.name, {})
+        bare = study.static.get(corner.name, {})
+        rows.append([corner.name, nanoamps(ours.get("i_vddio_high")),
+                     nanoamps(ours.get("i_vddio_low")), nanoamps(ours.get("i_vdd_high")),
+                     nanoamps(ours.get("i_vdd_low")), nanoamps(bare.get("i_vddio_high")),
+                     nanoamps(bare.get("i_vddio_low"))])
+    text += table(["Corner", "VDDIO, A high (nA)", "VDDIO, A low (nA)", "VDD, A high (nA)",
+                   "VDD, A low (nA)", "Unguarded VDDIO, A high (nA)",
+                   "Unguarded VDDIO, A low (nA)"], rows)
+    return text
+
+
+def guard_cost(study):
+    """Worst-delay change over the seven corners and largest extra VDDIO current of the guard."""
+    worst = study.final.worst(study.corners)
+    guarded_worst = study.guarded.worst(study.corners)
+    delay = None if None in (worst, guarded_worst) else guarded_worst / worst - 1
+    current = None
+    for corner in study.corners:
+        ours = study.guarded_static.get(corner.name, {})
+        bare = study.static.get(corner.name, {})
+        for key in ("i_vddio_high", "i_vddio_low"):
+            if ours.get(key) is None or bare.get(key) is None:
+                return delay, None
+            extra = abs(ours[key]) - abs(bare[key])
+            current = extra if current is None else max(current, extra)
+    return delay, current
+
+
+def _cost_text(study):
+    typ = study.corners[0].name
+    ours = study.guarded.delays.get(typ, (None, None))
+    bare = study.final.delays.get(typ, (None, None))
+    delay, current = guard_cost(study)
+    highest = max((abs(values.get(key) or 0) for values in study.guarded_static.values()
+                   for key in ("i_vddio_high", "i_vddio_low")), default=None)
+    inside = delay is not None and current is not None \
+        and delay <= FIX_DELAY_LIMIT and current <= FIX_CURRENT_LIMIT
+    delay_text = "cannot be given, because a delay is missing" if delay is None \
+        else f"changes by {delay * 100:+.1f} %"
+    current_text = "cannot be given, because a current is missing" if current is None \
+        else f"is at most {amps(current)}"
+    verdict = ("Both are inside the budget we set for the guard" if inside
+               else "This is outside the budget we set for the guard")
+    return prose(f"""
+At {typ} the guarded cell gives {ps(ours[0])}/{ps(ours[1])} ps against
+{ps(bare[0])}/{ps(bare[1])} ps without the guard. The worst delay over the seven corners
+{delay_text}. The highest static current from VDDIO with VDD up is {amps(highest)}, and the
+extra current over the cell without the guard {current_text}. {verdict}, which is
+{FIX_DELAY_LIMIT * 100:g} % of worst delay and {FIX_CURRENT_LIMIT * 1e6:g} uA of static current.
+""")
+
+
+def _powerup_table(checks, bare_checks, kit_checks):
+    bare = {(c.process, c.temp, c.ramp): c for c in bare_checks}
     kit = {(c.process, c.temp, c.ramp): c for c in kit_checks}
     rows = []
     for check in checks:
-        other = kit.get((check.process, check.temp, check.ramp))
-        rows.append([check.process, f"{check.temp:g}", ramp_text(check.ramp),
-                     pct(check.values.get("y_peak_pct")), pct(check.values.get("y_final_pct")),
-                     "yes" if check.passed else "no",
-                     pct(other.values.get("y_final_pct")) if other else "",
-                     ("yes" if other.passed else "no") if other else ""])
+        key = (check.process, check.temp, check.ramp)
+        row = [check.process, f"{check.temp:g}", ramp_text(check.ramp),
+               pct(check.values.get("y_peak_pct")), pct(check.values.get("y_final_pct")),
+               "yes" if check.passed else "no"]
+        for other in (bare.get(key), kit.get(key)):
+            row += ([pct(other.values.get("y_peak_pct")), "yes" if other.passed else "no"]
+                    if other else ["", ""])
+        rows.append(row)
     return table(["Process", "Temp (C)", "Ramp", "Highest Y (%)", "Final Y (%)", "Low",
-                  "Kit final Y (%)", "Kit low"], rows)
+                  "Unguarded highest Y (%)", "Unguarded low", "Kit highest Y (%)", "Kit low"],
+                 rows)
+
+
+def _powerup_text(study, bare_checks):
+    checks = study.guarded_powerup
+    failed = [check for check in checks if not check.passed]
+    peaks = [check.values.get("y_peak_pct") for check in checks
+             if check.values.get("y_peak_pct") is not None]
+    if failed:
+        points = ", ".join(f"{check.process} {check.temp:g} C {ramp_text(check.ramp)}"
+                           for check in failed)
+        text = (f"The chosen design does not settle low in {len(failed)} of {len(checks)} runs"
+                f" ({points}).")
+    else:
+        text = (f"The chosen design settles low in all {len(checks)} runs, with a highest Y of "
+                f"{max(peaks):.2f} % of VDDIO.")
+    if all(check.passed for check in bare_checks):
+        text += (" The sizing without the guard settles low too, because its output PMOS couples"
+                 " xb to VDDIO and the weak x-side pull-up lets xb win. The guard pulls the pair"
+                 " the same way.")
+    return prose(text)
 
 
 def _brownout_table(cases):
-    rows = [[case.process, f"{case.temp:g}", pct(case.values.get("y_start_pct")),
-             pct(case.values.get("y_min_pct")), pct(case.values.get("y_final_pct")),
-             "yes" if case.held else "no", "yes" if case.full else "no"] for case in cases]
-    return table(["Process", "Temp (C)", "Y before (%)", "Lowest Y (%)", "Final Y (%)",
-                  "Held", "At 90 %"], rows)
+    rows = []
+    for case in cases:
+        fell = case.values.get("vddio_at_low")
+        rows.append([case.process, f"{case.temp:g}", pct(case.values.get("y_start_pct")),
+                     pct(case.values.get("y_max_pct")), pct(case.values.get("y_final_pct")),
+                     "never" if fell is None else f"{fell:.2f}",
+                     "yes" if case.passed else "no"])
+    return table(["Process", "Temp (C)", "Y before (%)", "Highest Y (%)", "Final Y (%)",
+                  "VDDIO as Y fell (V)", "Passes"], rows)
 
 
-def _guard_text(study):
-    from dovetail.study.levelup import GUARD_DETECT_N, GUARD_DETECT_P, GUARD_HOLD_N
-    typ = study.corners[0].name
-    ours = study.final.delays[typ]
-    guarded = study.guard.delays.get(typ, (None, None))
-    worst = study.final.worst(study.corners)
-    guard_worst = study.guard.worst(study.corners)
-    cost = None if guard_worst is None else guard_worst / worst - 1
-    base = study.static
-    current = study.guard_static.get("i_vddio_high")
-    current_low = study.guard_static.get("i_vddio_low")
-    static = max(abs(current or 0) - abs(base.get("i_vddio_high") or 0),
-                 abs(current_low or 0) - abs(base.get("i_vddio_low") or 0))
-    adopt = cost is not None and cost < FIX_DELAY_LIMIT and static < FIX_CURRENT_LIMIT
-    held = all(case.held for case in study.guard_brownout)
-    powerup_ok = all(check.passed for check in study.guard_powerup)
-    text = f"""
-As an option we tried a guard. A ratioed 3.3 V inverter powered from VDDIO, with its input on
-VDD (sg13_hv_nmos {GUARD_DETECT_N:g}/0.45 um against sg13_hv_pmos
-{GUARD_DETECT_P[0]:g}/{GUARD_DETECT_P[1]:g} um with its gate at VSS), drives the node vddmiss
-high when VDD is missing. vddmiss turns on an sg13_hv_nmos of {GUARD_HOLD_N:g}/0.45 um that
-holds xb low, so Y is held high. The runs are in {{folder}}/guard/, {{folder}}/issue8/ and
-{{folder}}/static/ under the label {study.guard.label}.
+def _brownout_text(study):
+    bare, ours = study.brownout, study.guarded_brownout
+    bare_failed = [case for case in bare if not case.passed]
+    ours_failed = [case for case in ours if not case.passed]
+    finals = [case.values.get("y_final_pct") for case in bare_failed
+              if case.values.get("y_final_pct") is not None]
+    if len(bare_failed) == len(bare):
+        text = f"Without the guard the case fails at all {len(bare)} points."
+    else:
+        text = f"Without the guard the case fails at {len(bare_failed)} of {len(bare)} points."
+    if finals:
+        text += (f" Y stays high and ends at {min(finals):.1f} % of VDDIO or more, because nothing"
+                 " pulls x or xb once both legs are off and the latch keeps its old state.")
 
-""".replace("{folder}", FOLDER)
-    text += _brownout_table(study.guard_brownout)
-    text += f"""
-With the guard, Y {'stays high at every point' if held else 'still drops at some points'}
-{'and ends at the rail' if all(case.full for case in study.guard_brownout) else ''}.
-At {typ} its delays are {ps(guarded[0])}/{ps(guarded[1])} ps against {ps(ours[0])}/{ps(ours[1])} ps,
-the worst delay over the seven corners changes by {'' if cost is None else f'{cost * 100:+.1f} %'},
-and the static current from VDDIO at VDD = 1.2 V is {amps(current)} with A high and
-{amps(current_low)} with A low, up to {amps(static)} more than without the guard. The limits
-for taking it into the design are {FIX_DELAY_LIMIT * 100:g} % of delay and
-{FIX_CURRENT_LIMIT * 1e6:g} uA of static current at {typ}. Note that the guard acts whenever VDD is missing, so it also
-forces Y high during power-up, which
-{'still passes' if powerup_ok else 'then fails, because Y must settle low there'}.
-The guard is {'kept' if adopt and powerup_ok else 'not part of the chosen design'}.
-"""
-    return text
+    passed = [case for case in ours if case.passed]
+    if not ours_failed:
+        highest = max(case.values["y_max_pct"] for case in ours)
+        text += (f" With the guard it passes at all {len(ours)} points, with a highest Y of"
+                 f" {highest:.2f} % of VDDIO after VDDIO is back above {BROWNOUT_RETURN:g} V.")
+    else:
+        text += (f" With the guard it passes at {len(passed)} of {len(ours)} points and fails at"
+                 f" {_points(ours_failed)}.")
+        late = [case for case in ours_failed if case.values.get("vddio_at_low") is not None]
+        if late:
+            where = " and ".join(f"{case.values['vddio_at_low']:.2f} V at"
+                                 f" {case.process} {case.temp:g} C" for case in late)
+            gap = BROWNOUT_FALL[0] - BROWNOUT_VDD_OFF[1]
+            text += (f" There, miss rises too slowly for the hold device to flip the pair in the"
+                     f" {ramp_text(gap)} before VDDIO starts to fall, and the guard cannot act"
+                     f" while VDDIO is low. Y stays high until VDDIO is back to {where}, well above"
+                     f" {BROWNOUT_RETURN:g} V. This is an open item for the guard.")
+    if passed:
+        fell = [case.values.get("vddio_at_low") for case in passed]
+        if all(value is not None and value >= BROWNOUT_VDDIO - 0.01 for value in fell):
+            text += (" Where it passes, Y has already fallen while VDDIO was still at"
+                     f" {BROWNOUT_VDDIO:g} V, and the pair keeps that state through the dip.")
+
+    text += ("\n\nIn sign-off the row brownout_y of signoff/dovetail.toml covers the case on the"
+             " extracted netlist at the seven library corners, with the testbench"
+             " benches/levelup_brownout.sp, the same timing and the same limit. Note that its"
+             " corners do not include ss at -40 C, which this study covers.")
+    return prose(text)
+
+
+def _points(cases):
+    return " and ".join(f"{case.process} {case.temp:g} C" for case in cases)

@@ -12,7 +12,7 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | layout, schematic, LEF, Liberty, Verilog |
 | dovetail_fill | carries rails, track and bands | both | 1.0 um | layout, schematic, LEF, Liberty, Verilog |
 
-dovetail_levelup is the plan's stacked converter: two 3.3 V legs driven by A and its complement pull down a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). A small guard, powered from VDDIO, pulls the converter's output low whenever VDD is missing, so an old high state cannot keep the pad's pull-up on through a loss of VDD. While VDD is up, the guard draws nanoamps. In Liberty the cell is a low-to-high level shifter.
+dovetail_levelup is the plan's stacked converter: two 3.3 V legs driven by A and its complement pull down a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). A small guard, powered from VDDIO, pulls the converter's output low whenever VDD is missing, so an old high state cannot keep the pad's pull-up on through a loss of VDD. While VDD is up, the guard draws at most 106 nA from VDDIO (typ_125C, before extraction, from the sizing study's run). In Liberty the cell is a low-to-high level shifter.
 
 The taper buffers, the matching delay and the two plain inverters come next. Everything of the plan that is not built yet, and every figure that is not met, is listed in [signoff/pending](signoff/pending). That list is one of the library's results: the corners that miss a skew target will be listed there with their measured values.
 
