@@ -2,6 +2,7 @@
 
 import math
 
+from dovetail import slice as sl
 from dovetail.cells import schematic
 from dovetail.pcells.canvas import Canvas, snap
 
@@ -15,8 +16,7 @@ def fingers(device, count):
     drain, _, source, _ = device.nodes
     if count != device.m:
         raise ValueError(f"{device.name} has m = {device.m}; the layout folds it into {count}")
-    nets = [source if k % 2 == 0 else drain for k in range(count + 1)]
-    return nets
+    return [source if k % 2 == 0 else drain for k in range(count + 1)]
 
 
 def draw(layout):
@@ -55,18 +55,23 @@ def draw(layout):
 
     # VDD-missing guard: diode-biased detector over the legs, its pull-down and the hold device at the right end
     chain = [devices[name] for name in ("XDIODE_1", "XDIODE_2", "XDET_P")]
+    if len({(d.w, d.l, d.m) for d in chain}) != 1:
+        raise ValueError("the detector chain shares one Activ, so its three PMOS need one size")
     # aligned with the legs so the drop from xb passes between two of its gate contacts
     place("hvp", legs.x0, [d.nodes[1] for d in chain],
           [chain[0].nodes[2]] + [d.nodes[0] for d in chain], chain[0])
-    y_pin_x = snap(math.ceil((output.terminals[1].x + 0.42 - 0.25) / 0.5) * 0.5 + 0.25)
+
+    # Y pin on the first routing track clear of the output column, then the guard's NMOS
+    column = output.terminals[1].x + 0.42
+    y_pin_x = snap(sl.ROUTE_OFFSET + sl.ROUTE_PITCH * math.ceil((column - sl.ROUTE_OFFSET) / sl.ROUTE_PITCH))
     x = y_pin_x + GAP
-    rail_x = None
+    placed = {}
     for name in ("XDET_N", "XHOLD"):
         device = devices[name]
         drain, gate, source, _ = device.nodes
-        placed = place("hvn", x, [gate], [source, drain], device)
-        rail_x = rail_x or placed.terminals[-1].x
-        x = placed.x0 + placed.width + GAP
+        placed[name] = place("hvn", x, [gate], [source, drain], device)
+        x = placed[name].x0 + placed[name].width + GAP
+    rail_x = next(t.x for t in placed["XDET_N"].terminals if t.kind == "gate")
 
     # signal routing on Metal3 tracks
     a_pin = canvas.pin("A", 0.25, 1.0)
