@@ -240,11 +240,11 @@ class Canvas:
                 continue
             self.strap(terminal.net, terminal.x, device)
 
-    def strap(self, net, x, device=None):
+    def strap(self, net, x, device):
         half = r.CONT / 2 + r.M1_ENDCAP
-        low, high = sl.BANDS[device.band] if device else (None, None)
-        y_top = low + device.w - r.ACTIV_CONT_ENCLOSURE if device else None
-        y_bottom = low + r.ACTIV_CONT_ENCLOSURE if device else None
+        low = sl.BANDS[device.band][0]
+        y_top = low + device.w - r.ACTIV_CONT_ENCLOSURE
+        y_bottom = low + r.ACTIV_CONT_ENCLOSURE
         if net == "VSS":
             self.box("metal1", x - half, 0, x + half, y_bottom, net)
         elif net == "VDD":
