@@ -197,9 +197,10 @@ class Canvas:
                 self.contact(x, snap(first + k * pitch))
             half = r.CONT / 2 + r.M1_ENDCAP
             low, high = strip_low, strip_high
-            if high - low < 0.35 and net not in SUPPLY_NETS:
-                # a narrow device needs a longer strip to hold a Via1 (V1.c1) and to meet M1.d
-                low, high = (low, low + 0.35) if band in PMOS_BANDS else (high - 0.35, high)
+            if high - low < r.M1_VIA_STRIP and net not in SUPPLY_NETS:
+                # a narrow device's strip grows away from its gate bar to hold the Via1
+                strip = r.M1_VIA_STRIP
+                low, high = (low, low + strip) if band in PMOS_BANDS else (high - strip, high)
             self.box("metal1", x - half, low, x + half, high, net)
             device.terminals.append(Terminal(net, snap(x), snap((low + high) / 2), "sd"))
 

@@ -20,8 +20,6 @@ Y_TRACK = 5.0
 A_PIN_X = sl.ROUTE_OFFSET
 DEVICE_X = 0.30
 
-# least Metal1 pad on a drain column that carries a Via1 (V1.c1, M1.d)
-
 
 # parameter checks shared by the primitives
 def check_flavour(name, value):
