@@ -4,13 +4,13 @@
 XIN_N an A VSS VSS sg13_lv_nmos w=0.96u l=0.13u m=2
 XIN_P an A VDD VDD sg13_lv_pmos w=1.92u l=0.13u m=2
 * legs
-XLEG_XB xb A VSS VSS sg13_hv_nmos w=2.40u l=0.45u m=2
-XLEG_X x an VSS VSS sg13_hv_nmos w=2.40u l=0.45u m=2
+XLEG_XB xb A VSS VSS sg13_hv_nmos w=2.40u l=0.45u m=4
+XLEG_X x an VSS VSS sg13_hv_nmos w=2.40u l=0.45u m=4
 * series limiters under the cross-coupled pair
 XSER_X sx an VDDIO VDDIO sg13_hv_pmos w=0.30u l=0.45u
 XCROSS_X x xb sx VDDIO sg13_hv_pmos w=0.60u l=0.45u
 XSER_XB sxb A VDDIO VDDIO sg13_hv_pmos w=2.40u l=0.45u
-XCROSS_XB xb x sxb VDDIO sg13_hv_pmos w=0.60u l=0.45u
+XCROSS_XB xb x sxb VDDIO sg13_hv_pmos w=1.50u l=0.45u
 * VDD-missing guard: the diode-biased detector raises miss only while VDD is off, and the hold device then pulls x low
 XDIODE_1 n1 n1 VDDIO VDDIO sg13_hv_pmos w=0.60u l=0.45u
 XDIODE_2 n2 n2 n1 VDDIO sg13_hv_pmos w=0.60u l=0.45u
@@ -19,5 +19,5 @@ XDET_N miss VDD VSS VSS sg13_hv_nmos w=1.00u l=0.45u
 XHOLD x miss VSS VSS sg13_hv_nmos w=1.00u l=0.45u
 * output inverter
 XOUT_N Y xb VSS VSS sg13_hv_nmos w=1.60u l=0.45u
-XOUT_P Y xb VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.45u
+XOUT_P Y xb VDDIO VDDIO sg13_hv_pmos w=1.60u l=0.45u
 .ends dovetail_levelup

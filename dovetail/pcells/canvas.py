@@ -43,17 +43,29 @@ class Terminal:
     x: float
     y: float
     kind: str               # sd or gate
+    low: float = 0.0        # extent of an sd strip
+    high: float = 0.0
 
 
 @dataclass
 class Mos:
+    """Gates in one Activ; each gate may have a width of its own, and the Activ steps between."""
     band: str
-    w: float
+    widths: list
     l: float
     gates: list
     diffusions: list
     terminals: list = field(default_factory=list)
     x0: float = 0.0
+
+    def __post_init__(self):
+        if not isinstance(self.widths, (list, tuple)):
+            self.widths = [self.widths] * len(self.gates)
+        self.widths = list(self.widths)
+
+    @property
+    def w(self):
+        return max(self.widths)
 
     @property
     def flavour(self):
@@ -62,6 +74,15 @@ class Mos:
     @property
     def pmos(self):
         return self.band in PMOS_BANDS
+
+    def stepped(self, index):
+        """Whether the diffusion at index lies between two gates of different widths."""
+        return 0 < index < len(self.gates) and snap(self.widths[index - 1]) != snap(self.widths[index])
+
+    def column_width(self, index):
+        """Height of a diffusion column: the narrower of its gates."""
+        neighbours = self.widths[max(0, index - 1):index + 1]
+        return min(neighbours)
 
     def columns(self):
         """x of each diffusion column and each gate, from the Activ's left edge."""
@@ -80,6 +101,8 @@ class Mos:
                 else:
                     xs.append(None)
                     width = series_space(self.l)
+                    if self.stepped(index):
+                        width = max(width, r.ACTIV_STEP_SPACE + r.POLY_ACTIV_SPACE)
                 if index == len(self.diffusions) - 1:
                     width = gap_to_gate(self.l) + r.CONT + r.ACTIV_CONT_ENCLOSURE
                 x += width
@@ -93,26 +116,32 @@ class Mos:
         return self.columns()[2]
 
 
-def check_mos(band, w, l, gates, diffusions):
+def check_mos(band, widths, l, gates, diffusions):
     if band not in sl.BANDS:
         raise LayoutError(f"band {band!r} is none of {', '.join(sl.BANDS)}")
     flavour = band[:2]
     low, high = sl.BANDS[band]
-    if w < r.MIN_WIDTH - 1e-9:
-        raise LayoutError(f"w = {w} um is below the least width {r.MIN_WIDTH} um")
-    if w > high - low + 1e-9:
-        raise LayoutError(f"w = {w} um does not fit the {band} band ({high - low:.2f} um)")
+    for w in widths:
+        if w < r.MIN_WIDTH - 1e-9:
+            raise LayoutError(f"w = {w} um is below the least width {r.MIN_WIDTH} um")
+        if w > high - low + 1e-9:
+            raise LayoutError(f"w = {w} um does not fit the {band} band ({high - low:.2f} um)")
     if l < r.MIN_LENGTH[flavour] - 1e-9:
         raise LayoutError(f"l = {l} um is below the {flavour} least length {r.MIN_LENGTH[flavour]} um")
-    for name, value in (("w", w), ("l", l)):
+    for name, value in [("w", w) for w in widths] + [("l", l)]:
         if abs(value / r.GRID - round(value / r.GRID)) > 1e-6:
             raise LayoutError(f"{name} = {value} um is off the {r.GRID} um grid")
     if len(gates) < 1:
         raise LayoutError("fingers must be at least 1")
+    if len(widths) != len(gates):
+        raise LayoutError("each gate needs one width")
     if len(diffusions) != len(gates) + 1:
         raise LayoutError("a device with n gates has n + 1 diffusions")
     if diffusions[0] is None or diffusions[-1] is None:
         raise LayoutError("the outer diffusions need contacts")
+    for index in range(1, len(gates)):
+        if gates[index] == gates[index - 1] and snap(widths[index]) != snap(widths[index - 1]):
+            raise LayoutError(f"gates {index - 1} and {index} share a bar but differ in width")
 
 
 class Canvas:
@@ -174,55 +203,85 @@ class Canvas:
 
     # devices
     def mos(self, band, x0, w, l, gates, diffusions):
-        check_mos(band, w, l, gates, diffusions)
-        device = Mos(band, w, l, list(gates), list(diffusions), x0=snap(x0))
+        """Gates along one Activ; w is one width for all, or a list with one per gate."""
+        widths = list(w) if isinstance(w, (list, tuple)) else [w] * len(gates)
+        check_mos(band, widths, l, gates, diffusions)
+        device = Mos(band, widths, l, list(gates), list(diffusions), x0=snap(x0))
         columns, gate_xs, activ_width = device.columns()
         low, _ = sl.BANDS[band]
-        y1, y2 = low, snap(low + w)
         x0 = device.x0
         if x0 < sl.EDGE_MARGIN - 1e-9 or x0 + activ_width > self.width - sl.EDGE_MARGIN + 1e-9:
             raise LayoutError(f"device at x = {x0} runs past the cell edge margin")
-        self.box("activ", x0, y1, x0 + activ_width, y2)
+        bar_above = band in NMOS_BANDS
+
+        # Activ, stepped beside the narrower gate where two gates differ in width
+        dbu = self.layout.dbu
+        activ = db.Region()
+        edges = [0.0] + [g - l / 2 for g in gate_xs] + [activ_width]
+
+        def add(x1, x2, height):
+            activ.insert(db.DBox(x0 + x1, low, x0 + x2, low + height).to_itype(dbu))
+
+        for index in range(len(diffusions)):
+            left = edges[index] if index == 0 else gate_xs[index - 1] + l / 2
+            right = activ_width if index == len(gates) else gate_xs[index] - l / 2
+            add(left, right, device.column_width(index))
+            if device.stepped(index):
+                before, after = widths[index - 1], widths[index]
+                # keep the step off the narrower gate's poly and bar
+                clear = r.POLY_ACTIV_SPACE + (max(l / 2, 0.15) - l / 2 if bar_above else 0)
+                if before < after:
+                    add(left + clear, right, after)
+                else:
+                    add(left, right - clear, before)
+        for x, width in zip(gate_xs, widths):
+            add(x - l / 2, x + l / 2, width)
+        self.cell.shapes(self.layers["activ"]).insert(activ.merged())
 
         # diffusion columns
-        count = max(1, int((w - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) // (r.CONT + r.CONT_SPACE) + 1e-9))
         pitch = r.CONT + r.CONT_SPACE
-        first = (y1 + y2) / 2 - (count - 1) * pitch / 2
-        strip_low, strip_high = y1 + r.ACTIV_CONT_ENCLOSURE, y2 - r.ACTIV_CONT_ENCLOSURE
-        for net, column in zip(diffusions, columns):
+        for index, (net, column) in enumerate(zip(diffusions, columns)):
             if net is None:
                 continue
+            height = device.column_width(index)
+            y1, y2 = low, snap(low + height)
+            count = max(1, int((height - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) // pitch + 1e-9))
+            first = (y1 + y2) / 2 - (count - 1) * pitch / 2
             x = x0 + column
             for k in range(count):
                 self.contact(x, snap(first + k * pitch))
             half = r.CONT / 2 + r.M1_ENDCAP
-            low, high = strip_low, strip_high
-            if high - low < r.M1_VIA_STRIP and net not in SUPPLY_NETS:
+            strip_low, strip_high = y1 + r.ACTIV_CONT_ENCLOSURE, y2 - r.ACTIV_CONT_ENCLOSURE
+            if strip_high - strip_low < r.M1_VIA_STRIP and net not in SUPPLY_NETS:
                 # a narrow device's strip grows away from its gate bar to hold the Via1
                 strip = r.M1_VIA_STRIP
-                low, high = (low, low + strip) if band in PMOS_BANDS else (high - strip, high)
-            self.box("metal1", x - half, low, x + half, high, net)
-            device.terminals.append(Terminal(net, snap(x), snap((low + high) / 2), "sd"))
+                if band in PMOS_BANDS:
+                    strip_high = strip_low + strip
+                else:
+                    strip_low = strip_high - strip
+            self.box("metal1", x - half, strip_low, x + half, strip_high, net)
+            device.terminals.append(Terminal(net, snap(x), snap((strip_low + strip_high) / 2), "sd",
+                                             snap(strip_low), snap(strip_high)))
 
         # gates, grouped by net into bars on the side away from the rail
-        bar_above = band in NMOS_BANDS
         groups = []
-        for net, x in zip(gates, gate_xs):
+        for net, x, width in zip(gates, gate_xs, widths):
             if groups and groups[-1][0] == net:
                 groups[-1][1].append(x0 + x)
             else:
-                groups.append((net, [x0 + x]))
-        if bar_above:
-            poly = (y2 + r.POLY_ACTIV_SPACE, y2 + r.POLY_ACTIV_SPACE + 0.30)
-            cont_y = y2 + r.POLY_CONT_ACTIV_SPACE + r.CONT / 2
-            metal = (y2 + r.POLY_CONT_ACTIV_SPACE, y2 + r.POLY_CONT_ACTIV_SPACE + 0.34)
-            finger = (y1 - r.POLY_ENDCAP, poly[1])
-        else:
-            poly = (y1 - r.POLY_ACTIV_SPACE - 0.30, y1 - r.POLY_ACTIV_SPACE)
-            cont_y = y1 - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2
-            metal = (y1 - r.POLY_CONT_ACTIV_SPACE - 0.34, y1 - r.POLY_CONT_ACTIV_SPACE)
-            finger = (poly[0], y2 + r.POLY_ENDCAP)
-        for net, xs in groups:
+                groups.append((net, [x0 + x], width))
+        for net, xs, width in groups:
+            y1, y2 = low, snap(low + width)
+            if bar_above:
+                poly = (y2 + r.POLY_ACTIV_SPACE, y2 + r.POLY_ACTIV_SPACE + 0.30)
+                cont_y = y2 + r.POLY_CONT_ACTIV_SPACE + r.CONT / 2
+                metal = (y2 + r.POLY_CONT_ACTIV_SPACE, y2 + r.POLY_CONT_ACTIV_SPACE + 0.34)
+                finger = (y1 - r.POLY_ENDCAP, poly[1])
+            else:
+                poly = (y1 - r.POLY_ACTIV_SPACE - 0.30, y1 - r.POLY_ACTIV_SPACE)
+                cont_y = y1 - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2
+                metal = (y1 - r.POLY_CONT_ACTIV_SPACE - 0.34, y1 - r.POLY_CONT_ACTIV_SPACE)
+                finger = (poly[0], y2 + r.POLY_ENDCAP)
             for x in xs:
                 self.box("gatpoly", x - l / 2, finger[0], x + l / 2, finger[1])
                 self.contact(x, snap(cont_y))
@@ -239,13 +298,11 @@ class Canvas:
         for terminal in device.terminals:
             if terminal.kind != "sd" or terminal.net not in SUPPLY_NETS:
                 continue
-            self.strap(terminal.net, terminal.x, device)
+            self.strap(terminal.net, terminal.x, terminal.low, terminal.high)
 
-    def strap(self, net, x, device):
+    def strap(self, net, x, y_bottom, y_top):
+        """Joins a supply strip from y_bottom to y_top at x to its rail or track."""
         half = r.CONT / 2 + r.M1_ENDCAP
-        low = sl.BANDS[device.band][0]
-        y_top = low + device.w - r.ACTIV_CONT_ENCLOSURE
-        y_bottom = low + r.ACTIV_CONT_ENCLOSURE
         if net == "VSS":
             self.box("metal1", x - half, 0, x + half, y_bottom, net)
         elif net == "VDD":
@@ -295,6 +352,28 @@ class Canvas:
             middle = (left + right) / 2
             left, right = middle - 0.365, middle + 0.365
         self.box("metal3", snap(left), track_y - half_m2, snap(right), track_y + half_m2, net)
+
+    def riser(self, net, x, y1, y2, via1=(), via2=()):
+        """A Metal2 segment from y1 to y2 at x, with Via1 and Via2 at the given heights."""
+        low, high = min(y1, y2) - 0.145, max(y1, y2) + 0.145
+        if high - low < r.M2_AREA / r.M2_WIDTH:
+            grow = (r.M2_AREA / r.M2_WIDTH - (high - low)) / 2 + r.GRID
+            low, high = low - grow, high + grow
+        half = r.M2_WIDTH / 2
+        self.box("metal2", x - half, snap(low), x + half, snap(high), net)
+        for y in via1:
+            self.via("via1", x, y)
+        for y in via2:
+            self.via("via2", x, y)
+
+    def track(self, net, y, x1, x2):
+        """A Metal3 segment from x1 to x2 at y."""
+        left, right = min(x1, x2) - 0.145, max(x1, x2) + 0.145
+        if right - left < r.M2_AREA / r.M2_WIDTH:
+            middle = (left + right) / 2
+            left, right = middle - 0.365, middle + 0.365
+        half = r.M2_WIDTH / 2
+        self.box("metal3", snap(left), y - half, snap(right), y + half, net)
 
     def pin(self, net, x, track_y, length=1.2):
         """A Metal2 pin on a routing track, joined to the net's Metal3 track."""

@@ -40,6 +40,7 @@ POLY_ENDCAP = 0.18          # Gat.c
 POLY_ACTIV_SPACE = 0.07     # Gat.d
 POLY_SPACE = 0.18           # Gat.b
 ACTIV_SPACE = 0.21          # Act.b
+ACTIV_STEP_SPACE = 0.23     # Act.c, from a gate to a step in its Activ
 
 # metals and vias
 M1_SPACE = 0.18             # M1.b
