@@ -234,3 +234,61 @@ def test_guard_matches_the_committed_cell():
     sizing = Sizing("stacked", 4.8, 0.6, 2.4, guard=True)
     hold = next(device for device in levelup.devices(sizing) if device.name == "hold")
     assert (hold.drain, hold.gate) == ("x", "miss")
+
+
+# faster falling edge
+
+def falling(label, leg, fall, switches=True):
+    result = point(label, 2e-10, check_switches=switches)
+    result.sizing = Sizing("stacked", leg, 0.6, 2.4, guard=True)
+    for corner in CORNERS:
+        result.delays[corner.name] = (2e-10, fall)
+    return result
+
+
+def test_rank_falling_fastest_first_in_either_order():
+    slow, fast = falling("slow", 9.6, 5e-10), falling("fast", 7.2, 3e-10)
+    assert [p.label for p in levelup.rank_falling([slow, fast], CORNERS, CHECK, 9.6)] == ["fast", "slow"]
+    assert [p.label for p in levelup.rank_falling([fast, slow], CORNERS, CHECK, 9.6)] == ["fast", "slow"]
+
+
+def test_rank_falling_takes_the_worst_corner():
+    early, late = falling("early", 7.2, 3e-10), falling("late", 7.2, 3.5e-10)
+    early.delays["slow_125C"] = (2e-10, 4e-10)
+    assert [p.label for p in levelup.rank_falling([early, late], CORNERS, CHECK, 9.6)] == ["late", "early"]
+
+
+def test_rank_falling_leaves_out_legs_past_the_limit():
+    wide = falling("wide", 9.65, 1e-10)
+    assert levelup.rank_falling([wide, falling("fit", 9.6, 3e-10)], CORNERS, CHECK, 9.6)[0].label == "fit"
+
+
+def test_rank_falling_leaves_out_a_variant_that_fails_to_switch_or_lacks_a_delay():
+    stuck = falling("stuck", 7.2, 1e-10, switches=False)
+    missing = falling("missing", 7.2, 1e-10)
+    missing.delays["typ_27C"] = (2e-10, None)
+    ranked = levelup.rank_falling([stuck, missing, falling("ok", 7.2, 4e-10)], CORNERS, CHECK, 9.6)
+    assert [p.label for p in ranked] == ["ok"]
+
+
+def test_adopted_sizing_matches_the_committed_cell():
+    """The faster variant the study adopts is the one drawn, device by device (total widths)."""
+    sizing = Sizing("stacked", 9.6, 0.6, 2.4, out_n=1.6, out_p=1.6, in_n=1.92, in_p=3.84,
+                    cross_xb=1.5, series_x=0.3, guard=True)
+    assert sizing in levelup.falling_edge_variants(replace_guarded())
+    committed = {}
+    for line in (levelup.REPO / "cells" / "dovetail_levelup.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            sizes = dict(field.split("=") for field in fields[6:])
+            total = float(sizes["w"][:-1]) * int(sizes.get("m", "1"))
+            committed[fields[0].upper()] = (fields[1:5], fields[5], round(total, 3))
+    ours = {f"X{device.name}".upper(): ([device.drain, device.gate, device.source, device.bulk],
+                                        device.model, device.total_width)
+            for device in levelup.devices(sizing)}
+    assert ours == committed
+
+
+def replace_guarded():
+    return Sizing("stacked", 4.8, 0.6, 2.4, out_n=1.6, out_p=2.0, in_n=1.92, in_p=3.84,
+                  series_x=0.3, guard=True)

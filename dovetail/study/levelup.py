@@ -50,6 +50,7 @@ POWERUP_POINTS = (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)
 BALANCE_LIMIT = 0.10
 FIX_DELAY_LIMIT = 0.05
 FIX_CURRENT_LIMIT = 1e-6
+FALLING_LEGS_MAX = 9.6        # four fingers of 2.4 um per leg keep the cell within 11 um
 
 
 class MeasureError(ValueError):
@@ -685,6 +686,34 @@ def powerup_fixes(sizing):
     return [replace(sizing, keeper=keeper) for keeper in (0.3, 0.6, 1.0)]
 
 
+def falling_edge_variants(sizing):
+    """Wider legs and a wider xb-side cross PMOS, with three output inverters.
+
+    The falling output waits for the xb-side pull-up to charge xb; the wider legs keep
+    the contention at sf_m40C with VDD at 0.9 V winnable against the stronger pull-up.
+    """
+    variants = []
+    for leg in (7.2, 9.6):
+        for cross_xb in (0.9, 1.2, 1.5):
+            for out_n, out_p in ((1.6, 2.0), (1.6, 1.6), (2.0, 2.0)):
+                variants.append(replace(sizing, leg=leg, cross_xb=cross_xb, out_n=out_n, out_p=out_p))
+    return variants
+
+
+def worst_fall(point, corners):
+    falls = [point.delays.get(corner.name, (None, None))[1] for corner in corners]
+    return None if None in falls else max(falls)
+
+
+def rank_falling(points, corners, check, legs_max):
+    """Variants that switch at every corner and at check, fastest worst falling edge first."""
+    usable = [point for point in points
+              if point.sizing.leg <= legs_max + 1e-9
+              and all(point.switches(corner) for corner in list(corners) + [check])
+              and worst_fall(point, corners) is not None]
+    return sorted(usable, key=lambda point: worst_fall(point, corners))
+
+
 @dataclass
 class Check:
     label: str
@@ -800,6 +829,12 @@ class Study:
     guarded_powerup: list = field(default_factory=list)
     guarded_static: dict = field(default_factory=dict)
 
+    # the faster falling edge: variants of the guarded design and the one adopted
+    faster: list = field(default_factory=list)
+    fast: Point = None
+    fast_tries: list = field(default_factory=list)        # (label, power-up checks, brownout cases)
+    fast_static: dict = field(default_factory=dict)
+
 
 def run_study(log=print):
     corners = load_corners()
@@ -844,15 +879,30 @@ def run_study(log=print):
     study.kit_powerup = powerup("powerup", [None], kit_text)
     log(f"final: {final.label}")
 
-    study.brownout = brownout("issue8", [final.sizing])
+    study.brownout = brownout("brownout", [final.sizing])
     study.static = static_current("static", final.sizing, corners)
 
     guarded = replace(final.sizing, guard=True)
     study.guarded = evaluate("guard", [guarded], every)[0]
-    study.guarded_brownout = brownout("issue8", [guarded])
+    study.guarded_brownout = brownout("brownout", [guarded])
     study.guarded_powerup = powerup("powerup", [guarded])
     study.guarded_static = static_current("static", guarded, corners)
     log(f"guarded: {guarded.label}")
+
+    # Power-up and brownout runs are long, so only the fastest variants take them,
+    # in order, until one passes both.
+    study.faster = evaluate("falling", falling_edge_variants(guarded), every)
+    for point in rank_falling(study.faster, corners, check, FALLING_LEGS_MAX):
+        checks = powerup("powerup", [point.sizing])
+        cases = brownout("brownout", [point.sizing])
+        study.fast_tries.append((point.label, checks, cases))
+        if all(c.passed for c in checks) and all(c.passed for c in cases):
+            study.fast = point
+            break
+    if study.fast is None:
+        raise SystemExit("no falling-edge variant passes power-up and brownout")
+    study.fast_static = static_current("static", study.fast.sizing, corners)
+    log(f"faster falling edge: {study.fast.label}")
     return study
 
 
@@ -887,6 +937,7 @@ def write_csv(study):
         rows += [("kit", study.kit)]
         rows += [("balance", point) for point in study.balanced]
         rows += [("final", study.final), ("guard", study.guarded)]
+        rows += [("falling", point) for point in study.faster]
         for stage, point in rows:
             for corner in every:
                 rise, fall = point.delays.get(corner.name, (None, None))
@@ -903,18 +954,21 @@ def write_csv(study):
                          "passed", "error"])
         checks = [check for _, tries in study.powerup_tries for check in tries]
         checks += study.kit_powerup + study.guarded_powerup
+        checks += [check for _, tries, _ in study.fast_tries for check in tries]
         for check in checks:
             writer.writerow([check.label, check.process, f"{check.temp:g}",
                              f"{check.ramp * 1e9:g}", _pct(check.values.get("y_peak_pct")),
                              _pct(check.values.get("y_final_pct")), int(check.passed),
                              check.error])
 
-    path = BUILD / "issue8.csv"
+    path = BUILD / "brownout.csv"
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["label", "process", "temp_c", "y_start_pct", "y_max_pct",
                          "y_final_pct", "vddio_at_low_v", "passed", "error"])
-        for case in study.brownout + study.guarded_brownout:
+        cases = study.brownout + study.guarded_brownout
+        cases += [case for _, _, tries in study.fast_tries for case in tries]
+        for case in cases:
             fell = case.values.get("vddio_at_low")
             writer.writerow([case.label, case.process, f"{case.temp:g}",
                              _pct(case.values.get("y_start_pct")),
@@ -927,7 +981,9 @@ def write_csv(study):
         writer = csv.writer(handle)
         writer.writerow(["label", "corner", "i_vddio_high_na", "i_vdd_high_na", "i_vddio_low_na",
                          "i_vdd_low_na"])
-        for point, static in ((study.final, study.static), (study.guarded, study.guarded_static)):
+        pairs = ((study.final, study.static), (study.guarded, study.guarded_static),
+                 (study.fast, study.fast_static))
+        for point, static in pairs:
             for name, values in static.items():
                 writer.writerow([point.label, name] + [
                     _nanoamps(values.get(key))

@@ -138,7 +138,7 @@ PDK_ROOT set::
 It writes one folder per ngspice run under {FOLDER}/, each with its deck (deck.sp), the cell
 (dut.sp), a copy of the kit's .spiceinit and the ngspice log. Every ngspice run uses one
 thread, and the runs go through a process pool with one worker per core. The command also
-writes the summaries delays.csv, powerup.csv, issue8.csv and static.csv in {FOLDER}/ and the
+writes the summaries delays.csv, powerup.csv, brownout.csv and static.csv in {FOLDER}/ and the
 text of this page, and every table below names the folder of its runs. With --report-only it
 rebuilds the summaries and the page from the results of the last run. The study has no random
 element, so a second run gives the same figures.
@@ -329,7 +329,7 @@ Y must be at most {SETTLE * 100:g} % of VDDIO from the moment VDDIO is back abov
 {returned:g} V to the end of the run, so that PU is high and the pull-up is off. The tables
 give Y just before VDD falls, the highest Y in that window and the final Y, all in % of VDDIO,
 and the VDDIO at which Y last fell through {SETTLE * 100:g} %. A run in which Y does not start above {BROWNOUT_START:g} % fails as well, because it would not
-test the case. The runs are in {FOLDER}/issue8/<sizing>/<process>_<temperature>C/ and cap the
+test the case. The runs are in {FOLDER}/brownout/<sizing>/<process>_<temperature>C/ and cap the
 time step at {BROWNOUT_MAX_STEP * 1e9:g} ns, to avoid a "timestep too small" stop around the
 edge of A.
 
