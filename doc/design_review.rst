@@ -78,3 +78,21 @@ A second reading of the plan and the specification found three more cases. Each 
      - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
      - Not built yet. A lane's cell placement and internal routes must be fixed, and its extracted wire parasitics must be part of the skew bench, so the same skew rows judge the routed pre-driver.
      - The skew bench and the routed block (pending).
+
+Review of the changed pull-down path
+------------------------------------
+
+The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. R10 concerns the converter and is recorded here. The others concern the taper buffers, the matching delay and the routed lane, and are recorded with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25
+
+   * - #
+     - What fails
+     - What we did
+     - Covered by
+   * - R10
+     - On a falling D the pull-up path took 0.835 (typ_27C), 0.853 (typ_125C), 0.959 (fast_m40C) and 1.083 (fs_125C) of the kit pre-driver's time before extraction, against a limit of 0.85. Most of it was the converter's slow falling output, 517 ps into 10 fF at typ_27C after extraction.
+     - dovetail_levelup was resized and redrawn. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, and the output PMOS went from 2.0 to 1.6 um. The cell went from 19.0 to 11.0 um wide. After extraction the falling output is 31 to 33% faster at every corner (355 ps at typ_27C, 433 ps at fs_125C, 233 ps at fast_m40C), and the rising output is faster too. The sizing study's switching case at sf_m40C with VDD at 0.9 V, its power-up runs and its brownout case still pass, and so does the row brownout_y on the extracted cell. The taper's rising edge takes the rest of the margin when the taper is sized.
+     - So far: the study's falling-edge stage (doc/levelup_study.rst, section Faster falling edge) and the extracted figures before and after in its section After extraction. The rows pu_vs_kit_rise and pu_vs_kit_fall judge the whole pull-up path once benches/skew.sp and dovetail_taper_hv exist (pending).

@@ -86,3 +86,45 @@ def test_static_current_takes_the_larger_state_either_way():
     low = kit.Figures("b", {TYP.name: dict(base, i_vddio_high=-1e-9, i_vddio_low=-5e-9)})
     assert high.row(TYP.name)["i_vddio_na"] == pytest.approx(5.0)
     assert low.row(TYP.name)["i_vddio_na"] == pytest.approx(5.0)
+
+
+# figures read back for the study page
+
+from dovetail.study.levelup_report import read_figures  # noqa: E402
+
+FIGURES = """# written by dovetail.study.levelup_kit
+cell,corner,rise_ps,fall_ps,energy_fj,i_vddio_na,i_vdd_na,error
+dovetail_levelup,typ_27C,196.0,354.6,828.9,7.75,0.15,
+sg13g2_LevelUp,typ_27C,550.7,637.8,797.0,0.00,0.18,
+"""
+
+
+def test_read_figures(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(FIGURES)
+    rows = read_figures(path)
+    assert rows["dovetail_levelup", "typ_27C"]["fall_ps"] == pytest.approx(354.6)
+    assert rows["sg13g2_LevelUp", "typ_27C"]["rise_ps"] == pytest.approx(550.7)
+
+
+def test_read_figures_refuses_a_row_with_an_error(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(FIGURES.replace("0.18,\n", "0.18,measure delay_rise missing\n"))
+    with pytest.raises(ValueError, match="missing"):
+        read_figures(path)
+
+
+def test_read_figures_refuses_a_garbled_number(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(FIGURES.replace("354.6", "35#4.6"))
+    with pytest.raises(ValueError, match="unreadable"):
+        read_figures(path)
+
+
+def test_read_figures_refuses_an_empty_or_missing_file(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(FIGURES.splitlines()[1] + "\n")
+    with pytest.raises(ValueError, match="no figures"):
+        read_figures(path)
+    with pytest.raises(FileNotFoundError):
+        read_figures(tmp_path / "absent.csv")

@@ -297,7 +297,7 @@ def _load():
     ]
 
 
-def _control(tstep, tstop, tmax=None):
+def control(tstep, tstop, tmax=None):
     analysis = f".tran {tstep:.9g} {tstop:.9g}"
     if tmax:
         analysis += f" 0 {tmax:.9g}"
@@ -338,7 +338,7 @@ def delay_deck(label, corner):
         f".meas tran y_high FIND v(Y) AT={fall - 0.1e-9:.9g}",
         f".meas tran y_low FIND v(Y) AT={stop - 0.1e-9:.9g}",
     ]
-    lines += _control(5e-12, stop)
+    lines += control(5e-12, stop)
     return lines
 
 
@@ -369,7 +369,7 @@ def powerup_deck(label, process, temp, ramp):
         f".meas tran y_peak_pct MAX v(ratio) FROM={above:.9g} TO={stop:.9g}",
         f".meas tran y_final_pct FIND v(ratio) AT={stop - 1e-9:.9g}",
     ]
-    lines += _control(min(1e-9, ramp / 200), stop)
+    lines += control(min(1e-9, ramp / 200), stop)
     return lines
 
 
@@ -419,7 +419,7 @@ def brownout_deck(label, process, temp):
 
     # Cap the time step in these long runs. Without it ngspice can stop with
     # "timestep too small" at node an around the edge of A.
-    lines += _control(2e-9, stop, BROWNOUT_MAX_STEP)
+    lines += control(2e-9, stop, BROWNOUT_MAX_STEP)
     return lines
 
 
@@ -446,7 +446,7 @@ def static_deck(label, corner, level):
         f".meas tran i_vddio FIND i(VDDIO) AT={stop - 1e-9:.9g}",
         f".meas tran i_vdd FIND i(VDD) AT={stop - 1e-9:.9g}",
     ]
-    lines += _control(100e-12, stop)
+    lines += control(100e-12, stop)
     return lines
 
 

@@ -62,17 +62,7 @@ def deck(title, corner, instance, level=None):
             f".meas tran i_vddio FIND i(VDDIO) AT={stop - 1e-9:.9g}",
             f".meas tran i_vdd FIND i(VDD) AT={stop - 1e-9:.9g}",
         ]
-    lines += [
-        "",
-        f".tran {STEP if level is None else 100 * STEP:.9g} {stop:.9g}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        ".endc",
-        ".end",
-    ]
-    return lines
+    return lines + study.control(STEP if level is None else 100 * STEP, stop)
 
 
 def read_netlist(path, cell):

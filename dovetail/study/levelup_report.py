@@ -1,18 +1,26 @@
 """Text of doc/levelup_study.rst from a finished levelup study."""
 
+import csv
 import re
 import textwrap
+from pathlib import Path
 
 from dovetail.study.levelup import (
     BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_FALL, BROWNOUT_HOLD, BROWNOUT_LOW, BROWNOUT_MAX_STEP,
     BROWNOUT_RAMP, BROWNOUT_RETURN, BROWNOUT_START, BROWNOUT_VDD, BROWNOUT_VDD_OFF,
     BROWNOUT_VDDIO, FAMILY_TITLE,
     FIX_CURRENT_LIMIT, FIX_DELAY_LIMIT, LOAD_WN, LOAD_WP, LOW_VDD, POWERUP_RAMPS, SETTLE, WIRE,
-    devices, guard_devices, imbalance, ps,
+    FALLING_LEGS_MAX, REPO, devices, guard_devices, imbalance, ps, worst_fall,
 )
 
 COMMAND = ".venv/bin/python -m dovetail.study.levelup"
 FOLDER = "build/study/levelup"
+KIT_COMMAND = ".venv/bin/python -m dovetail.study.levelup_kit"
+EXTRACTED = REPO / FOLDER / "extracted" / "figures.csv"
+EXTRACTED_19UM = REPO / "doc" / "levelup_19um_extracted.csv"
+WIDTHS = {"before": 19.0, "after": 11.0}
+HEIGHT = 15.12
+KIT_AREA = (4.75, 20.04)
 
 
 def table(header, rows):
@@ -81,8 +89,10 @@ Y, as the kit's own sg13g2_LevelUp does. A high A pulls xb low and Y goes high. 
 the leg on x, the pair flips and Y goes low. A small guard pulls x low whenever VDD is off, so
 that Y is low and the pad's pull-up stays off after the core supply has been lost.
 
-This page is the pre-layout study that sized the cell. We chose the stacked pull-up described
-below and added the guard to it.
+This page is the study that sized the cell. We chose the stacked pull-up described below and
+added the guard to it. The first layout of that design had a slow falling edge, so we then
+widened the legs and the xb-side pull-up, and redrew the cell narrower. The last section sets
+the extracted cell, before and after, beside the kit's sg13g2_LevelUp.
 
 We compared three ways of building the legs and the pull-up, as the dovetail-delay architecture
 asks in its section Converter, and as finding R2 of the Design review of the first architecture
@@ -236,27 +246,14 @@ open item, and until it is closed the matching delay, which has separate rise an
 has to take up the difference.
 """))
 
-    # chosen design
-    out.append(heading("Chosen design", "-"))
+    # guarded design
+    out.append(heading("Guarded design", "-"))
     out.append(prose(f"""
-The chosen design is the stacked pull-up at the final sizing {final.label} with the VDD-missing
-guard added ({guarded.label}). Widths are total widths, and in the study a device wider than
-2.3 um (1.2 V) or 2.4 um (3.3 V) is split into equal fingers on the 0.005 um grid. The cell's
-schematic, cells/dovetail_levelup.spice, folds the devices to fit the bands of the slice, so its
-1.2 V input NMOS has two fingers of 0.96 um. The pins are A, Y, VDD, VDDIO and VSS.
+The stacked pull-up at the final sizing {final.label}, with the VDD-missing guard added
+({guarded.label}), was the first cell drawn, 19.0 um wide. The section Faster falling edge
+keeps its guard and its structure and changes the sizes of the legs, the xb-side cross PMOS and
+the output inverter.
 """))
-    rows = []
-    for device in devices(guarded.sizing):
-        rows.append([f"X{device.name}", device.model, f"{device.total_width:g}",
-                     f"{device.gate_length:g}", str(device.fingers),
-                     f"{device.drain} {device.gate} {device.source} {device.bulk}"])
-    out.append(table(["Device", "Kind", "W (um)", "L (um)", "Fingers",
-                      "Drain, gate, source, bulk"], rows))
-    out.append("\nThe same in SPICE form::\n\n")
-    out.append("    .subckt dovetail_levelup A Y VDD VDDIO VSS\n")
-    for device in devices(guarded.sizing):
-        out.append(f"    {device.spice()}\n")
-    out.append("    .ends dovetail_levelup\n")
 
     names = [f"X{device.name}" for device in guard_devices()]
     out.append(prose(f"""
@@ -340,11 +337,14 @@ Without the guard ({final.label}):
     out.append(_brownout_table(study.guarded_brownout))
     out.append(_brownout_text(study))
 
+    out.append(_falling_text(study))
+    out.append(_extracted_text())
+
     out.append(heading("Limits of this study", "-"))
     out.append(prose("""
-Every figure is pre-layout, so extraction will add delay. A is an ideal source, so the input
-capacitance of the cell does not show in its delay. It adds to the load of whatever drives A.
-The study tried a few dozen sizings, not an optimum, and one output load.
+Every figure outside the section After extraction is pre-layout. A is an ideal source, so the
+input capacitance of the cell does not show in its delay. It adds to the load of whatever drives
+A. The study tried a few dozen sizings, not an optimum, and one output load in each bench.
 """))
     return re.sub(r"\n{3,}", "\n\n", "".join(out)).strip() + "\n"
 
@@ -536,3 +536,149 @@ def _brownout_text(study):
 
 def _points(cases):
     return " and ".join(f"{case.process} {case.temp:g} C" for case in cases)
+
+
+def _falling_text(study):
+    corners, check, typ = study.corners, study.check, study.corners[0].name
+    fast, guarded = study.fast, study.guarded
+    out = [heading("Faster falling edge", "-")]
+    out.append(prose(f"""
+In the guarded design Y falls only once the xb-side pull-up (the series PMOS on A and the
+0.6 um cross PMOS on x) has charged xb up to the output inverter's threshold, and that edge set
+the pull-up path's delay on a falling D. The variants below widen the cross PMOS on xb, widen
+both legs so that they still win the contention at {check.name}, and try three output
+inverters. Widths are total widths in um, and the delays are in ps. The runs are in
+{FOLDER}/falling/<sizing>/<corner>/.
+"""))
+    rows = []
+    for point in study.faster:
+        s = point.sizing
+        rise, fall = point.delays.get(typ, (None, None))
+        rows.append([f"{s.leg:g}", f"{s.cross_xb or s.cross:g}", f"{s.out_n:g}/{s.out_p:g}",
+                     ps(rise), ps(fall), ps(point.delays.get("fs_125C", (None, None))[1]),
+                     ps(point.delays.get("fast_m40C", (None, None))[1]),
+                     ps(worst_fall(point, corners)), "yes" if point.switches(check) else "no"])
+    out.append(table(["Leg", "xb cross PMOS", "Out n/p", f"{typ} rise", f"{typ} fall",
+                      "fs_125C fall", "fast_m40C fall", "Worst fall", f"Switches at {check.name}"],
+                     rows))
+    tries = "\n".join(
+        f"* {label}: power-up low in {sum(c.passed for c in checks)} of {len(checks)} runs, "
+        f"brownout passed at {sum(c.passed for c in cases)} of {len(cases)} points"
+        for label, checks, cases in study.fast_tries)
+    out.append(prose(f"""
+The study ranks the variants that switch at all eight corners by their worst falling delay over
+the seven corners, leaving out legs wider than {FALLING_LEGS_MAX:g} um (four fingers of 2.4 um,
+which keep the cell within 11 um). It then runs the power-up and brownout cases of the sections
+below on each in turn until one passes both:
+"""))
+    out.append("\n" + tries + "\n")
+    rise, fall = fast.delays[typ]
+    old_rise, old_fall = guarded.delays[typ]
+    out.append(prose(f"""
+The adopted design is {fast.label}. At {typ} it gives {ps(rise)}/{ps(fall)} ps against
+{ps(old_rise)}/{ps(old_fall)} ps for the guarded design. Its power-up runs are in
+{FOLDER}/powerup/{fast.label}/ and its brownout runs in {FOLDER}/brownout/{fast.label}/.
+"""))
+    rows = []
+    for corner in corners + [check]:
+        ours = fast.delays.get(corner.name, (None, None))
+        old = guarded.delays.get(corner.name, (None, None))
+        rows.append([corner.name] + _pair(fast, corner, ours) + _pair(guarded, corner, old))
+    out.append(table(["Corner", "Rise (ps)", "Fall (ps)", "Guarded rise (ps)", "Guarded fall (ps)"],
+                     rows))
+
+    out.append(prose("""
+Widths are total widths, and in the study a device wider than 2.3 um (1.2 V) or 2.4 um (3.3 V)
+is split into equal fingers on the 0.005 um grid. The cell's schematic,
+cells/dovetail_levelup.spice, folds the devices to fit the bands of the slice, so its 1.2 V input
+NMOS has two fingers of 0.96 um and each leg four fingers of 2.4 um. The pins are A, Y, VDD,
+VDDIO and VSS.
+"""))
+    rows = []
+    for device in devices(fast.sizing):
+        rows.append([f"X{device.name}", device.model, f"{device.total_width:g}",
+                     f"{device.gate_length:g}", str(device.fingers),
+                     f"{device.drain} {device.gate} {device.source} {device.bulk}"])
+    out.append(table(["Device", "Kind", "W (um)", "L (um)", "Fingers",
+                      "Drain, gate, source, bulk"], rows))
+    out.append("\nThe same in SPICE form::\n\n")
+    out.append("    .subckt dovetail_levelup A Y VDD VDDIO VSS\n")
+    for device in devices(fast.sizing):
+        out.append(f"    {device.spice()}\n")
+    out.append("    .ends dovetail_levelup\n")
+
+    highest = max(abs(values.get(key) or 0) for values in study.fast_static.values()
+                  for key in ("i_vddio_high", "i_vddio_low"))
+    out.append(prose(f"""
+The static current from VDDIO with VDD up is at most {amps(highest)} over the seven corners
+({FOLDER}/static/{fast.label}/), as for the guarded design, because the guard is unchanged.
+"""))
+    return "".join(out)
+
+
+def read_figures(path):
+    """Rows of a figures.csv written by dovetail.study.levelup_kit, keyed by cell and corner."""
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    rows = {}
+    for row in csv.DictReader(lines):
+        if row.get("error"):
+            raise ValueError(f"{path}: {row['cell']} at {row['corner']}: {row['error']}")
+        try:
+            rows[row["cell"], row["corner"]] = {key: float(row[key]) for key in
+                                                ("rise_ps", "fall_ps", "energy_fj", "i_vddio_na")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{path}: unreadable row {row}") from error
+    if not rows:
+        raise ValueError(f"{path} holds no figures")
+    return rows
+
+
+def _extracted_text():
+    after = read_figures(EXTRACTED)
+    before = read_figures(EXTRACTED_19UM)
+    corners = [corner for cell, corner in after if cell == "dovetail_levelup"]
+    out = [heading("After extraction", "-")]
+    kit_area = KIT_AREA[0] * KIT_AREA[1]
+    areas = {key: width * HEIGHT for key, width in WIDTHS.items()}
+    out.append(prose(f"""
+The redrawn cell is {WIDTHS["after"]:.1f} um wide and {areas["after"]:.1f} um2 on the
+{HEIGHT:g} um slice, against {WIDTHS["before"]:.1f} um and {areas["before"]:.1f} um2 for the
+guarded design. The kit's sg13g2_LevelUp is {KIT_AREA[0]:g} by {KIT_AREA[1]:g} um
+({kit_area:.1f} um2) in the kit's GDS, so ours takes {areas["after"] / kit_area:.2f} times its
+area, with the guard that the kit's cell lacks. Each leg is folded into four fingers in one
+Activ with the output NMOS and the hold device, and each series PMOS shares one Activ with its
+cross-coupled PMOS as a stacked pair.
+
+The figures below come from the netlist that `signoff extract` writes, with Y on a plain
+10 fF load and A driven by the 50 ps ramp, at every corner. The delay runs from A at VDD/2 to Y
+at VDDIO/2. The energy is all that both supplies deliver over one full cycle of A, the load's
+C VDDIO^2 included. The static current is the larger VDDIO current with A held high or low.
+The kit's cell runs from its own netlist in the same bench. The command is::
+
+    {KIT_COMMAND}
+
+and its runs are in {FOLDER}/extracted/<cell>/<corner>/, with the static runs beside them as
+<corner>_a_high/ and _a_low/. The figures of the 19.0 um cell are in doc/levelup_19um_extracted.csv,
+from the same command with --netlist on the netlist that `signoff extract` wrote for the layout
+of commit 346737d (runs in {FOLDER}/extracted_19um/).
+"""))
+    rows = []
+    for corner in corners:
+        new, old = after["dovetail_levelup", corner], before["dovetail_levelup", corner]
+        rows.append([corner, f"{old['rise_ps']:.0f}", f"{old['fall_ps']:.0f}",
+                     f"{new['rise_ps']:.0f}", f"{new['fall_ps']:.0f}",
+                     f"{(new['fall_ps'] / old['fall_ps'] - 1) * 100:+.0f}"])
+    out.append(table(["Corner", "19.0 um rise (ps)", "19.0 um fall (ps)", "11.0 um rise (ps)",
+                      "11.0 um fall (ps)", "Fall change (%)"], rows))
+    rows = []
+    for corner in corners:
+        ours, kit = after["dovetail_levelup", corner], after["sg13g2_LevelUp", corner]
+        rows.append([corner, f"{ours['rise_ps']:.0f}/{ours['fall_ps']:.0f}",
+                     f"{kit['rise_ps']:.0f}/{kit['fall_ps']:.0f}",
+                     f"{ours['energy_fj']:.0f}", f"{kit['energy_fj']:.0f}",
+                     f"{ours['i_vddio_na']:.2f}", f"{kit['i_vddio_na']:.2f}"])
+    out.append(prose("The extracted cell against the kit's sg13g2_LevelUp on the same load:"))
+    out.append(table(["Corner", "Ours rise/fall (ps)", "Kit rise/fall (ps)", "Ours energy (fJ)",
+                      "Kit energy (fJ)", "Ours VDDIO static (nA)", "Kit VDDIO static (nA)"], rows))
+    return "".join(out)

@@ -8,11 +8,37 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 
 | Cell | Function | Domain | Width | State |
 |---|---|---|---|---|
-| dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 19.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 11.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | layout, schematic, LEF, Liberty, Verilog |
 | dovetail_fill | carries rails, track and bands | both | 1.0 um | layout, schematic, LEF, Liberty, Verilog |
 
-dovetail_levelup is the plan's stacked converter: two 3.3 V legs driven by A and its complement pull down a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). A small guard, powered from VDDIO, pulls the converter's output low whenever VDD is missing, so an old high state cannot keep the pad's pull-up on through a loss of VDD. While VDD is up, the guard draws at most 106 nA from VDDIO (typ_125C, before extraction, from the sizing study's run). In Liberty the cell is a low-to-high level shifter.
+dovetail_levelup is the plan's stacked converter: two 3.3 V legs driven by A and its complement pull down a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). A small guard, powered from VDDIO, pulls the converter's output low whenever VDD is missing, so an old high state cannot keep the pad's pull-up on through a loss of VDD. While VDD is up, the guard draws at most 106 nA from VDDIO (typ_125C, after extraction, run build/study/levelup/extracted/). In Liberty the cell is a low-to-high level shifter.
+
+The cell was redrawn from 19.0 um (287.3 um2) to 11.0 um (166.3 um2), 1.75 times the area of the kit's sg13g2_LevelUp (4.75 by 20.04 um), which has no guard. Each leg is folded into four fingers in one Activ with the output NMOS and the hold device, and each series PMOS shares one Activ with its cross-coupled PMOS as a stacked pair. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, so Y falls sooner, while the legs still win the contention at sf_m40C with VDD at 0.9 V. After extraction, into 10 fF with a 50 ps input ramp, the delays are:
+
+| Corner | 19.0 um rise/fall (ps) | 11.0 um rise/fall (ps) | Fall change |
+|---|---|---|---|
+| typ_27C | 266/517 | 196/355 | -31% |
+| typ_m40C | 222/448 | 167/313 | -30% |
+| typ_125C | 325/622 | 238/416 | -33% |
+| slow_125C | 584/880 | 385/590 | -33% |
+| fast_m40C | 154/337 | 123/233 | -31% |
+| sf_m40C | 555/485 | 310/332 | -32% |
+| fs_125C | 233/649 | 203/433 | -33% |
+
+The 11.0 um figures are from run build/study/levelup/extracted/ and the 19.0 um ones from build/study/levelup/extracted_19um/ on the netlist of commit 346737d, kept in [doc/levelup_19um_extracted.csv](doc/levelup_19um_extracted.csv). In the same bench, with the kit's sg13g2_LevelUp from its own netlist (run build/study/levelup/extracted/):
+
+| Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ours energy per cycle (fJ) | Kit energy per cycle (fJ) | Ours VDDIO static (nA) | Kit VDDIO static (nA) |
+|---|---|---|---|---|---|---|
+| typ_27C | 196/355 | 551/638 | 829 | 797 | 7.75 | 0.00 |
+| typ_m40C | 167/313 | 458/533 | 810 | 770 | 0.40 | 0.00 |
+| typ_125C | 238/416 | 654/809 | 866 | 833 | 106.17 | 0.27 |
+| slow_125C | 385/590 | 1332/1255 | 730 | 734 | 14.45 | 0.09 |
+| fast_m40C | 123/233 | 288/416 | 967 | 938 | 25.59 | 0.01 |
+| sf_m40C | 310/332 | 1470/1449 | 1166 | 1615 | 45.16 | 0.00 |
+| fs_125C | 203/433 | 371/817 | 660 | 574 | 11.04 | 0.29 |
+
+The energy is all that both supplies deliver over one full input cycle, the 109 fJ of the load at 3.3 V included. The static current is the larger of the two input states, and almost all of ours is the guard's.
 
 The taper buffers, the matching delay and the two plain inverters come next. Everything of the plan that is not built yet, and every figure that is not met, is listed in [signoff/pending](signoff/pending). That list is one of the library's results: the corners that miss a skew target will be listed there with their measured values.
 
@@ -60,6 +86,7 @@ PDKMaster and c4m-pdk-ihpsg13g2 serve as the second source of the kit's rules: `
 | every row cell | c4m-flexcell's canvases for SG13G2 are 5.31 um (1.2 V) and 5.53 um (3.3 V) tall and hold one oxide flavour each, while our slice is 15.12 um with thin and thick devices in one row |
 | inverter and tap PCells | they are drawn on the slice's bands, with the same helpers as the row cells |
 | stacked_pair PCell | a mixed pair puts one gate under ThickGateOx and one outside it in a single Activ, which no c4m canvas draws |
+| stacked pairs inside dovetail_levelup | the stacked_pair PCell is a cell of its own with a body tie and wells around it, so the converter draws the same structure on the slice's 3.3 V PMOS band instead: one Activ, the middle node uncontacted, the Activ stepped where the two widths differ |
 
 klayout-pex is not installed yet. It comes with the skew study, which extracts the cells a second way and compares the two extractions.
 
