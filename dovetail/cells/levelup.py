@@ -10,7 +10,7 @@ WIDTH = 11.0
 ROW_X = 0.60                # puts the output column on a routing track
 BUS_WIDTH = 0.26
 
-# Metal3 tracks
+# Metal3 tracks; xb, an and miss share y = 6.0 in spans that do not meet
 A_LOW, A_HIGH = 3.0, 9.0
 AN_LOW, AN_MIDDLE, AN_HIGH = 2.5, 6.0, 10.0
 XB_TRACK = 6.0
@@ -119,7 +119,7 @@ def draw(layout):
     inverter_p = Chain(devices).device("XIN_P", "VDD").place(canvas, "lvp", sl.EDGE_MARGIN)
 
     # the NMOS rows reach VSS through a bus, clear of the input inverter
-    clear = inverter_n.x0 + inverter_n.width + r.M1_SPACE + 0.13
+    clear = inverter_n.x0 + inverter_n.width + r.M1_SPACE + r.CONT / 2 + r.M1_ENDCAP
     for device in (legs, detector_n):
         ground_bus(canvas, device, [t.x for t in device.terminals
                                     if t.kind == "sd" and t.net == "VSS" and t.x > clear])
