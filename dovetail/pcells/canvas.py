@@ -217,13 +217,12 @@ class Canvas:
         # Activ, stepped beside the narrower gate where two gates differ in width
         dbu = self.layout.dbu
         activ = db.Region()
-        edges = [0.0] + [g - l / 2 for g in gate_xs] + [activ_width]
 
         def add(x1, x2, height):
             activ.insert(db.DBox(x0 + x1, low, x0 + x2, low + height).to_itype(dbu))
 
         for index in range(len(diffusions)):
-            left = edges[index] if index == 0 else gate_xs[index - 1] + l / 2
+            left = 0.0 if index == 0 else gate_xs[index - 1] + l / 2
             right = activ_width if index == len(gates) else gate_xs[index] - l / 2
             add(left, right, device.column_width(index))
             if device.stepped(index):
