@@ -275,7 +275,7 @@ def instance(sizing):
 INSTANCE = "@DUT@"            # replaced by the cell instance in make_job
 
 
-def _header(title, corner, process=None, temp=None):
+def header(title, corner, process=None, temp=None):
     process = process or corner.process
     temp = corner.temp if temp is None else temp
     return [
@@ -321,7 +321,7 @@ def delay_deck(label, corner):
     fall = rise + HALF
     stop = fall + HALF
     vdd, vddio = corner.vdd, corner.vddio
-    lines = _header(f"dovetail_levelup delay, {label}, {corner.name}", corner)
+    lines = header(f"dovetail_levelup delay, {label}, {corner.name}", corner)
     lines += [
         "VSS VSS 0 0",
         f"VDD VDD 0 {vdd:g}",
@@ -351,7 +351,7 @@ def powerup_deck(label, process, temp, ramp):
     stop = end + max(200e-9, 0.2 * ramp)
     above = start + ramp * 1.5 / POWERUP_VDDIO
     corner = Corner("powerup", process, 0.0, POWERUP_VDDIO, temp)
-    lines = _header(f"dovetail_levelup power-up, {label}, {process} {temp:g} C, "
+    lines = header(f"dovetail_levelup power-up, {label}, {process} {temp:g} C, "
                     f"ramp {ramp * 1e9:g} ns", corner)
     lines += [
         "VSS VSS 0 0",
@@ -395,7 +395,7 @@ def brownout_deck(label, process, temp):
     stop = top + BROWNOUT_HOLD
     returned = back + BROWNOUT_RAMP * (BROWNOUT_RETURN - BROWNOUT_DIP) / (vddio - BROWNOUT_DIP)
     corner = Corner("brownout", process, vdd, vddio, temp)
-    lines = _header(f"dovetail_levelup supply loss with A high, {label}, {process} {temp:g} C", corner)
+    lines = header(f"dovetail_levelup supply loss with A high, {label}, {process} {temp:g} C", corner)
     lines += [
         "VSS VSS 0 0",
         f"VDD VDD 0 PWL(0 {vdd:g} {vdd_off[0]:.9g} {vdd:g} {vdd_off[1]:.9g} 0)",
@@ -430,7 +430,7 @@ def static_deck(label, corner, level):
     vdd, vddio = corner.vdd, corner.vddio
     stop = 20e-9
     state = "high" if level else "low"
-    lines = _header(f"dovetail_levelup static current, A {state}, {label}, {corner.name}", corner)
+    lines = header(f"dovetail_levelup static current, A {state}, {label}, {corner.name}", corner)
     lines += [
         "VSS VSS 0 0",
         f"VDD VDD 0 {vdd:g}",

@@ -33,13 +33,7 @@ def deck(title, corner, instance, level=None):
                   f"{fall:.9g} {vdd:g} {fall + study.EDGE:.9g} 0)")
     else:
         source = f"VA A 0 {vdd if level else 0:g}"
-    lines = [
-        f"* {title}, {corner.name}",
-        f".lib cornerMOSlv.lib mos_{corner.process}",
-        f".lib cornerMOShv.lib mos_{corner.process}",
-        ".include dut.sp",
-        f".temp {corner.temp:g}",
-        "",
+    lines = study.header(f"{title}, {corner.name}", corner) + [
         "VSS VSS 0 0",
         f"VDD VDD 0 {vdd:g}",
         f"VDDIO VDDIO 0 {vddio:g}",

@@ -5,6 +5,9 @@ import re
 import textwrap
 from pathlib import Path
 
+from dovetail.cells.levelup import WIDTH as CELL_WIDTH
+from dovetail.slice import HEIGHT
+
 from dovetail.study.levelup import (
     BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_FALL, BROWNOUT_HOLD, BROWNOUT_LOW, BROWNOUT_MAX_STEP,
     BROWNOUT_RAMP, BROWNOUT_RETURN, BROWNOUT_START, BROWNOUT_VDD, BROWNOUT_VDD_OFF,
@@ -18,8 +21,7 @@ FOLDER = "build/study/levelup"
 KIT_COMMAND = ".venv/bin/python -m dovetail.study.levelup_kit"
 EXTRACTED = REPO / FOLDER / "extracted" / "figures.csv"
 EXTRACTED_19UM = REPO / "doc" / "levelup_19um_extracted.csv"
-WIDTHS = {"before": 19.0, "after": 11.0}
-HEIGHT = 15.12
+WIDTHS = {"before": 19.0, "after": CELL_WIDTH}
 KIT_AREA = (4.75, 20.04)
 
 
@@ -670,8 +672,9 @@ of commit 346737d (runs in {FOLDER}/extracted_19um/).
         rows.append([corner, f"{old['rise_ps']:.0f}", f"{old['fall_ps']:.0f}",
                      f"{new['rise_ps']:.0f}", f"{new['fall_ps']:.0f}",
                      f"{(new['fall_ps'] / old['fall_ps'] - 1) * 100:+.0f}"])
-    out.append(table(["Corner", "19.0 um rise (ps)", "19.0 um fall (ps)", "11.0 um rise (ps)",
-                      "11.0 um fall (ps)", "Fall change (%)"], rows))
+    old, new = (f"{WIDTHS[key]:.1f} um" for key in ("before", "after"))
+    out.append(table(["Corner", f"{old} rise (ps)", f"{old} fall (ps)", f"{new} rise (ps)",
+                      f"{new} fall (ps)", "Fall change (%)"], rows))
     rows = []
     for corner in corners:
         ours, kit = after["dovetail_levelup", corner], after["sg13g2_LevelUp", corner]
