@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -181,3 +182,20 @@ def test_single_domain_cell_is_no_level_shifter(tmp_path):
     inverter.pins[1].function = "!A"
     parsed = liberty.read(library(tmp_path, [inverter]))
     assert "is_level_shifter" not in parsed.child("cell", "dovetail_inv_lv").attributes
+
+
+@pytest.mark.parametrize("name, domain, area", [
+    ("dovetail_taper_hv", "hv", 173.88), ("dovetail_inv_hv", "hv", 30.24),
+    ("dovetail_taper_lv", "lv", 60.48), ("dovetail_inv_lv", "lv", 30.24)])
+def test_committed_inverting_cells_keep_their_domain(name, domain, area):
+    parsed = liberty.read(Path(__file__).resolve().parents[1] / "lib" / "dovetail_typ_27C.lib")
+    cell = parsed.child("cell", name)
+    assert float(cell.attributes["area"]) == pytest.approx(area)
+    assert "is_level_shifter" not in cell.attributes
+    a, y = cell.child("pin", "A"), cell.child("pin", "Y")
+    power = {"hv": "VDDIO", "lv": "VDD"}[domain]
+    assert (a.attributes["related_power_pin"], a.attributes["input_voltage"]) == (power, domain)
+    assert (y.attributes["related_power_pin"], y.attributes["output_voltage"]) == (power, domain)
+    assert y.attributes["function"] == "!A"
+    timing = y.child("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"

@@ -77,6 +77,23 @@ def inverter_size(l, fingers):
     return snap(width), snap(y_pin)
 
 
+def stage(canvas, flavour, x0, wn, wp, l, fingers, gate, out):
+    """The NMOS and PMOS of one inverter at x0, sources on the outer columns and tied.
+
+    Both devices have the same fingers, so their gates and drains share columns.
+    """
+    nmos_band, pmos_band = BANDS[flavour]
+    supply = SUPPLY[flavour]
+    gates = [gate] * fingers
+    devices = []
+    for band, w, source in ((nmos_band, wn, "VSS"), (pmos_band, wp, supply)):
+        diffusions = [source if k % 2 == 0 else out for k in range(fingers + 1)]
+        device = canvas.mos(band, x0, w, l, gates, diffusions)
+        canvas.tie_to_supply(device)
+        devices.append(device)
+    return devices
+
+
 def draw_inverter(layout, name, flavour, wn, wp, l, fingers, cell=None):
     """Y = !A on the slice; wn and wp are the widths of one finger."""
     check_inverter(flavour, wn, wp, l, fingers)
@@ -85,14 +102,7 @@ def draw_inverter(layout, name, flavour, wn, wp, l, fingers, cell=None):
     canvas = Canvas(layout, name, width, cell=cell)
     canvas.furniture()
 
-    # devices, sources on the outer columns
-    nmos_band, pmos_band = BANDS[flavour]
-    supply = SUPPLY[flavour]
-    gates = ["A"] * fingers
-    for band, w, source in ((nmos_band, wn, "VSS"), (pmos_band, wp, supply)):
-        diffusions = [source if k % 2 == 0 else "Y" for k in range(fingers + 1)]
-        device = canvas.mos(band, DEVICE_X, w, l, gates, diffusions)
-        canvas.tie_to_supply(device)
+    stage(canvas, flavour, DEVICE_X, wn, wp, l, fingers, "A", "Y")
 
     # pins and routing
     a_pin = canvas.pin("A", A_PIN_X, A_TRACK)
