@@ -1,0 +1,30 @@
+* the kit's pre-driver on the skew bench's stimulus and PU load
+* sg13g2_GateLevelUpInv comes from the kit's I/O netlist. Its pgate drives the PU load and its
+* ngate the gates of the pull-down of sg13g2_IOPadOut16mA. dovetail.study.pu_kit runs this deck
+* beside benches/skew.sp, whose source, ramp and load lines it shares.
+.param t_rise = 1n
+.param t_fall = 11n
+.param ramp = {50p / 0.6}
+
+Vvss vss 0 0
+Vvdd vdd 0 {vdd}
+Vvddio vddio 0 {vddio}
+Vd d 0 PWL(0 0 {t_rise} 0 {t_rise + ramp} {vdd} {t_fall} {vdd} {t_fall + ramp} 0)
+
+Xkit vdd vss vddio d ngate pu sg13g2_GateLevelUpInv
+Xpd_load vss ngate vss vss sg13_hv_nmos w=4.4u l=0.60u m=8
+
+* PU load: the pull-up of the kit's sg13g2_IOPadOut16mA, 16 fingers of 6.66 um, L 0.60 um
+Xpu_load vddio pu vddio vddio sg13_hv_pmos w=6.66u l=0.60u m=16
+
+.tran 2p 21n
+
+* D at VDD/2 to pgate at VDDIO/2, in seconds; pgate is the complement of D
+.meas tran t_pu_rise TRIG v(d) VAL={vdd / 2} RISE=1 TARG v(pu) VAL={vddio / 2} FALL=1
+.meas tran t_pu_fall TRIG v(d) VAL={vdd / 2} FALL=1 TARG v(pu) VAL={vddio / 2} RISE=1
+
+.control
+set num_threads=1
+run
+.endc
+.end

@@ -1,0 +1,183 @@
+"""D-to-PU delay of our pull-up path against the kit's sg13g2_GateLevelUpInv, at every corner.
+
+signoff cannot take the kit's I/O cells into a bench, so the rows pu_vs_kit_rise and
+pu_vs_kit_fall are run here: benches/skew.sp with the netlists that signoff extract wrote for
+dovetail_levelup and dovetail_taper_hv, and benches/skew_kit.sp with the kit's I/O netlist, each
+with the corner's models, supplies and temperature in front, as signoff puts them.
+
+    python -m dovetail.study.pu_kit [--run NAME] [--jobs N]
+
+writes build/study/pu_kit/NAME/figures.csv and prints the table and the corners that miss.
+"""
+
+import argparse
+import csv
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from dovetail.study.levelup import (KIT, KIT_IO_NETLIST, KIT_SPICEINIT, LIMITS, MeasureError,
+                                    load_corners, parse_measures, pdk_root)
+
+REPO = Path(__file__).resolve().parents[2]
+BUILD = REPO / "build" / "study" / "pu_kit"
+OURS_DECK = REPO / "benches" / "skew.sp"
+KIT_DECK = REPO / "benches" / "skew_kit.sp"
+OUR_CELLS = ("dovetail_levelup", "dovetail_taper_hv")
+ROWS = {"rise": "pu_vs_kit_rise", "fall": "pu_vs_kit_fall"}
+MEASURES = ("t_pu_rise", "t_pu_fall")
+FIELDS = ("corner", "ours_rise_ps", "ours_fall_ps", "kit_rise_ps", "kit_fall_ps",
+          "ratio_rise", "ratio_fall")
+
+
+def limits(path=LIMITS):
+    """The greatest ratio of each edge, from the specification's rows."""
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    found = {}
+    for edge, name in ROWS.items():
+        if name not in rows or "max" not in rows[name]:
+            raise ValueError(f"{path} has no row {name} with a max")
+        found[edge] = float(rows[name]["max"])
+    return found
+
+
+def deck(body, corner, includes):
+    """The bench's text with the corner's models, supplies, temperature and netlists after its title."""
+    lines = body.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError("a bench deck starts with its title line")
+    header = [f".lib cornerMOSlv.lib mos_{corner.process}",
+              f".lib cornerMOShv.lib mos_{corner.process}",
+              f".param vdd = {corner.vdd:g}",
+              f".param vddio = {corner.vddio:g}",
+              f".temp {corner.temp:g}"]
+    header += [f".include {Path(path).resolve()}" for path in includes]
+    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+
+
+def run_log(text, folder):
+    """Run one deck in a fresh folder of its own; the log of a run that exited cleanly."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(pdk_root() / KIT / KIT_SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                               capture_output=True, text=True)
+    log = completed.stdout + completed.stderr
+    (folder / "ngspice.log").write_text(log)
+    if completed.returncode != 0:
+        raise MeasureError(f"{folder}: ngspice exited with {completed.returncode}")
+    return log
+
+
+def run_deck(text, folder):
+    values = parse_measures(run_log(text, folder), MEASURES)
+    missing = [name for name, value in values.items() if value is None or value <= 0]
+    if missing:
+        raise MeasureError(f"{folder}: no delay for {', '.join(missing)}")
+    return values
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    ours: tuple               # rise, fall in s
+    kit: tuple
+
+    @property
+    def ratios(self):
+        return {"rise": self.ours[0] / self.kit[0], "fall": self.ours[1] / self.kit[1]}
+
+
+def worst(rows, edge):
+    """The row with the greatest ratio on one edge."""
+    if not rows:
+        raise ValueError("no rows")
+    return max(rows, key=lambda row: row.ratios[edge])
+
+
+def misses(rows, bounds):
+    """(corner, edge, ratio) of every ratio above its bound."""
+    return [(row.corner, edge, row.ratios[edge]) for row in rows for edge in ("rise", "fall")
+            if row.ratios[edge] > bounds[edge]]
+
+
+def our_delays(corner, folder, netlists):
+    """(rise, fall) in s of benches/skew.sp on our netlists."""
+    values = run_deck(deck(OURS_DECK.read_text(), corner, netlists), folder)
+    return values["t_pu_rise"], values["t_pu_fall"]
+
+
+def kit_delays(corner, folder, kit_netlist=None):
+    """(rise, fall) in s of benches/skew_kit.sp on the kit's I/O netlist."""
+    kit_netlist = kit_netlist or pdk_root() / KIT / KIT_IO_NETLIST
+    values = run_deck(deck(KIT_DECK.read_text(), corner, [kit_netlist]), folder)
+    return values["t_pu_rise"], values["t_pu_fall"]
+
+
+def measure(corner, folder, netlists):
+    folder = Path(folder)
+    return Row(corner.name, our_delays(corner, folder / "ours", netlists), kit_delays(corner, folder / "kit"))
+
+
+def write_csv(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(FIELDS)
+        for row in rows:
+            ratios = row.ratios
+            writer.writerow([row.corner] + [f"{value * 1e12:.1f}" for value in row.ours + row.kit]
+                            + [f"{ratios['rise']:.3f}", f"{ratios['fall']:.3f}"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dovetail.study.pu_kit")
+    parser.add_argument("--run", default="extracted")
+    parser.add_argument("--netlists", default=str(REPO / "build" / "extracted"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    options = parser.parse_args(argv)
+
+    netlists = [Path(options.netlists) / f"{cell}.spice" for cell in OUR_CELLS]
+    for path in netlists + [pdk_root() / KIT / KIT_IO_NETLIST]:
+        if not path.is_file():
+            print(f"pu_kit: no netlist {path}", file=sys.stderr)
+            return 1
+    bounds = limits()
+    corners = load_corners()
+    out = BUILD / options.run
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        futures = [pool.submit(measure, corner, out / corner.name, netlists) for corner in corners]
+        try:
+            rows = [future.result() for future in futures]
+        except MeasureError as error:
+            print(f"pu_kit: {error}", file=sys.stderr)
+            return 1
+    write_csv(rows, out / "figures.csv")
+    print(f"{'corner':10} {'ours rise/fall (ps)':>20} {'kit rise/fall (ps)':>20} {'ratio rise/fall':>16}")
+    for row in rows:
+        ratios = row.ratios
+        print(f"{row.corner:10} {row.ours[0] * 1e12:9.0f}/{row.ours[1] * 1e12:<9.0f} "
+              f"{row.kit[0] * 1e12:9.0f}/{row.kit[1] * 1e12:<9.0f} "
+              f"{ratios['rise']:7.3f}/{ratios['fall']:<7.3f}")
+    for edge in ("rise", "fall"):
+        row = worst(rows, edge)
+        print(f"worst {edge}: {row.ratios[edge]:.3f} at {row.corner} (at most {bounds[edge]:g})")
+    for corner, edge, ratio in misses(rows, bounds):
+        print(f"miss: {ROWS[edge]} at {corner}: {ratio:.3f}")
+    print(f"wrote {out / 'figures.csv'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
