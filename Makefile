@@ -18,7 +18,7 @@ BUILT_LIB := $(CORNERS:%=build/lib/dovetail_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find dovetail -name '*.py') $(wildcard cells/*.spice)
 
-.PHONY: all venv gds lef extract lib verilog views update test pytest signoff clean
+.PHONY: all venv gds lef extract lib verilog views update test pytest pu-kit signoff clean
 
 all: views
 
@@ -66,7 +66,11 @@ pytest: venv
 signoff: views
 	signoff run signoff/dovetail.toml
 
-test: pytest signoff
+# stands in for the rows pu_vs_kit_rise and pu_vs_kit_fall, which signoff cannot run (signoff/pending)
+pu-kit: $(EXTRACTED) | venv
+	$(PY) -m dovetail.study.pu_kit --check --jobs $(JOBS)
+
+test: pytest pu-kit signoff
 
 clean:
 	rm -rf build

@@ -85,3 +85,27 @@ def test_kit_path_against_the_first_design_review(tmp_path):
     rise, fall = pu_kit.kit_delays(TYP, tmp_path / "kit")
     assert rise * 1e12 == pytest.approx(1104, rel=0.01)
     assert fall * 1e12 == pytest.approx(1205, rel=0.01)
+
+
+def fake_rows(monkeypatch, tmp_path, ours):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for cell in pu_kit.OUR_CELLS:
+        (netlists / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    monkeypatch.setattr(pu_kit, "BUILD", tmp_path / "runs")
+    monkeypatch.setattr(pu_kit, "measure",
+                        lambda corner, folder, paths: pu_kit.Row(corner.name, ours, (1e-9, 1e-9)))
+    return ["--netlists", str(netlists), "--jobs", "1", "--check"]
+
+
+def test_check_fails_on_a_miss(monkeypatch, tmp_path):
+    assert pu_kit.main(fake_rows(monkeypatch, tmp_path, (0.70e-9, 0.8501e-9))) == 1
+
+
+def test_check_passes_at_the_bound(monkeypatch, tmp_path):
+    assert pu_kit.main(fake_rows(monkeypatch, tmp_path, (0.85e-9, 0.70e-9))) == 0
+    assert (tmp_path / "runs" / "extracted" / "figures.csv").read_text().count("\n") == 8
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert pu_kit.main(["--netlists", str(tmp_path), "--check"]) == 1

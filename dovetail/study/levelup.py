@@ -515,25 +515,33 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def run_job(job):
-    folder = BUILD / job.run
+def ngspice(folder, deck, files=None):
+    """Run deck.sp in a fresh folder of its own, with the kit's start-up file and any other files.
+
+    Returns the log and ngspice's exit code; the log is also left in ngspice.log.
+    """
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(pdk_root() / KIT / KIT_SPICEINIT, folder / ".spiceinit")
-    (folder / "dut.sp").write_text(job.dut)
-    deck = "\n".join(job.deck) + "\n"
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
-
     env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                capture_output=True, text=True)
     log = completed.stdout + completed.stderr
     (folder / "ngspice.log").write_text(log)
+    return log, completed.returncode
+
+
+def run_job(job):
+    log, code = ngspice(BUILD / job.run, "\n".join(job.deck) + "\n", {"dut.sp": job.dut})
     try:
         return Result(job.run, parse_measures(log, job.measures))
     except MeasureError as error:
-        return Result(job.run, {}, f"{error} (ngspice exit {completed.returncode})")
+        return Result(job.run, {}, f"{error} (ngspice exit {code})")
 
 
 def run_jobs(jobs, workers=None):

@@ -5,24 +5,23 @@ pu_vs_kit_fall are run here: benches/skew.sp with the netlists that signoff extr
 dovetail_levelup and dovetail_taper_hv, and benches/skew_kit.sp with the kit's I/O netlist, each
 with the corner's models, supplies and temperature in front, as signoff puts them.
 
-    python -m dovetail.study.pu_kit [--run NAME] [--jobs N]
+    python -m dovetail.study.pu_kit [--run NAME] [--jobs N] [--check]
 
-writes build/study/pu_kit/NAME/figures.csv and prints the table and the corners that miss.
+writes build/study/pu_kit/NAME/figures.csv and prints the table and the corners that miss;
+with --check, as `make test` runs it in place of the two rows, a miss exits 1.
 """
 
 import argparse
 import csv
 import os
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from dovetail.study.levelup import (KIT, KIT_IO_NETLIST, KIT_SPICEINIT, LIMITS, MeasureError,
-                                    load_corners, parse_measures, pdk_root)
+from dovetail.study.levelup import (KIT, KIT_IO_NETLIST, LIMITS, MeasureError, load_corners,
+                                    ngspice, parse_measures, pdk_root)
 
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "pu_kit"
@@ -63,19 +62,9 @@ def deck(body, corner, includes):
 
 def run_log(text, folder):
     """Run one deck in a fresh folder of its own; the log of a run that exited cleanly."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / KIT / KIT_SPICEINIT, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                               capture_output=True, text=True)
-    log = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(log)
-    if completed.returncode != 0:
-        raise MeasureError(f"{folder}: ngspice exited with {completed.returncode}")
+    log, code = ngspice(folder, text)
+    if code != 0:
+        raise MeasureError(f"{folder}: ngspice exited with {code}")
     return log
 
 
@@ -146,6 +135,8 @@ def main(argv=None):
     parser.add_argument("--run", default="extracted")
     parser.add_argument("--netlists", default=str(REPO / "build" / "extracted"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--check", action="store_true",
+                        help="exit 1 if any ratio is above its row's bound")
     options = parser.parse_args(argv)
 
     netlists = [Path(options.netlists) / f"{cell}.spice" for cell in OUR_CELLS]
@@ -173,10 +164,11 @@ def main(argv=None):
     for edge in ("rise", "fall"):
         row = worst(rows, edge)
         print(f"worst {edge}: {row.ratios[edge]:.3f} at {row.corner} (at most {bounds[edge]:g})")
-    for corner, edge, ratio in misses(rows, bounds):
+    missed = misses(rows, bounds)
+    for corner, edge, ratio in missed:
         print(f"miss: {ROWS[edge]} at {corner}: {ratio:.3f}")
     print(f"wrote {out / 'figures.csv'}")
-    return 0
+    return 1 if options.check and missed else 0
 
 
 if __name__ == "__main__":
