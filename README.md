@@ -9,6 +9,10 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 | Cell | Function | Domain | Width | State |
 |---|---|---|---|---|
 | dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 11.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_taper_hv | Y = !A, three inverters into the PU load, 0 to VDDIO in and out | 3.3 V | 11.5 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_taper_lv | Y = !A, one inverter into the PD load | 1.2 V | 4.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_inv_lv | Y = !A, the inverter PCell at its default size | 1.2 V | 2.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_inv_hv | Y = !A, the inverter PCell at its default size, 0 to VDDIO in and out | 3.3 V | 2.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | layout, schematic, LEF, Liberty, Verilog |
 | dovetail_fill | carries rails, track and bands | both | 1.0 um | layout, schematic, LEF, Liberty, Verilog |
 
@@ -40,7 +44,29 @@ The 11.0 um figures are from run build/study/levelup/extracted/ and the 19.0 um 
 
 The energy is all that both supplies deliver over one full input cycle, the 109 fJ of the load at 3.3 V included. The static current is the larger of the two input states, and almost all of ours is the guard's.
 
-The taper buffers, the matching delay and the two plain inverters come next. Everything of the plan that is not built yet, and every figure that is not met, is listed in [signoff/pending](signoff/pending). That list is one of the library's results: the corners that miss a skew target will be listed there with their measured values.
+## Pull-up path
+
+dovetail_taper_hv is three 3.3 V inverters (L 0.45 um) into the PU load, the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA. Its stages are n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um (one, two and eight fingers). The stages that make PU rise on a falling D, the first PMOS and the second NMOS, are wider than in the plan's pre-layout taper (0.72 and 1.5 um), because that taper put our falling-D path at 0.90 of the kit pre-driver's time at fs_125C behind the extracted converter. The sizing is in [doc/taper_study.rst](doc/taper_study.rst). dovetail_taper_lv is one 1.2 V inverter of 2.88/5.76 um (three fingers) for the PD load. The two plain inverters are the inverter PCell at its default sizes, 0.74/1.12 um (1.2 V) and 1.00/2.00 um (3.3 V).
+
+D through dovetail_levelup and dovetail_taper_hv to PU, both cells as signoff extracts them, against the kit's sg13g2_GateLevelUpInv on the same PU load and the same 50 ps input ramp (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/):
+
+| Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall |
+|---|---|---|---|
+| typ_27C | 760/703 | 1104/1205 | 0.688/0.583 |
+| typ_m40C | 663/619 | 939/1036 | 0.705/0.597 |
+| typ_125C | 918/834 | 1393/1429 | 0.659/0.584 |
+| slow_125C | 1205/1105 | 1921/2318 | 0.627/0.477 |
+| fast_m40C | 547/486 | 789/749 | 0.693/0.650 |
+| sf_m40C | 800/609 | 1882/1954 | 0.425/0.312 |
+| fs_125C | 920/905 | 1423/1273 | 0.647/0.711 |
+
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.705 rising (typ_m40C) and 0.711 falling (fs_125C). signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp, to all seven printed digits at fs_125C (920.1/904.8 ps; `signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/fs_125C/). Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%.
+
+The PU load takes 268.7 fF of gate charge per volt over the 0 to 3.3 V swing at typ_27C, and 308.0 fF small-signal with the channel on, against 354.7 fF for Cox W (L + 2 lov) from the kit's model card (`python -m dovetail.study.pu_load`, with the comparison in tests/test_pu_load.py).
+
+benches/powerup.sp runs four copies of the pull-up path on supplies of their own. With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.8% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). The brownout of the second review's case 1 (D = 1, VDD lost, VDDIO dips to 1 V and returns) ends with PU at 99.9998% of VDDIO at every corner (row brownout_pu). When VDD is lost with D = 1 while VDDIO waits at 1.5 V before it ramps up, the guard in the converter cannot act yet: PU stays low, the pull-up on, until VDDIO reaches 1.62 V (slow_125C) to 2.43 V (typ_m40C), at five of the seven corners. Row late_vdd_pu fails there and stands on the pending list with those figures.
+
+The matching delay comes next. Everything of the plan that is not built yet, and every figure that is not met, is listed in [signoff/pending](signoff/pending). That list is one of the library's results: the corners that miss a skew target will be listed there with their measured values.
 
 Every cell has three supply ports, because the rails and the track run through every cell.
 
@@ -55,7 +81,7 @@ Every cell has three supply ports, because the rails and the track run through e
 On a fresh machine:
 
     make            # every cell and view into build/
-    make test       # what CI runs: pytest, then the whole sign-off
+    make test       # what CI runs: pytest, the kit-ratio check, then the whole sign-off
 
 `make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
@@ -65,7 +91,13 @@ The project needs these tools on the machine: Python 3.11, ngspice 45 with the k
 
 `signoff run signoff/dovetail.toml` judges what the build made: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and its arcs against fresh ngspice runs, the spec rows, rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The spec rows and corners come from `signoff/dovetail.limits.toml`, a locked copy of the specification that the project never edits.
 
-Besides the locked rows, `signoff/dovetail.toml` holds one row of the project's own. `brownout_y` runs `benches/levelup_brownout.sp`, in which VDD is lost while Y is high and VDDIO dips to 1 V and comes back. Y must then stay at most 10% of VDDIO.
+Besides the locked rows, `signoff/dovetail.toml` holds rows of the project's own:
+
+| Row | Bench | Holds |
+|---|---|---|
+| brownout_y, brownout_y_before | benches/levelup_brownout.sp | VDD is lost while Y of dovetail_levelup is high, and VDDIO dips to 1 V and comes back: Y must then stay at most 10% of VDDIO |
+| brownout_pu, brownout_pu_before | benches/powerup.sp | the same case seen at PU through dovetail_taper_hv: PU must end at least 90% of VDDIO |
+| late_vdd_pu, late_vdd_pu_before | benches/powerup.sp | VDD is lost with D = 1 while VDDIO waits at 1.5 V, then VDDIO ramps up: PU must stay at least 90% of VDDIO (fails at five corners, pending) |
 
 The planted faults live in `tests/faults` as patches that signoff applies to a copy of the project.
 
@@ -101,4 +133,5 @@ The rule values the generators use are in `dovetail/pcells/rules.py`, each named
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
-| doc/ | slice, converter sizing study, design review |
+| benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
+| doc/ | slice, converter and taper sizing studies, design review |
