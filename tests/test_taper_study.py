@@ -10,7 +10,13 @@ KEPT = study.Sizing(p1=2.4, n2=2.5, p2=3.6, n3=7.5, p3=18.0)
 
 def test_fingers_fit_the_band_on_the_grid():
     assert KEPT.stages() == [(0.30, 2.40, 1), (1.25, 1.80, 2), (0.94, 2.25, 8)]
-    assert study.Sizing(p1=2.6, n2=1.5, p2=3.6, n3=7.5, p3=22.5).stages()[0] == (0.15, 1.30, 2)
+    assert study.Sizing(p1=2.5, n2=1.5, p2=3.6, n3=7.5, p3=22.5).stages()[0] == (0.30, 2.50, 1)
+
+
+def test_a_finger_under_the_least_width_fails():
+    # 2.6 um of PMOS takes two fingers, which split the 0.30 um NMOS into 0.15 um
+    with pytest.raises(ValueError, match="finger of 0.15 um"):
+        study.Sizing(p1=2.6, n2=1.5, p2=3.6, n3=7.5, p3=22.5).stages()
 
 
 def test_committed_schematic_is_the_kept_variant(tmp_path):

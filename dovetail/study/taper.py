@@ -33,6 +33,7 @@ CONVERTER = REPO / "build" / "extracted" / "dovetail_levelup.spice"
 EXTRACTED_RUN = pu_kit.BUILD / "extracted" / "figures.csv"
 
 BAND = 2.5                    # um, the height of the 3.3 V device bands
+MIN_FINGER = 0.30             # um, a contact row inside Activ
 GRID_CORNERS = ("fs_125C", "fast_m40C")
 
 
@@ -59,7 +60,10 @@ class Sizing:
         found = []
         for n, p in ((self.n1, self.p1), (self.n2, self.p2), (self.n3, self.p3)):
             fingers = max(1, math.ceil(max(n, p) / BAND - 1e-9))
-            found.append((_snap(n / fingers), _snap(p / fingers), fingers))
+            wn, wp = _snap(n / fingers), _snap(p / fingers)
+            if min(wn, wp) < MIN_FINGER - 1e-9:
+                raise ValueError(f"{self.label}: a finger of {min(wn, wp):g} um is under {MIN_FINGER} um")
+            found.append((wn, wp, fingers))
         return found
 
 

@@ -60,7 +60,7 @@ D through dovetail_levelup and dovetail_taper_hv to PU, both cells as signoff ex
 | sf_m40C | 800/609 | 1882/1954 | 0.425/0.312 |
 | fs_125C | 920/905 | 1423/1273 | 0.647/0.711 |
 
-The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.705 rising (typ_m40C) and 0.711 falling (fs_125C). signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp, to all seven printed digits at fs_125C (920.1/904.8 ps; `signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/fs_125C/). Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%.
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.705 rising (typ_m40C) and 0.711 falling (fs_125C). signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp, to all seven printed digits at fs_125C (920.1/904.8 ps; `signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/fs_125C/). Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
 
 The PU load takes 268.7 fF of gate charge per volt over the 0 to 3.3 V swing at typ_27C, and 308.0 fF small-signal with the channel on, against 354.7 fF for Cox W (L + 2 lov) from the kit's model card (`python -m dovetail.study.pu_load`, with the comparison in tests/test_pu_load.py).
 
