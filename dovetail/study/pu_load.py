@@ -1,11 +1,11 @@
-"""Gate capacitance of the PU load, simulated and by hand from the kit's model card.
+"""Gate capacitance of the PU load, simulated and in closed form from the kit's model card.
 
 The PU load of every bench is the pull-up of the kit's sg13g2_IOPadOut16mA: an sg13_hv_pmos of
 16 fingers of 6.66 um, L 0.60 um, with source, drain and bulk at VDDIO. Two figures are simulated
 at one corner:
 
 * c_inv, the small-signal gate capacitance with the gate at 0 V (channel inverted), from an AC
-  run, which the hand figure Cox * W * (L + 2 lov) should approach;
+  run, which the closed form Cox * W * (L + 2 lov) should approach;
 * c_swing, the charge that the gate takes from 0 V to VDDIO over that swing, the load that a
   driver sees on one edge.
 
@@ -104,7 +104,7 @@ def main(argv=None):
     hand = hand_capacitance(model_parameters(card))
     values = simulate(corner, pu_kit.BUILD.parent / "pu_load" / corner.name)
     print(f"PU load at {corner.name}: c_inv {values['c_inv'] * 1e15:.1f} fF, "
-          f"c_swing {values['c_swing'] * 1e15:.1f} fF, by hand {hand * 1e15:.1f} fF")
+          f"c_swing {values['c_swing'] * 1e15:.1f} fF, Cox W (L + 2 lov) {hand * 1e15:.1f} fF")
     return 0
 
 
