@@ -1,12 +1,8 @@
 """dovetail_taper_hv and dovetail_taper_lv: chains of inverters sized by their schematics."""
 
-import math
-
-from dovetail import slice as sl
 from dovetail.cells import schematic
 from dovetail.pcells import inverter
-from dovetail.pcells import rules as r
-from dovetail.pcells.canvas import Canvas, LayoutError, Mos, snap
+from dovetail.pcells.canvas import Canvas, LayoutError
 
 HV = "dovetail_taper_hv"
 LV = "dovetail_taper_lv"
@@ -47,15 +43,7 @@ def draw(layout, name):
         wn, wp, l, fingers, _, _ = stages[0]
         return inverter.draw_inverter(layout, name, flavour, wn, wp, l, fingers)
 
-    # stages left to right, each an Activ space after the one before
-    xs, x = [], inverter.DEVICE_X
-    for wn, wp, l, fingers, gate, out in stages:
-        xs.append(x)
-        x = snap(x + _device_width(l, fingers) + r.ACTIV_SPACE)
-    right_column = x - r.ACTIV_SPACE - r.ACTIV_CONT_ENCLOSURE - r.CONT / 2
-    steps = math.ceil((right_column + 0.42 - sl.ROUTE_OFFSET) / sl.ROUTE_PITCH - 1e-6)
-    y_pin_x = snap(sl.ROUTE_OFFSET + sl.ROUTE_PITCH * steps)
-    width = sl.SITE_WIDTH * math.ceil((y_pin_x + sl.ROUTE_OFFSET) / sl.SITE_WIDTH - 1e-6)
+    width, y_pin_x, xs = inverter.chain_size([(l, fingers) for _, _, l, fingers, _, _ in stages])
 
     canvas = Canvas(layout, name, width)
     canvas.furniture()
@@ -71,11 +59,6 @@ def draw(layout, name):
         canvas.route(net, track, extra=extra)
     canvas.check()
     return canvas.cell
-
-
-def _device_width(l, fingers):
-    diffusions = ["VSS" if k % 2 == 0 else "Y" for k in range(fingers + 1)]
-    return Mos("hvn", r.MIN_WIDTH, l, ["A"] * fingers, diffusions).width
 
 
 def draw_hv(layout):

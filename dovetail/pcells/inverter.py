@@ -64,17 +64,30 @@ def check_inverter(flavour, wn, wp, l, fingers):
     check_fingers("fingers", fingers)
 
 
-def inverter_size(l, fingers):
-    """Cell width and the x of the Y pin."""
-    diffusions = ["VSS" if k % 2 == 0 else "Y" for k in range(fingers + 1)]
-    device = Mos("lvn", r.MIN_WIDTH, l, ["A"] * fingers, diffusions, x0=DEVICE_X)
-    columns, _, activ_width = device.columns()
-    last_column = DEVICE_X + columns[-1]
+def chain_size(stages):
+    """Cell width, the x of the Y pin and the x of each stage, for stages of (l, fingers).
+
+    The stages sit left to right from DEVICE_X, an Activ space apart, and the Y pin takes the
+    first routing track 0.42 um (a Metal2 pitch) right of the last diffusion column.
+    """
+    xs, x = [], DEVICE_X
+    for l, fingers in stages:
+        diffusions = ["VSS" if k % 2 == 0 else "Y" for k in range(fingers + 1)]
+        columns, _, activ_width = Mos("lvn", r.MIN_WIDTH, l, ["A"] * fingers, diffusions).columns()
+        xs.append(x)
+        last_column, activ_right = x + columns[-1], x + activ_width
+        x = snap(x + activ_width + r.ACTIV_SPACE)
     steps = math.ceil((last_column + 0.42 - sl.ROUTE_OFFSET) / sl.ROUTE_PITCH - 1e-6)
     y_pin = sl.ROUTE_OFFSET + sl.ROUTE_PITCH * steps
-    right = max(y_pin + sl.ROUTE_OFFSET, DEVICE_X + activ_width + sl.EDGE_MARGIN)
+    right = max(y_pin + sl.ROUTE_OFFSET, activ_right + sl.EDGE_MARGIN)
     width = sl.SITE_WIDTH * math.ceil(right / sl.SITE_WIDTH - 1e-6)
-    return snap(width), snap(y_pin)
+    return snap(width), snap(y_pin), xs
+
+
+def inverter_size(l, fingers):
+    """Cell width and the x of the Y pin."""
+    width, y_pin, _ = chain_size([(l, fingers)])
+    return width, y_pin
 
 
 def stage(canvas, flavour, x0, wn, wp, l, fingers, gate, out):

@@ -108,7 +108,7 @@ def run_variant(sizing, corner, kit):
     netlist = folder / "taper.spice"
     netlist.write_text(subckt(sizing))
     ours = pu_kit.our_delays(corner, folder / "ours", [CONVERTER, netlist])
-    return {"rise": ours[0] / kit[0], "fall": ours[1] / kit[1]}, ours
+    return pu_kit.Row(corner.name, ours, kit).ratios, ours
 
 
 def sweep(sizings, corners, kits, jobs):
