@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from dovetail import spice
 from dovetail.catalog import Cell, Pin
 from dovetail.characterise import bench, logic, measure, run
 from dovetail.characterise.__main__ import main
@@ -102,38 +103,11 @@ def test_rc_library_reads_back(buffer_view, inverter_view, tmp_path):
 
 # Failures that must stop the run
 
-def test_missing_ngspice_output_fails():
-    text = "@dovetail load=0.01p delay1_y=1e-11\n"
-    with pytest.raises(measure.MeasureError, match="no measures for load 0.02p"):
-        measure.read_points(text, "load", ["delay1_y"], ["0.01p", "0.02p"], "deck")
-    with pytest.raises(measure.MeasureError):
-        measure.read_points("", "load", ["delay1_y"], ["0.01p"], "deck")
-
-
-@pytest.mark.parametrize("line", [
-    "@dovetail load=0.01p delay1_y= slew1_y=2e-11",
-    "@dovetail load=0.01p delay1_y=abc slew1_y=2e-11",
-    "@dovetail load=0.01p delay1_y 1e-11 slew1_y=2e-11",
-    "@dovetail load=0.01p slew1_y=2e-11",
-    "@dovetail load=0.01p delay1_y=nan slew1_y=2e-11",
-])
-def test_garbled_measure_line_fails(line):
-    with pytest.raises(measure.MeasureError):
-        measure.read_points(line + "\n", "load", ["delay1_y", "slew1_y"], ["0.01p"], "deck")
-
-
-def test_failed_measure_in_the_log_fails():
-    log = ("Error: measure  delay1_y  trig(TRIG) : out of interval\n"
-           " meas tran delay1_y trig v(a) val=0.6 rise=1 targ v(y) val=1.65 rise=1 failed!\n")
-    with pytest.raises(measure.MeasureError, match="out of interval"):
-        measure.check_log(log, "deck")
-
-
 def test_ngspice_run_without_its_netlist_fails(tmp_path):
     cell = rc_cell("rc_buffer", "A")
     sweep = run.Sweep(TYPICAL, cell, tmp_path / "absent.spice", cell.ports, "A", {},
                       {"Y": "positive_unate"}, SMALL_GRID, 0, tmp_path / "sweep")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(spice.MeasureError):
         sweep.run()
 
 

@@ -1,67 +1,12 @@
-"""Parser and selection code of the levelup sizing study."""
+"""Selection code of the levelup sizing study."""
 
 import pytest
 
 from dovetail.study import levelup
-from dovetail.study.levelup import (
-    Corner, Device, MeasureError, Point, Sizing, imbalance, parse_measures, select, worst_delay,
-)
-
-NAMES = ("delay_rise", "delay_fall", "y_high", "y_low")
-
-LOG = """
-  Measurements for Transient Analysis
-
-delay_rise          =  5.916597e-10 targ=  1.633310e-09 trig=  1.041650e-09
-delay_fall          =  6.806595e-10 targ=  1.172231e-08 trig=  1.104165e-08
-y_high              =  3.300000e+00
-y_low               =  6.799706e-10
-
-Total analysis time (seconds) = 1.2
-"""
-
-FAILED = """
-Error: measure  delay_fall  trig(TARG) : out of interval
- .meas tran delay_fall trig v(a) val=0.6 fall=1 targ v(y) val=1.65 fall=1 failed!
-
-delay_rise          =  5.916597e-10 targ=  1.633310e-09 trig=  1.041650e-09
-y_high              =  3.300000e+00
-y_low               =  2.100000e+00
-"""
+from dovetail.study.levelup import Corner, Device, Point, Sizing, imbalance, select, worst_delay
 
 CORNERS = [Corner("typ_27C", "tt", 1.2, 3.3, 27), Corner("slow_125C", "ss", 1.08, 3.0, 125)]
 CHECK = Corner("sf_m40C_0v9", "sf", 0.9, 3.6, -40)
-
-
-# parser
-
-def test_parse_measures_reads_values():
-    values = parse_measures(LOG, NAMES)
-    assert values["delay_rise"] == pytest.approx(5.916597e-10)
-    assert values["y_high"] == pytest.approx(3.3)
-
-
-def test_failed_measure_is_none():
-    values = parse_measures(FAILED, NAMES)
-    assert values["delay_fall"] is None
-    assert values["delay_rise"] == pytest.approx(5.916597e-10)
-
-
-def test_missing_measure_raises():
-    text = LOG.replace("y_low               =  6.799706e-10\n", "")
-    with pytest.raises(MeasureError, match="y_low"):
-        parse_measures(text, NAMES)
-
-
-def test_garbled_measure_raises():
-    text = LOG.replace("6.806595e-10", "6.80#6595e-10")
-    with pytest.raises(MeasureError, match="delay_fall"):
-        parse_measures(text, NAMES)
-
-
-def test_empty_log_raises():
-    with pytest.raises(MeasureError):
-        parse_measures("", NAMES)
 
 
 # worst case

@@ -2,6 +2,7 @@
 
 import pytest
 
+from dovetail import spice
 from dovetail.study import levelup as study
 from dovetail.study import pu_kit
 
@@ -67,7 +68,7 @@ def test_a_delay_that_never_comes_fails(tmp_path):
             ".meas tran t_pu_rise TRIG v(d) VAL=0.6 RISE=1 TARG v(pu) VAL=1.65 FALL=1\n"
             ".meas tran t_pu_fall TRIG v(d) VAL=0.6 FALL=1 TARG v(pu) VAL=1.65 RISE=1\n"
             ".control\nrun\n.endc\n.end\n")
-    with pytest.raises(study.MeasureError, match="no delay for t_pu_rise, t_pu_fall"):
+    with pytest.raises(spice.MeasureError, match="no delay for t_pu_rise, t_pu_fall"):
         pu_kit.run_deck(pu_kit.deck(body, TYP, []), tmp_path / "run")
 
 

@@ -2,6 +2,8 @@
 
 import pytest
 
+from dovetail import spice
+from dovetail.kit import KIT
 from dovetail.study import levelup as study
 from dovetail.study import pu_load
 
@@ -43,7 +45,7 @@ def test_implausible_oxide_fails():
 
 
 def test_simulated_load_against_the_hand_figure(tmp_path):
-    card = (study.pdk_root() / study.KIT / pu_load.MODEL_CARD).read_text()
+    card = (spice.pdk_root() / KIT / pu_load.MODEL_CARD).read_text()
     hand = pu_load.hand_capacitance(pu_load.model_parameters(card))
     values = pu_load.simulate(TYP, tmp_path / "run")
     # the inverted channel sits a little below the oxide, so the gate capacitance is somewhat

@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from dovetail import catalog
-from dovetail.characterise import bench, measure, run
+from dovetail import catalog, spice
+from dovetail.characterise import bench, run
 from dovetail.views import liberty
 
 LIMITS = "signoff/dovetail.limits.toml"
@@ -85,7 +85,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (run.CharacterisationError, measure.MeasureError, liberty.LibertyError, ValueError, KeyError,
+    except (run.CharacterisationError, spice.MeasureError, liberty.LibertyError, ValueError, KeyError,
             OSError) as problem:
         print(f"characterisation failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -144,7 +144,7 @@ def transient_deck(cell, corner, netlist, ports, pin_name, side, outputs, slew, 
     """One input switched up and down at one slew, repeated over every load.
 
     `outputs` maps each output that the pin moves to its sense.  Each load gives
-    one line that starts with @dovetail, read by measure.read_points.
+    one line that starts with @dovetail, read by spice.read_points.
     """
     pin = cell_pin(cell, pin_name)
     swing = rail(corner, pin.power)

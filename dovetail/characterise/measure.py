@@ -1,77 +1,16 @@
-"""Reading ngspice's measures and turning them into Liberty tables."""
+"""Liberty tables from the measures of the characterisation runs."""
 
-import math
 from dataclasses import dataclass
 
+from dovetail.spice import MeasureError
 from dovetail.views.liberty import Table
-
-# Lines of an ngspice log that void a run, matched in lower case.
-FATAL = ("error", "failed", "timestep too small", "singular matrix", "aborted",
-         "no such vector", "not found", "unknown subckt", "fatal")
 
 # An output counts as settled within this share of its swing.
 SETTLED = 0.02
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 class NotSettled(MeasureError):
     """The output had not reached its rail when the window closed; a longer window may serve."""
-
-
-def check_log(text, where):
-    for line in text.splitlines():
-        lowered = line.lower()
-        if any(word in lowered for word in FATAL):
-            raise MeasureError(f"{where}: ngspice reports: {line.strip()}")
-
-
-def read_points(text, key, names, expected, where, others=False):
-    """The @dovetail lines of a log, as {key value: {name: float}}.
-
-    Every expected key must appear exactly once and carry every name with a
-    finite number, or the run is refused.  With `others`, fields not named are
-    passed over rather than refused.
-    """
-    points = {}
-    for line in text.splitlines():
-        if not line.startswith("@dovetail"):
-            continue
-        fields = {}
-        for word in line.split()[1:]:
-            name, equals, value = word.partition("=")
-            if not equals or name in fields:
-                raise MeasureError(f"{where}: garbled measure line: {line.strip()}")
-            fields[name] = value
-        if key not in fields:
-            raise MeasureError(f"{where}: measure line without {key}: {line.strip()}")
-        label = fields.pop(key)
-        if label in points:
-            raise MeasureError(f"{where}: {key}={label} printed twice")
-        values = {}
-        for name in names:
-            if name not in fields:
-                raise MeasureError(f"{where}: {key}={label} lacks {name}")
-            try:
-                values[name] = float(fields.pop(name))
-            except ValueError:
-                raise MeasureError(f"{where}: {key}={label} has no number for {name}: "
-                                   f"{line.strip()}") from None
-            if not math.isfinite(values[name]):
-                raise MeasureError(f"{where}: {key}={label} gives {name} = {values[name]}")
-        if fields and not others:
-            raise MeasureError(f"{where}: unexpected fields {', '.join(fields)} in {line.strip()}")
-        points[label] = values
-
-    missing = [label for label in expected if label not in points]
-    if missing:
-        raise MeasureError(f"{where}: no measures for {key} {', '.join(missing)}")
-    extra = [label for label in points if label not in expected]
-    if extra:
-        raise MeasureError(f"{where}: measures for unexpected {key} {', '.join(extra)}")
-    return points
 
 
 def check_settled(record, outputs, out_swings, where):

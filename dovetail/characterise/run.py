@@ -1,18 +1,14 @@
 """Running the characterisation decks in parallel and collecting each corner's cells."""
 
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dovetail import spice
 from dovetail.catalog import Cell
 from dovetail.characterise import bench, logic, measure
 from dovetail.views.liberty import Arc, CellView, Pin
-
-PDK = "ihp-sg13g2"
 
 # A window that is too short is doubled, at most this many times.
 RETRIES = 3
@@ -20,38 +16,6 @@ RETRIES = 3
 
 class CharacterisationError(RuntimeError):
     pass
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def spiceinit():
-    path = pdk_root() / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise CharacterisationError(f"no ngspice start-up file at {path}")
-    return path
-
-
-def run_ngspice(deck, folder, check=True):
-    """Run one deck in its own folder and return the log, refusing a failed run.
-
-    With `check` false, the log's error lines are left to the caller.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()))
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise measure.MeasureError(f"{folder}: ngspice exited with {result.returncode}")
-    if check:
-        measure.check_log(text, str(folder))
-    return text
 
 
 def area_from_lef(path):
@@ -98,13 +62,13 @@ class Sweep:
             deck, names, times = bench.transient_deck(
                 self.cell, self.corner, self.netlist, self.ports, self.pin, self.side,
                 self.outputs, slew, grid.loads, grid.window * 2 ** attempt, grid.step)
-            text = run_ngspice(deck, self.folder, check=False)
+            text = spice.run(deck, self.folder)
 
             # Settling first, because a window that is too short also fails the delay measures
             ends = [name for name in names if name.startswith("end")]
             try:
-                for record in measure.read_points(text, "load", ends, labels, where,
-                                                  others=True).values():
+                for record in spice.read_points(text, "load", ends, labels, where,
+                                                others=True).values():
                     measure.check_settled(record, self.outputs, swings, where)
             except measure.NotSettled:
                 if attempt == RETRIES:
@@ -112,8 +76,8 @@ class Sweep:
                 attempt += 1
                 continue
 
-            measure.check_log(text, where)
-            self.records = measure.read_points(text, "load", names, labels, where)
+            spice.check_log(text, where)
+            self.records = spice.read_points(text, "load", names, labels, where)
             self.times = times
             return self
 
@@ -131,9 +95,10 @@ class Leakage:
     def run(self):
         states = list(logic.states([pin.name for pin in self.cell.inputs]))
         deck, names = bench.leakage_deck(self.cell, self.corner, self.netlist, self.ports, states)
-        text = run_ngspice(deck, self.folder)
-        records = measure.read_points(text, "state", names, [str(n) for n in range(len(states))],
-                                      str(self.folder))
+        text = spice.run(deck, self.folder)
+        spice.check_log(text, str(self.folder))
+        records = spice.read_points(text, "state", names, [str(n) for n in range(len(states))],
+                                    str(self.folder))
         for number, state in enumerate(states):
             record = records[str(number)]
             supplies = -(self.corner.vdd * record["ivdd"] + self.corner.vddio * record["ivddio"])
@@ -175,6 +140,9 @@ def plan(cells, corners, netlists, work, grids=None):
 
 
 def execute(groups, jobs):
+    # Look for the start-up file once, because without it every run fails alike.
+    spice.spiceinit()
+
     runs = [run for group in groups.values() for run in group]
     failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -182,7 +150,7 @@ def execute(groups, jobs):
         for future, run in futures.items():
             try:
                 future.result()
-            except (measure.MeasureError, OSError, ValueError, KeyError) as problem:
+            except (spice.MeasureError, OSError, ValueError, KeyError) as problem:
                 failures.append(str(problem))
     if failures:
         raise CharacterisationError("\n".join(failures))

@@ -7,23 +7,22 @@ import os
 import pickle
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from dovetail.kit import KIT
 from dovetail.slice import GRID
+from dovetail.spice import MeasureError, ngspice, parse_measures, pdk_root
 
 REPO = Path(__file__).resolve().parents[2]
 LIMITS = REPO / "signoff" / "dovetail.limits.toml"
 BUILD = REPO / "build" / "study" / "levelup"
 DOC = REPO / "doc" / "levelup_study.rst"
 
-KIT = "ihp-sg13g2"
 KIT_IO_NETLIST = Path("libs.ref/sg13g2_io/spice/sg13g2_io.spi")
-KIT_SPICEINIT = Path("libs.tech/ngspice/.spiceinit")
 KIT_LEVELUP = "sg13g2_LevelUp"
 
 # largest width of one finger, per device band of the slice (um)
@@ -51,10 +50,6 @@ BALANCE_LIMIT = 0.10
 FIX_DELAY_LIMIT = 0.05
 FIX_CURRENT_LIMIT = 1e-6
 FALLING_LEGS_MAX = 9.6        # four fingers of 2.4 um per leg keep the cell within 11 um
-
-
-class MeasureError(ValueError):
-    pass
 
 
 # corners
@@ -450,50 +445,6 @@ def static_deck(label, corner, level):
     return lines
 
 
-# measures
-
-_MEASURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I)
-_FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+\w+\s+([a-z_][a-z0-9_]*)\s.*failed!", re.I)
-
-
-def parse_measures(text, names):
-    """Values of the named .meas results in an ngspice log.
-
-    A measure that ngspice reports as failed (no crossing) comes back as None.
-    A measure that is absent or whose value is not a number raises MeasureError.
-    """
-    found = {}
-    failed = set()
-    for line in text.splitlines():
-        failure = _FAILED_LINE.match(line)
-        if failure:
-            failed.add(failure.group(1).lower())
-            continue
-        match = _MEASURE_LINE.match(line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"measure {name}: value {match.group(2)!r} is not a number")
-        if not math.isfinite(value):
-            raise MeasureError(f"measure {name}: value {match.group(2)!r} is not finite")
-        found[name] = value
-
-    values = {}
-    for name in names:
-        if name in found:
-            values[name] = found[name]
-        elif name in failed:
-            values[name] = None
-        else:
-            raise MeasureError(f"measure {name} missing from the ngspice log")
-    return values
-
-
 # running
 
 @dataclass(frozen=True)
@@ -511,33 +462,8 @@ class Result:
     error: str = ""
 
 
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def ngspice(folder, deck, files=None):
-    """Run deck.sp in a fresh folder of its own, with the kit's start-up file and any other files.
-
-    Returns the log and ngspice's exit code; the log is also left in ngspice.log.
-    """
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / KIT / KIT_SPICEINIT, folder / ".spiceinit")
-    for name, text in (files or {}).items():
-        (folder / name).write_text(text)
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                               capture_output=True, text=True)
-    log = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(log)
-    return log, completed.returncode
-
-
 def run_job(job):
-    log, code = ngspice(BUILD / job.run, "\n".join(job.deck) + "\n", {"dut.sp": job.dut})
+    log, code = ngspice("\n".join(job.deck) + "\n", BUILD / job.run, {"dut.sp": job.dut})
     try:
         return Result(job.run, parse_measures(log, job.measures))
     except MeasureError as error:

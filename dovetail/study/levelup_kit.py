@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dovetail.spice import pdk_root
 from dovetail.study import levelup as study
 
 LOAD = 10e-15                # F, the load of the Liberty figure quoted for the converter
@@ -120,7 +121,7 @@ def compare(prefix, netlist, corners, with_kit=True):
     """Our extracted cell, and the kit's cell from its own netlist, at every corner."""
     work = [(OURS, read_netlist(netlist, OURS), f"Xdut A Y VDD VDDIO VSS {OURS}")]
     if with_kit:
-        work.append((KIT, study.kit_subckt(study.pdk_root()), study.instance(None)))
+        work.append((KIT, study.kit_subckt(pdk_root()), study.instance(None)))
     every = []
     for label, dut, instance in work:
         every += jobs(prefix, label, dut, instance, corners)

@@ -20,8 +20,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from dovetail.study.levelup import (KIT, KIT_IO_NETLIST, LIMITS, MeasureError, load_corners,
-                                    ngspice, parse_measures, pdk_root)
+from dovetail import spice
+from dovetail.kit import KIT
+from dovetail.study.levelup import KIT_IO_NETLIST, LIMITS, load_corners
 
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "pu_kit"
@@ -60,19 +61,11 @@ def deck(body, corner, includes):
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"
 
 
-def run_log(text, folder):
-    """Run one deck in a fresh folder of its own; the log of a run that exited cleanly."""
-    log, code = ngspice(folder, text)
-    if code != 0:
-        raise MeasureError(f"{folder}: ngspice exited with {code}")
-    return log
-
-
 def run_deck(text, folder):
-    values = parse_measures(run_log(text, folder), MEASURES)
+    values = spice.parse_measures(spice.run(text, folder), MEASURES)
     missing = [name for name, value in values.items() if value is None or value <= 0]
     if missing:
-        raise MeasureError(f"{folder}: no delay for {', '.join(missing)}")
+        raise spice.MeasureError(f"{folder}: no delay for {', '.join(missing)}")
     return values
 
 
@@ -108,7 +101,7 @@ def our_delays(corner, folder, netlists):
 
 def kit_delays(corner, folder, kit_netlist=None):
     """(rise, fall) in s of benches/skew_kit.sp on the kit's I/O netlist."""
-    kit_netlist = kit_netlist or pdk_root() / KIT / KIT_IO_NETLIST
+    kit_netlist = kit_netlist or spice.pdk_root() / KIT / KIT_IO_NETLIST
     values = run_deck(deck(KIT_DECK.read_text(), corner, [kit_netlist]), folder)
     return values["t_pu_rise"], values["t_pu_fall"]
 
@@ -140,7 +133,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     netlists = [Path(options.netlists) / f"{cell}.spice" for cell in OUR_CELLS]
-    for path in netlists + [pdk_root() / KIT / KIT_IO_NETLIST]:
+    for path in netlists + [spice.pdk_root() / KIT / KIT_IO_NETLIST]:
         if not path.is_file():
             print(f"pu_kit: no netlist {path}", file=sys.stderr)
             return 1
@@ -151,7 +144,7 @@ def main(argv=None):
         futures = [pool.submit(measure, corner, out / corner.name, netlists) for corner in corners]
         try:
             rows = [future.result() for future in futures]
-        except MeasureError as error:
+        except spice.MeasureError as error:
             print(f"pu_kit: {error}", file=sys.stderr)
             return 1
     write_csv(rows, out / "figures.csv")

@@ -18,8 +18,10 @@ import re
 import sys
 from pathlib import Path
 
+from dovetail import spice
+from dovetail.kit import KIT
 from dovetail.study import pu_kit
-from dovetail.study.levelup import KIT, load_corners, parse_measures, pdk_root
+from dovetail.study.levelup import load_corners
 
 EPSILON_0 = 8.854e-12        # F/m
 MODEL_CARD = Path("libs.tech/ngspice/models/sg13g2_moshv_parm.lib")
@@ -83,8 +85,7 @@ def deck(corner):
 
 
 def simulate(corner, folder):
-    text = pu_kit.run_log(deck(corner), folder)
-    values = parse_measures(text, MEASURES)
+    values = spice.parse_measures(spice.run(deck(corner), folder), MEASURES)
     for name, value in values.items():
         if value is None or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{folder}: {name} is {value}")
@@ -100,7 +101,7 @@ def main(argv=None):
         print(f"pu_load: no corner {options.corner}", file=sys.stderr)
         return 1
     corner = corners[options.corner]
-    card = (pdk_root() / KIT / MODEL_CARD).read_text()
+    card = (spice.pdk_root() / KIT / MODEL_CARD).read_text()
     hand = hand_capacitance(model_parameters(card))
     values = simulate(corner, pu_kit.BUILD.parent / "pu_load" / corner.name)
     print(f"PU load at {corner.name}: c_inv {values['c_inv'] * 1e15:.1f} fF, "

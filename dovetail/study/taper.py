@@ -23,8 +23,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from dovetail.spice import MeasureError
 from dovetail.study import pu_kit
-from dovetail.study.levelup import MeasureError, load_corners
+from dovetail.study.levelup import load_corners
 
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "taper"

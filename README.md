@@ -128,7 +128,7 @@ The rule values the generators use are in `dovetail/pcells/rules.py`, each named
 
 | Path | Holds |
 |---|---|
-| dovetail/ | the Python package: slice, PCells, cell generators, view writers, characteriser, studies |
+| dovetail/ | the Python package: slice, PCells, cell generators, view writers, characteriser, studies, and the ngspice runner that the last two share (spice.py) |
 | cells/ | schematics, one SPICE file per cell, written as source; the layout reads its device sizes from them |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
