@@ -75,9 +75,10 @@ def test_a_delay_that_never_comes_fails(tmp_path):
 def test_both_benches_share_stimulus_and_load():
     def shared(path):
         return [line for line in path.read_text().splitlines()
-                if line.startswith((".param", "Vv", "Vd ", "Xpu_load", ".tran", ".meas tran t_pu_"))]
+                if line.startswith((".param", "Vv", "Vd ", "Xpu_load", ".tran", "meas tran t_pu_", "let half_"))]
     assert shared(pu_kit.OURS_DECK) == shared(pu_kit.KIT_DECK)
     assert any(line.startswith("Xpu_load") for line in shared(pu_kit.OURS_DECK))
+    assert sum(line.startswith("meas tran t_pu_") for line in shared(pu_kit.OURS_DECK)) == 2
 
 
 def test_kit_path_against_the_first_design_review(tmp_path):

@@ -182,7 +182,9 @@ class Canvas:
         self.box(layer, x - half, y - half, x + half, y + half)
 
     # slice furniture
-    def furniture(self, pselect=True, ties=False):
+    def furniture(self, pselect=True, ties=False, pselect_gaps=()):
+        """Boundary, rails, track, wells, thick oxide and pSD bands; pselect_gaps holds
+        (band, x1, x2) spans left open for N+ ties."""
         width, height = self.width, sl.HEIGHT
         self.box("boundary", 0, 0, width, height)
         half = sl.RAIL_WIDTH / 2
@@ -199,16 +201,27 @@ class Canvas:
         if pselect:
             for band, margin in (("hvp", 0.40), ("lvp", 0.30)):     # pSD.i1, pSD.i
                 low, high = sl.BANDS[band]
-                self.box("psd", 0, low - margin, width, high + margin)
+                edges = [0.0]
+                for gap_band, x1, x2 in sorted(gaps for gaps in pselect_gaps if gaps[0] == band):
+                    edges += [x1, x2]
+                edges.append(width)
+                for x1, x2 in zip(edges[::2], edges[1::2]):
+                    self.box("psd", x1, low - margin, x2, high + margin)
 
     # devices
-    def mos(self, band, x0, w, l, gates, diffusions):
-        """Gates along one Activ; w is one width for all, or a list with one per gate."""
+    def mos(self, band, x0, w, l, gates, diffusions, low=None):
+        """Gates along one Activ; w is one width for all, or a list with one per gate.
+
+        low raises the Activ's lower edge inside its band.
+        """
         widths = list(w) if isinstance(w, (list, tuple)) else [w] * len(gates)
         check_mos(band, widths, l, gates, diffusions)
         device = Mos(band, widths, l, list(gates), list(diffusions), x0=snap(x0))
         columns, gate_xs, activ_width = device.columns()
-        low, _ = sl.BANDS[band]
+        bottom, top = sl.BANDS[band]
+        low = bottom if low is None else snap(low)
+        if low < bottom - 1e-9 or low + max(widths) > top + 1e-9:
+            raise LayoutError(f"Activ from y = {low} with w = {max(widths)} um leaves the {band} band")
         x0 = device.x0
         if x0 < sl.EDGE_MARGIN - 1e-9 or x0 + activ_width > self.width - sl.EDGE_MARGIN + 1e-9:
             raise LayoutError(f"device at x = {x0} runs past the cell edge margin")
@@ -336,10 +349,14 @@ class Canvas:
         if not points:
             raise LayoutError(f"net {net} has no terminal")
         half_m2 = r.M2_WIDTH / 2
+        landed = []
         for x, y in points:
             if (x, y) not in extra:
                 self.via("via1", x, y)
-            self.via("via2", x, track_y)
+            # a drop that merges with one already landed shares its Via2
+            if not any(abs(x - other) < r.M2_WIDTH for other in landed):
+                self.via("via2", x, track_y)
+                landed.append(x)
             low, high = min(y, track_y) - 0.145, max(y, track_y) + 0.145
             if high - low < r.M2_AREA / r.M2_WIDTH:
                 grow = (r.M2_AREA / r.M2_WIDTH - (high - low)) / 2 + r.GRID
