@@ -7,8 +7,8 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := dovetail_levelup dovetail_taper_hv dovetail_taper_lv dovetail_inv_lv dovetail_inv_hv dovetail_tap dovetail_fill
-LOGIC_CELLS := dovetail_levelup dovetail_taper_hv dovetail_taper_lv dovetail_inv_lv dovetail_inv_hv
+CELLS := dovetail_levelup dovetail_taper_hv dovetail_taper_lv dovetail_delay_fixed dovetail_inv_lv dovetail_inv_hv dovetail_tap dovetail_fill
+LOGIC_CELLS := dovetail_levelup dovetail_taper_hv dovetail_taper_lv dovetail_delay_fixed dovetail_inv_lv dovetail_inv_hv
 CORNERS := typ_27C typ_m40C typ_125C slow_125C fast_m40C sf_m40C fs_125C
 
 GDS := $(CELLS:%=build/gds/%.gds)

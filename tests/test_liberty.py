@@ -175,6 +175,21 @@ def test_level_shifter_carries_its_ranges(tmp_path):
     assert "is_level_shifter" not in parsed.child("cell", "dovetail_tap").attributes
 
 
+def test_step_down_is_a_high_to_low_shifter(tmp_path):
+    delay = levelup_view()
+    delay.name = "dovetail_delay_fixed"
+    delay.pins[0].power, delay.pins[1].power = "VDDIO", "VDD"
+    ranges = {"VDD": (1.08, 1.32), "VDDIO": (3.0, 3.6)}
+    path = tmp_path / "dovetail_typ_27C.lib"
+    liberty.write(path, TYPICAL, [delay], "build/extracted", ranges)
+    cell = liberty.read(path).child("cell", "dovetail_delay_fixed")
+    assert cell.attributes["level_shifter_type"] == "HL"
+    assert cell.complex["input_voltage_range"] == [["3", "3.6"]]
+    assert cell.complex["output_voltage_range"] == [["1.08", "1.32"]]
+    assert cell.child("pin", "A").attributes["input_voltage"] == "hv"
+    assert cell.child("pin", "Y").attributes["output_voltage"] == "lv"
+
+
 def test_single_domain_cell_is_no_level_shifter(tmp_path):
     inverter = levelup_view()
     inverter.name = "dovetail_inv_lv"

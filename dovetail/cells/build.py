@@ -6,13 +6,14 @@ import sys
 
 import klayout.db as db
 
-from dovetail.cells import fill, levelup, tap, taper
+from dovetail.cells import delay, fill, levelup, tap, taper
 from dovetail.pcells import inverter
 
 GENERATORS = {
     levelup.NAME: levelup.draw,
     taper.HV: taper.draw_hv,
     taper.LV: taper.draw_lv,
+    delay.NAME: delay.draw,
     "dovetail_inv_lv": lambda layout: inverter.draw_default(layout, "lv"),
     "dovetail_inv_hv": lambda layout: inverter.draw_default(layout, "hv"),
     tap.NAME: tap.draw,

@@ -133,12 +133,13 @@ def _cell_lines(cell, templates, ranges):
     else:
         lines.append(f'    cell_footprint : "{cell.name.removeprefix("dovetail_")}";')
         powers = {pin.direction: pin.power for pin in cell.pins}
-        shifter = powers.get("input") == "VDD" and powers.get("output") == "VDDIO"
+        shifter = powers.get("input") != powers.get("output")
         if shifter:
-            low_in, high_in = ranges["VDD"]
-            low_out, high_out = ranges["VDDIO"]
+            low_in, high_in = ranges[powers["input"]]
+            low_out, high_out = ranges[powers["output"]]
+            kind = "LH" if powers["input"] == "VDD" else "HL"
             lines += ["    is_level_shifter : true;",
-                      "    level_shifter_type : LH;",
+                      f"    level_shifter_type : {kind};",
                       f"    input_voltage_range ({_number(low_in)}, {_number(high_in)});",
                       f"    output_voltage_range ({_number(low_out)}, {_number(high_out)});"]
 
