@@ -2,7 +2,7 @@
 
 signoff cannot take the kit's I/O cells into a bench, so the rows pu_vs_kit_rise and
 pu_vs_kit_fall are run here: benches/skew.sp with the netlists that signoff extract wrote for
-dovetail_levelup and dovetail_taper_hv, and benches/skew_kit.sp with the kit's I/O netlist, each
+our four path cells, and benches/skew_kit.sp with the kit's I/O netlist, each
 with the corner's models, supplies and temperature in front, as signoff puts them.
 
     python -m dovetail.study.pu_kit [--run NAME] [--jobs N] [--check]
@@ -28,7 +28,7 @@ REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "pu_kit"
 OURS_DECK = REPO / "benches" / "skew.sp"
 KIT_DECK = REPO / "benches" / "skew_kit.sp"
-OUR_CELLS = ("dovetail_levelup", "dovetail_taper_hv")
+OUR_CELLS = ("dovetail_levelup", "dovetail_taper_hv", "dovetail_delay_fixed", "dovetail_taper_lv")
 ROWS = {"rise": "pu_vs_kit_rise", "fall": "pu_vs_kit_fall"}
 MEASURES = ("t_pu_rise", "t_pu_fall")
 FIELDS = ("corner", "ours_rise_ps", "ours_fall_ps", "kit_rise_ps", "kit_fall_ps",

@@ -1,7 +1,8 @@
 """Sizing study of dovetail_taper_hv: the pull-up path against the kit's pre-driver.
 
 Each variant is a schematic of the three-stage taper behind the extracted converter
-(build/extracted/dovetail_levelup.spice), run in benches/skew.sp; the kit's
+(build/extracted/dovetail_levelup.spice), run in benches/skew.sp with the extracted pull-down
+path beside it; the kit's
 sg13g2_GateLevelUpInv runs in benches/skew_kit.sp, as in dovetail.study.pu_kit. A grid of the
 widths that set the falling-D path (XP1, XN2, XP3) and two that load it (XP2, XN3) is run at the
 two corners where the plan's taper missed pu_vs_kit_fall by most (fs_125C, fast_m40C). The
@@ -31,6 +32,7 @@ REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "taper"
 DOC = REPO / "doc" / "taper_study.rst"
 CONVERTER = REPO / "build" / "extracted" / "dovetail_levelup.spice"
+PULL_DOWN = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in ("dovetail_delay_fixed", "dovetail_taper_lv")]
 EXTRACTED_RUN = pu_kit.BUILD / "extracted" / "figures.csv"
 
 BAND = 2.5                    # um, the height of the 3.3 V device bands
@@ -108,7 +110,7 @@ def run_variant(sizing, corner, kit):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "taper.spice"
     netlist.write_text(subckt(sizing))
-    ours = pu_kit.our_delays(corner, folder / "ours", [CONVERTER, netlist])
+    ours = pu_kit.our_delays(corner, folder / "ours", [CONVERTER, netlist] + PULL_DOWN)
     return pu_kit.Row(corner.name, ours, kit).ratios, ours
 
 
@@ -259,8 +261,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dovetail.study.taper")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(argv)
-    if not CONVERTER.is_file():
-        print(f"taper: no converter netlist {CONVERTER}; run make extract", file=sys.stderr)
+    missing = [path for path in [CONVERTER] + PULL_DOWN if not path.is_file()]
+    if missing:
+        print(f"taper: no netlist {', '.join(map(str, missing))}; run make extract", file=sys.stderr)
         return 1
     corners = load_corners()
     jobs = max(1, options.jobs)

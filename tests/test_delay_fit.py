@@ -1,0 +1,92 @@
+import pytest
+
+from dovetail.cells import delay
+from dovetail.study import delay_fit, skew_fit
+
+
+def test_fingers_split_at_the_band_and_keep_the_least_width():
+    assert delay_fit.fingers(2.50, "hvn") == (1, 2.50)
+    assert delay_fit.fingers(2.51, "hvn") == (2, 1.255)
+    assert delay_fit.fingers(3.00, "lvp", even=True) == (2, 1.50)
+    assert delay_fit.fingers(2.00, "lvp", even=True) == (2, 1.00)
+    with pytest.raises(ValueError, match="least width"):
+        delay_fit.fingers(0.29, "hvn")
+
+
+def test_written_schematic_is_one_the_generator_draws(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(delay_fit.schematic(delay_fit.CENTRE, "dovetail_delay_fixed_p99"))
+    devices = delay.sizes(path, "dovetail_delay_fixed_p99")
+    assert devices["XN3"].m == devices["XP3"].m
+    assert devices["XN3"].w * devices["XN3"].m == pytest.approx(delay_fit.CENTRE["n3"], abs=0.01)
+    assert devices["XLP_YB"].m % 2 == 0
+
+
+def test_schematic_refuses_missing_sizes():
+    sizes = dict(delay_fit.CENTRE)
+    del sizes["lny"]
+    with pytest.raises(ValueError, match="lny"):
+        delay_fit.schematic(sizes)
+
+
+def test_grid_is_fixed_and_each_inner_point_has_two_neighbours_per_parameter():
+    grid = delay_fit.points()
+    expected = 1
+    for values in delay_fit.GRID.values():
+        expected *= len(values)
+    assert len(grid) == expected
+    assert len({point.label for point in grid}) == expected
+    middle = next(point for point in grid
+                  if all(point.sizes[key] == values[len(values) // 2] for key, values in delay_fit.GRID.items()))
+    assert len(delay_fit.neighbours(middle, grid)) == 2 * len(delay_fit.GRID)
+
+
+def test_pair_bench_puts_the_pair_in_place_of_both_cells():
+    text = delay_fit.pair_bench("dovetail_delay_pair_p00")
+    assert "Xpair y pd vdd vddio vss dovetail_delay_pair_p00" in text
+    assert "dovetail_delay_fixed\n" not in text and "dovetail_taper_lv\n" not in text
+
+
+def test_pair_bench_refuses_a_bench_without_the_matching_delay(tmp_path, monkeypatch):
+    bench = tmp_path / "skew.sp"
+    bench.write_text("* title\nXtaper_lv yd pd vdd vddio vss dovetail_taper_lv\n")
+    monkeypatch.setattr(skew_fit, "BENCH", bench)
+    with pytest.raises(ValueError, match="once each"):
+        delay_fit.pair_bench("dovetail_delay_pair_p00")
+
+
+def _point():
+    values = {name: 1e-10 * (index + 1) for index, name in enumerate(skew_fit.DELAYS)}
+    values.update(skew_rise_ps=-100.0, skew_fall_ps=-100.0)
+    return skew_fit.Point("p00", dict(delay_fit.CENTRE), [skew_fit.Run("typ_27C", values)])
+
+
+def test_figures_read_back_as_written(tmp_path):
+    path = tmp_path / "figures.csv"
+    delay_fit.write_csv([_point()], path)
+    (point,) = delay_fit.read_csv(path)
+    assert point.sizes == delay_fit.CENTRE
+    assert point.runs[0].values["t_pd_fall"] == pytest.approx(6e-10)
+    assert point.runs[0].skew("rise") == -100.0
+
+
+def test_missing_or_garbled_figures_are_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        delay_fit.read_csv(tmp_path / "none.csv")
+    path = tmp_path / "figures.csv"
+    delay_fit.write_csv([_point()], path)
+    path.write_text(path.read_text().replace("-100.00", "n/a", 1))
+    with pytest.raises(ValueError, match="garbled"):
+        delay_fit.read_csv(path)
+
+
+def test_committed_schematic_holds_the_fit_choice():
+    from dovetail.study.levelup import load_corners
+    grid = delay_fit.read_csv(delay_fit.FIGURES)
+    chosen = skew_fit.choose(grid, load_corners(), delay_fit.TYPICAL_BOUND)
+    committed = delay.sizes()
+    expected = delay_fit.schematic(chosen.sizes).splitlines()[1:-1]
+    lines = [line for line in (delay_fit.REPO / "cells" / f"{delay.NAME}.spice").read_text().splitlines()
+             if line.startswith("X")]
+    assert lines == expected
+    assert committed["XLN_Y"].m * committed["XLN_Y"].w == pytest.approx(chosen.sizes["lny"], abs=0.01)
