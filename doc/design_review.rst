@@ -16,7 +16,7 @@ The first plan was read by a design review that worked its cases through pre-lay
      - A fixed 1.0 ns limit from D to PU cannot be met at slow_125C: the best of 96 sizings gave 935/1360 ps there, and the kit's own pre-driver takes 1921/2318 ps.
      - high
      - The absolute limit is dropped. Our D-to-PU delay must be at most 0.85 of the kit pre-driver's (sg13g2_GateLevelUpInv) in the same bench, on each edge, at every corner.
-     - Spec rows pu_vs_kit_rise and pu_vs_kit_fall. signoff cannot take the kit's I/O cells into a bench, so both rows are pending with a 'tool:' reason, and ``python -m dovetail.study.pu_kit`` runs benches/skew.sp beside benches/skew_kit.sp at every corner: 0.312 to 0.711 of the kit's time after extraction.
+     - Spec rows pu_vs_kit_rise and pu_vs_kit_fall. signoff cannot take the kit's I/O cells into a bench, so both rows are pending with a 'tool:' reason, and ``python -m dovetail.study.pu_kit`` runs benches/skew.sp beside benches/skew_kit.sp at every corner: 0.321 to 0.733 of the kit's time after extraction on a falling D and 0.444 to 0.741 on a rising D.
    * - R2
      - The corners left out converter contention, and the cascoded leg of the paper is slower than a plain 3.3 V input device. At sf, -40 C, VDD 1.08 V and VDDIO 3.6 V a small converter never switched.
      - high
@@ -72,8 +72,8 @@ A second reading of the plan and the specification found three more cases. Each 
      - Row brownout_y (benches/levelup_brownout.sp) at every corner, with brownout_y_before showing that each run starts from Y high. The fault levelup_guard_open opens the hold device and must fail brownout_y. Row brownout_pu (benches/powerup.sp) holds the same case at PU through dovetail_taper_hv. Row late_vdd_pu loses VDD while VDDIO waits at 1.5 V, below the guard's reach at five corners, and stands on the pending list with its figures.
    * - 2
      - A fixed matching delay cannot hold skew_rise and skew_fall to 50 ps at every corner (R3 measured -340 ps at slow_125C), and no release may ship while the pending list holds a row.
-     - Not built yet. The pull-down path must be held to the locked skew rows at every corner as they stand. A path that tracks the converter (a replica converter and 3.3 V stages stepping down into the 1.2 V taper) is the first candidate for it.
-     - The skew rows, with the taper buffers and the matching delay (pending).
+     - Built as dovetail_delay_fixed, a branch of the converter's output: three 3.3 V inverters that follow the 3.3 V taper edge for edge, a level-down latch onto VDD and one 1.2 V stage. Its sizes are fitted on the extracted netlists over all seven corners (doc/matching_delay_study.rst). The fit's point reaches a worst skew of 23.4 ps (fs_125C, rising D) with 6.6 ps at typ_27C.
+     - The rows skew_rise, skew_fall, skew_rise_typ and skew_fall_typ at every corner; the fault delay_fixed_short, which must fail skew_rise_typ.
    * - 3
      - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
      - Not built yet. A lane's cell placement and internal routes must be fixed, and its extracted wire parasitics must be part of the skew bench, so the same skew rows judge the routed pre-driver.
@@ -82,7 +82,7 @@ A second reading of the plan and the specification found three more cases. Each 
 Review of the changed pull-down path
 ------------------------------------
 
-The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. R10 concerns the pull-up path, the converter and the 3.3 V taper, and is recorded here. The others concern the matching delay and the routed lane, and are recorded with those parts.
+The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. The lane-wire bench of R12 comes with the routed block and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -94,5 +94,53 @@ The plan's pull-down path now branches off the converter's output. Its review wo
      - Covered by
    * - R10
      - On a falling D the pull-up path took 0.835 (typ_27C), 0.853 (typ_125C), 0.959 (fast_m40C) and 1.083 (fs_125C) of the kit pre-driver's time before extraction, against a limit of 0.85. Most of it was the converter's slow falling output, 517 ps into 10 fF at typ_27C after extraction.
-     - dovetail_levelup was resized and redrawn. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, and the output PMOS went from 2.0 to 1.6 um. The cell went from 19.0 to 11.0 um wide. After extraction the falling output is 31 to 33% faster at every corner (355 ps at typ_27C, 433 ps at fs_125C, 233 ps at fast_m40C), and the rising output is faster too. The sizing study's switching case at sf_m40C with VDD at 0.9 V, its power-up runs and its brownout case still pass, and so does the row brownout_y on the extracted cell. dovetail_taper_hv then took the rest: its first PMOS went from 0.72 to 2.40 um and its second NMOS from 1.5 to 2.5 um (doc/taper_study.rst). With both cells extracted, the falling-D path takes 0.312 to 0.711 of the kit's time and the rising-D path 0.425 to 0.705, worst at fs_125C and typ_m40C.
+     - dovetail_levelup was resized and redrawn. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, and the output PMOS went from 2.0 to 1.6 um. The cell went from 19.0 to 11.0 um wide. After extraction the falling output is 31 to 33% faster at every corner (355 ps at typ_27C, 433 ps at fs_125C, 233 ps at fast_m40C), and the rising output is faster too. The sizing study's switching case at sf_m40C with VDD at 0.9 V, its power-up runs and its brownout case still pass, and so does the row brownout_y on the extracted cell. dovetail_taper_hv then took the rest: its first PMOS went from 0.72 to 2.40 um and its second NMOS from 1.5 to 2.5 um (doc/taper_study.rst). With both cells extracted and the matching delay also on the converter's output, the falling-D path takes 0.321 to 0.733 of the kit's time and the rising-D path 0.444 to 0.741, worst at fs_125C and typ_m40C.
      - The rows pu_vs_kit_rise and pu_vs_kit_fall at every corner, pending with a 'tool:' reason while signoff cannot take the kit's cell into a bench; meanwhile ``python -m dovetail.study.pu_kit`` on the extracted cells, with the kit's figures at typ_27C held to R1's by a test. The converter study's falling-edge stage (doc/levelup_study.rst) and the taper study.
+   * - R9
+     - No pull-down path that starts at D holds 50 ps at every corner, because 1.2 V devices cannot follow the 3.3 V taper where VDD and VDDIO move apart. Before layout a 1.2 V chain reached 221 ps and a replica converter 112 ps.
+     - The pull-down path branches off the converter's output (dovetail_delay_fixed). The fit keeps a worst skew of 23.4 ps (fs_125C, rising D) on the extracted cells. A chain of 1.2 V inverters from D, fitted by the same rule on the same bench, reaches 160.4 ps (fs_125C, falling D).
+     - The skew rows at every corner; the chain's fit in doc/matching_delay_study.rst (``python -m dovetail.study.chain_fit``).
+   * - R11
+     - With VDD up, a stale latch held PD high while VDDIO came back and the pull-up was already on, for about 1 us.
+     - XPRESET, a 3.3 V PMOS on VDD with its gate on VDDIO, pulls Y up while VDDIO is low, and XSET then pulls yb down, so the latch holds PD low until the 3.3 V stages take over. On the sequence of R11 the highest PD while PU is below 90% of VDDIO is under 0.001% of VDD at every corner. The two devices cost at most 1.8 ps of skew (slow_125C).
+     - Row vddio_return_overlap (benches/powerup.sp, copy vddio_return) at every corner, with vddio_return_pd_before, vddio_return_pu_after and vddio_return_pd_after showing that each run starts and ends as it should; the skew cost in doc/matching_delay_study.rst.
+   * - R12
+     - The latch output is the sensitive net: before layout each fF on it moved skew_rise by 2.3 ps at typ_27C and 3.9 ps at slow_125C.
+     - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C.
+     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The routed lane's own wires come with the routed block (pending).
+   * - R13
+     - A grid that follows the core count breaks the rebuilt check.
+     - The fit's grid (27 points) and corners are fixed counts, and only its worker count follows the cores, as in the characteriser.
+     - The rebuilt check of every signoff run; tests/test_delay_fit.py holds the grid's size.
+
+Review of the matching delay
+----------------------------
+
+The built matching delay was then read by a reviewer who had no part in it, working its cases through ngspice runs on the extracted cells (runs in build/study/review/). Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25
+
+   * - #
+     - What fails
+     - What we did
+     - Covered by
+   * - M1
+     - With VDD up and D = 0, VDDIO dips to between about 0.6 and 1.1 V and D rises. XPRESET only acts below about VDD - \|Vtp\|, and the 3.3 V stages only write the latch above about 1.1 V, so the latch keeps Y = 0 and PD stays high while the converter already drives PU low. The overlap lasts the whole dip at typ_27C, typ_m40C, slow_125C and sf_m40C, with 26 to 407 uA through a stand-in output stage.
+     - Not fixed. benches/powerup.sp has a sixth copy, vddio_dip, with VDDIO dipping to 0.8 V, and its row vddio_dip_overlap fails at every corner (92.5 to 100% of VDD). It stands on the pending list with its figures. The fix needs a VDDIO-valid detector whose threshold lies above the stages' write level, such as a diode stack like the converter's guard.
+     - Row vddio_dip_overlap (pending).
+   * - M2
+     - Outside the seven corners skew_rise passes 50 ps at 10 of 60 crossed-supply points, from +76.6 ps (sf, 125 C, VDD 1.32 V, VDDIO 3.0 V) to -63.1 ps (ss, -40 C, 1.08/3.6 V). On a rising D the PD edge is carried by 1.2 V devices alone, and skew_rise moves by 190 to 300 ps per volt of VDD.
+     - Listed on the pending list with the review's figures. The limits apply at the seven corners, which all hold.
+     - The review's sweep (build/study/review/skewgrid/); the pending row review:skew_outside_corners.
+   * - M3
+     - With the kit's mismatch models, skew_rise at typ_27C has a 5.6 ps sigma about its 7.9 ps mean, and 2 of 25 seeds pass the 15 ps design point. No sample passes 50 ps at typ_27C, slow_125C or fs_125C.
+     - Listed on the pending list with the review's figures.
+     - The review's runs (build/study/review/mc/); the pending row review:skew_mismatch.
+   * - M4
+     - The study page called the Liberty load slope the skew per fF, which it is not. Nothing held the committed schematic to the fit's choice. The fit and the cross-checks judged a run by its exit code and measures only. A layout error behind the preset's placement search was hidden.
+     - The page now works the skew per fF out from the Liberty tables of both cells, as a timing tool would, and sets it beside the simulated figure. A test holds the schematic to the fit's choice. Every run's log is checked for ngspice's error lines. The placement search reports every distinct reason.
+     - ``python -m dovetail.study.delay_checks``, which fails when the two skew figures differ by more than 20%; tests/test_delay_fit.py.
+
+Checked and found sound by the same review: the skew at the seven corners (within 0.5 ps of the fit), the vddio_return case and the older power-up rows, VDDIO lost and back with D held at 0 or 1, VDD lost and back with VDDIO up, 100 us VDDIO ramps with D rising at VDDIO = 0.8 V, the static current at 125 C over five processes and both supply extremes (at most 51 nA from VDD and 1.3 nA from VDDIO), the planted fault delay_fixed_short (skew_rise +238 ps at typ_27C against +3.7 ps for the clean schematic), and narrow D pulses of 150 to 700 ps.

@@ -80,4 +80,6 @@ NMOS gates are contacted above their Activ and PMOS gates below it, so each pair
 Ties
 ----
 
-The row cells have no ties of their own. ``dovetail_tap`` ties the substrate under both NMOS bands to VSS, the 3.3 V NWell to VDDIO and the 1.2 V NWell to VDD, and is placed at least every 20 um along a row (LU.a, LU.b). ``dovetail_fill`` carries the rails, the track, the wells, the thick oxide and the pSD bands across a gap. It is two sites wide because TGO.f and NW.a set a least width for a lone piece of oxide or well.
+The row cells have no ties of their own, with one exception. ``dovetail_tap`` ties the substrate under both NMOS bands to VSS, the 3.3 V NWell to VDDIO and the 1.2 V NWell to VDD, and is placed at least every 20 um along a row (LU.a, LU.b). ``dovetail_fill`` carries the rails, the track, the wells, the thick oxide and the pSD bands across a gap. It is two sites wide because TGO.f and NW.a set a least width for a lone piece of oxide or well.
+
+dovetail_delay_fixed has a 3.3 V PMOS on VDD (XPRESET) in the 1.2 V NWell, on an island of thick oxide with its Activ 0.62 um above the NWell's edge (NW.c1). With 3.3 V PMOS bodies in both NWells, signoff's LVS can no longer tell the two untied wells apart by the devices they hold, so that cell ties the 3.3 V NWell itself with one N+ tie in the 3.3 V PMOS band, under the preset's gate.

@@ -11,6 +11,7 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 | dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 11.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_taper_hv | Y = !A, three inverters into the PU load, 0 to VDDIO in and out | 3.3 V | 11.5 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_taper_lv | Y = !A, one inverter into the PD load | 1.2 V | 4.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_delay_fixed | Y = A, the matching delay, 0 to VDDIO in, 0 to VDD out | both | 14.5 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_inv_lv | Y = !A, the inverter PCell at its default size | 1.2 V | 2.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_inv_hv | Y = !A, the inverter PCell at its default size, 0 to VDDIO in and out | 3.3 V | 2.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | layout, schematic, LEF, Liberty, Verilog |
@@ -44,30 +45,6 @@ The 11.0 um figures are from run build/study/levelup/extracted/ and the 19.0 um 
 
 The energy is all that both supplies deliver over one full input cycle, the 109 fJ of the load at 3.3 V included. The static current is the larger of the two input states, and almost all of ours is the guard's.
 
-## Pull-up path
-
-dovetail_taper_hv is three 3.3 V inverters (L 0.45 um) into the PU load, the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA. Its stages are n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um (one, two and eight fingers). The stages that make PU rise on a falling D, the first PMOS and the second NMOS, are wider than in the plan's pre-layout taper (0.72 and 1.5 um), because that taper put our falling-D path at 0.90 of the kit pre-driver's time at fs_125C behind the extracted converter. The sizing is in [doc/taper_study.rst](doc/taper_study.rst). dovetail_taper_lv is one 1.2 V inverter of 2.88/5.76 um (three fingers) for the PD load. The two plain inverters are the inverter PCell at its default sizes, 0.74/1.12 um (1.2 V) and 1.00/2.00 um (3.3 V).
-
-D through dovetail_levelup and dovetail_taper_hv to PU, both cells as signoff extracts them, against the kit's sg13g2_GateLevelUpInv on the same PU load and the same 50 ps input ramp (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/):
-
-| Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall |
-|---|---|---|---|
-| typ_27C | 760/703 | 1104/1205 | 0.688/0.583 |
-| typ_m40C | 663/619 | 939/1036 | 0.705/0.597 |
-| typ_125C | 918/834 | 1393/1429 | 0.659/0.584 |
-| slow_125C | 1205/1105 | 1921/2318 | 0.627/0.477 |
-| fast_m40C | 547/486 | 789/749 | 0.693/0.650 |
-| sf_m40C | 800/609 | 1882/1954 | 0.425/0.312 |
-| fs_125C | 920/905 | 1423/1273 | 0.647/0.711 |
-
-The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.705 rising (typ_m40C) and 0.711 falling (fs_125C). signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp, to all seven printed digits at fs_125C (920.1/904.8 ps; `signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/fs_125C/). Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
-
-The PU load takes 268.7 fF of gate charge per volt over the 0 to 3.3 V swing at typ_27C, and 308.0 fF small-signal with the channel on, against 354.7 fF for Cox W (L + 2 lov) from the kit's model card (`python -m dovetail.study.pu_load`, with the comparison in tests/test_pu_load.py).
-
-benches/powerup.sp runs four copies of the pull-up path on supplies of their own. With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.8% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). The brownout of the second review's case 1 (D = 1, VDD lost, VDDIO dips to 1 V and returns) ends with PU at 99.9998% of VDDIO at every corner (row brownout_pu). When VDD is lost with D = 1 while VDDIO waits at 1.5 V before it ramps up, the guard in the converter cannot act yet: PU stays low, the pull-up on, until VDDIO reaches 1.62 V (slow_125C) to 2.43 V (typ_m40C), at five of the seven corners. Row late_vdd_pu fails there and stands on the pending list with those figures.
-
-The matching delay comes next. Everything of the plan that is not built yet, and every figure that is not met, is listed in [signoff/pending](signoff/pending). That list is one of the library's results: the corners that miss a skew target will be listed there with their measured values.
-
 Every cell has three supply ports, because the rails and the track run through every cell.
 
 | Supply | Typical | Carried on |
@@ -75,6 +52,50 @@ Every cell has three supply ports, because the rails and the track run through e
 | VDD | 1.2 V | Metal1 rail at the top edge |
 | VSS | 0 V | Metal1 rail at the bottom edge |
 | VDDIO | 3.3 V | Metal3 track at mid-height |
+
+## Pull-up path
+
+dovetail_taper_hv is three 3.3 V inverters (L 0.45 um) into the PU load, the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA. Its stages are n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um (one, two and eight fingers). The stages that make PU rise on a falling D, the first PMOS and the second NMOS, are wider than in the plan's pre-layout taper (0.72 and 1.5 um), because that taper put our falling-D path at 0.90 of the kit pre-driver's time at fs_125C behind the extracted converter. The sizing is in [doc/taper_study.rst](doc/taper_study.rst). dovetail_taper_lv is one 1.2 V inverter of 2.88/5.76 um (three fingers) for the PD load. The two plain inverters are the inverter PCell at its default sizes, 0.74/1.12 um (1.2 V) and 1.00/2.00 um (3.3 V).
+
+D through dovetail_levelup and dovetail_taper_hv to PU, with the pull-down path on the converter's output as in the pre-driver and every cell as signoff extracts it, against the kit's sg13g2_GateLevelUpInv on the same PU load and the same 50 ps input ramp (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/):
+
+| Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall |
+|---|---|---|---|
+| typ_27C | 799/724 | 1104/1205 | 0.724/0.601 |
+| typ_m40C | 696/638 | 939/1036 | 0.741/0.615 |
+| typ_125C | 967/860 | 1393/1429 | 0.694/0.602 |
+| slow_125C | 1270/1136 | 1921/2318 | 0.661/0.490 |
+| fast_m40C | 573/502 | 789/749 | 0.726/0.671 |
+| sf_m40C | 835/627 | 1882/1953 | 0.444/0.321 |
+| fs_125C | 978/933 | 1423/1273 | 0.687/0.733 |
+
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.741 rising (typ_m40C) and 0.733 falling (fs_125C). The matching delay's first inverter on the converter's output added 16 to 65 ps to the pull-up path. signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp, to all seven printed digits at fs_125C (978.0/932.9 ps; `signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/fs_125C/). Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
+
+The PU load takes 268.7 fF of gate charge per volt over the 0 to 3.3 V swing at typ_27C, and 308.0 fF small-signal with the channel on, against 354.7 fF for Cox W (L + 2 lov) from the kit's model card (`python -m dovetail.study.pu_load`, with the comparison in tests/test_pu_load.py).
+
+benches/powerup.sp runs four copies of the pull-up path on supplies of their own. With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.8% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). The brownout of the second review's case 1 (D = 1, VDD lost, VDDIO dips to 1 V and returns) ends with PU at 99.9998% of VDDIO at every corner (row brownout_pu). When VDD is lost with D = 1 while VDDIO waits at 1.5 V before it ramps up, the guard in the converter cannot act yet: PU stays low, the pull-up on, until VDDIO reaches 1.62 V (slow_125C) to 2.43 V (typ_m40C), at five of the seven corners. Row late_vdd_pu fails there and stands on the pending list with those figures.
+
+## Pull-down path and skew
+
+The pull-down path branches off the converter's output. dovetail_delay_fixed takes it through three 3.3 V inverters (L 0.45 um) that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. The latch output Y drives dovetail_taper_lv, which drives PD, the gate of a 40 um thin-oxide pull-down (10 fingers of 4 um, L 0.13 um). dovetail_taper_lv abuts the matching delay with the two pins facing, Y at the delay's right edge and A at the taper's left edge, so the sensitive net stays a short link. The sizes come from a fit on extracted netlists over the seven corners, which is described in [doc/matching_delay_study.rst](doc/matching_delay_study.rst) with its grid, its neighbours and a 1.2 V chain from D fitted the same way.
+
+The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/):
+
+| Corner | skew_rise (ps) | skew_fall (ps) |
+|---|---|---|
+| typ_27C | +6.2 | -1.6 |
+| typ_m40C | -2.4 | -1.1 |
+| typ_125C | +21.1 | -0.6 |
+| slow_125C | -24.0 | -19.8 |
+| fast_m40C | +23.1 | +3.5 |
+| sf_m40C | -16.4 | -12.8 |
+| fs_125C | +23.0 | +6.5 |
+
+Every corner holds the 50 ps limit on both edges (rows skew_rise and skew_fall), and typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ). The 20 ps stretch target is missed on a rising D at four corners, and break-before-make is missed at five. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
+
+Each fF on Y moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The cell's Liberty gives the same figure as the load slope of its delay tables.
+
+With VDD up, the latch can only be written through its 3.3 V nodes, so a loss of VDDIO could leave it in an old state. XPRESET, a 3.3 V PMOS on VDD whose gate is on VDDIO, pulls Y up while VDDIO is below about VDD - |Vtp|, and a small NMOS (XSET) then pulls the other latch node down, so PD stays low until the 3.3 V stages write the latch. XPRESET sits in the 1.2 V NWell on an island of thick oxide, and the cell ties the 3.3 V NWell itself, because with 3.3 V PMOS in both NWells signoff cannot tell the two wells apart by the devices they hold. benches/powerup.sp has a fifth copy, vddio_return, with the whole pre-driver: VDD up and D = 0, VDDIO falls to 0 V, D rises, and VDDIO returns over 10 us. The highest PD while PU is below 90% of VDDIO is 0.00035% of VDD (typ_125C) or less at every corner (row vddio_return_overlap). The two devices cost at most 1.8 ps of skew (slow_125C, run build/study/delay_checks/). A sixth copy, vddio_dip, lets VDDIO dip only to 0.8 V. There XPRESET never turns on and the 3.3 V stages cannot yet write the latch, so PD stays high with the pull-up on at every corner. Row vddio_dip_overlap fails and stands on the pending list, and the fix, a VDDIO-valid detector above the stages' write level, is still to come.
 
 ## Building
 
@@ -98,6 +119,8 @@ Besides the locked rows, `signoff/dovetail.toml` holds rows of the project's own
 | brownout_y, brownout_y_before | benches/levelup_brownout.sp | VDD is lost while Y of dovetail_levelup is high, and VDDIO dips to 1 V and comes back: Y must then stay at most 10% of VDDIO |
 | brownout_pu, brownout_pu_before | benches/powerup.sp | the same case seen at PU through dovetail_taper_hv: PU must end at least 90% of VDDIO |
 | late_vdd_pu, late_vdd_pu_before | benches/powerup.sp | VDD is lost with D = 1 while VDDIO waits at 1.5 V, then VDDIO ramps up: PU must stay at least 90% of VDDIO (fails at five corners, pending) |
+| vddio_return_overlap, vddio_return_pd_before, vddio_return_pu_after, vddio_return_pd_after | benches/powerup.sp | with VDD up and D = 0, VDDIO is lost and returns after D has risen: PD must stay below 10% of VDD whenever PU is below 90% of VDDIO, and the run must start with PD high and end with PU and PD low |
+| vddio_dip_overlap, vddio_dip_pd_before | benches/powerup.sp | the same with VDDIO dipping to 0.8 V (fails at every corner, pending) |
 
 The planted faults live in `tests/faults` as patches that signoff applies to a copy of the project.
 
@@ -106,6 +129,7 @@ The planted faults live in `tests/faults` as patches that signoff applies to a c
 | levelup_leg_open | one leg's drain left off its cross-coupled node, in layout only | lvs |
 | levelup_leg_open_schematic | the same leg opened in layout and schematic alike | logic |
 | levelup_guard_open | the guard's hold device opened in layout and schematic alike | spec:brownout_y |
+| delay_fixed_short | the matching delay's first 3.3 V stage dropped and the latch's other output taken, so Y = A still holds, in layout and schematic alike | spec:skew_rise_typ |
 
 ## Layout generation and its fallbacks
 
@@ -134,4 +158,4 @@ The rule values the generators use are in `dovetail/pcells/rules.py`, each named
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
 | benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
-| doc/ | slice, converter and taper sizing studies, design review |
+| doc/ | slice, converter and taper sizing studies, the matching delay study, design review |
