@@ -51,7 +51,7 @@ def test_pair_bench_refuses_a_bench_without_the_matching_delay(tmp_path, monkeyp
     bench = tmp_path / "skew.sp"
     bench.write_text("* title\nXtaper_lv yd pd vdd vddio vss dovetail_taper_lv\n")
     monkeypatch.setattr(skew_fit, "BENCH", bench)
-    with pytest.raises(ValueError, match="once each"):
+    with pytest.raises(ValueError, match="dovetail_delay_fixed 0 times"):
         delay_fit.pair_bench("dovetail_delay_pair_p00")
 
 

@@ -1,7 +1,6 @@
 """A 1.2 V inverter chain from D in place of the matching delay, fitted as the matching delay is."""
 
 import argparse
-import csv
 import math
 import os
 import sys
@@ -10,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dovetail import spice
+from dovetail.slice import snap
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
 
@@ -23,7 +23,6 @@ DELAY = "dovetail_delay_fixed"
 DATA = "d"
 BOUND = 15.0                  # ps, typical skew on both edges
 
-SIZE_GRID = 0.005             # um
 LEAST_WIDTH = 0.30
 LEAST_LENGTH = 0.13
 BASE_NMOS = 0.30
@@ -39,10 +38,6 @@ SIZES = ("stages", "length_um", "ratio", "wn_odd_um", "wp_odd_um", "wn_even_um",
 FIELDS = (("label",) + SIZES + ("corner",) + tuple(f"{name}_ps" for name in skew_fit.DELAYS)
           + skew_fit.SKEWS)
 NUMBERS = tuple(name for name in FIELDS if name not in ("label", "corner"))
-
-
-def snap(value):
-    return round(round(value / SIZE_GRID) * SIZE_GRID, 3)
 
 
 @dataclass(frozen=True)
@@ -99,14 +94,7 @@ def subckt(chain):
 def deck(bench):
     """The bench with its matching delay swapped for the chain, fed from D."""
     lines = bench.splitlines()
-    found = [index for index, line in enumerate(lines)
-             if line[:1].lower() == "x" and DELAY in line.lower().split()]
-    if len(found) != 1:
-        raise ValueError(f"the bench instantiates {DELAY} {len(found)} times, not once")
-    index = found[0]
-    words = lines[index].split()
-    if len(words) != 7 or words[-1].lower() != DELAY:
-        raise ValueError(f"the bench's {DELAY} line is not an instance of five nodes: {lines[index]}")
+    index, words = skew_fit.instance(lines, DELAY)
     lines[index] = " ".join(["Xchain", DATA] + words[2:6] + [NAME])
     return "\n".join(lines) + "\n"
 
@@ -115,13 +103,7 @@ def deck(bench):
 
 def measure(chain, corner, bench, netlists):
     folder = BUILD / "runs" / chain.label
-    run = skew_fit.simulate(corner, folder / corner.name, netlists + [folder / "chain.spice"],
-                            bench=bench)
-
-    # ngspice can report an error in batch mode and still exit 0, so the log is read as well.
-    log = folder / corner.name / "ngspice.log"
-    spice.check_log(log.read_text(errors="replace"), f"{chain.label} at {corner.name}")
-    return run
+    return skew_fit.simulate(corner, folder / corner.name, netlists + [folder / "chain.spice"], bench=bench)
 
 
 def sweep(chains, corners, netlists, jobs):
@@ -163,28 +145,18 @@ def write_csv(points, path):
 
 def read_chosen(path=BUILD / "chosen.csv", corners=None):
     """The chosen point's rows, one a corner, with the numbers as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no chosen chain at {path}; run python -m dovetail.study.chain_fit")
     names = sorted(corner.name for corner in corners or load_corners())
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or tuple(header) != FIELDS:
-            raise ValueError(f"{path}: the header is not {', '.join(FIELDS)}")
-        rows = []
-        for number, fields in enumerate(reader, 2):
-            if len(fields) != len(FIELDS):
-                raise ValueError(f"{path}:{number}: {len(fields)} fields, not {len(FIELDS)}")
-            row = dict(zip(FIELDS, fields))
-            for name in NUMBERS:
-                try:
-                    row[name] = float(row[name])
-                except ValueError:
-                    raise ValueError(f"{path}:{number}: {name} is {row[name]!r}, not a number") from None
-                if not math.isfinite(row[name]):
-                    raise ValueError(f"{path}:{number}: {name} is {row[name]}")
-            rows.append(row)
+    rows = skew_fit.read_rows(path, FIELDS, "chosen chain (python -m dovetail.study.chain_fit)")
+    for number, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise ValueError(f"{path}:{number}: not {len(FIELDS)} fields")
+        for name in NUMBERS:
+            try:
+                row[name] = float(row[name])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {name} is {row[name]!r}, not a number") from None
+            if not math.isfinite(row[name]):
+                raise ValueError(f"{path}:{number}: {name} is {row[name]}")
 
     labels = {row["label"] for row in rows}
     if len(labels) != 1 or "" in labels:

@@ -25,6 +25,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dovetail import slice as sl
+from dovetail.slice import snap
 from dovetail import spice
 from dovetail.cells import delay, taper
 from dovetail.pcells import rules as r
@@ -61,10 +62,6 @@ GRID = {
 # the pin-to-pin link of the abutted pair, on Metal2 across the shared edge
 LINK_Y = (11.05, 11.45)
 LINK_REACH = 0.35
-
-
-def snap(value):
-    return round(round(value / r.GRID) * r.GRID, 4)
 
 
 def fingers(width, band, even=False):
@@ -218,15 +215,12 @@ def extract(folder, names):
 def pair_bench(pair):
     """benches/skew.sp with the extracted pair in place of the matching delay and the 1.2 V stage."""
     lines = skew_fit.BENCH.read_text().splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[-1:] == [delay.NAME]]
-    stage = [index for index, line in enumerate(lines) if line.split()[-1:] == [taper.LV]]
-    if len(found) != 1 or len(stage) != 1:
-        raise ValueError(f"benches/skew.sp must instantiate {delay.NAME} and {taper.LV} once each")
-    delay_line, stage_line = lines[found[0]].split(), lines[stage[0]].split()
+    at, delay_line = skew_fit.instance(lines, delay.NAME)
+    stage_at, stage_line = skew_fit.instance(lines, taper.LV)
     if delay_line[2] != stage_line[1]:
         raise ValueError("the 1.2 V stage does not take the matching delay's output")
-    lines[found[0]] = f"Xpair {delay_line[1]} {stage_line[2]} {' '.join(delay_line[3:6])} {pair}"
-    del lines[stage[0]]
+    lines[at] = f"Xpair {delay_line[1]} {stage_line[2]} {' '.join(delay_line[3:6])} {pair}"
+    del lines[stage_at]
     return "\n".join(lines) + "\n"
 
 

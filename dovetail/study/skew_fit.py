@@ -58,6 +58,18 @@ def read_run(corner, log):
     return Run(corner, values)
 
 
+def instance(lines, cell):
+    """(index, words) of the one line of a deck that instantiates cell on five nodes."""
+    found = [index for index, line in enumerate(lines)
+             if line[:1].lower() == "x" and line.split()[-1:] == [cell]]
+    if len(found) != 1:
+        raise ValueError(f"the bench instantiates {cell} {len(found)} times, not once")
+    words = lines[found[0]].split()
+    if len(words) != 7:
+        raise ValueError(f"the bench's {cell} line is not an instance of five nodes: {lines[found[0]]}")
+    return found[0], words
+
+
 def simulate(corner, folder, netlists, bench=None):
     """benches/skew.sp (or another deck of the same measures) on the given netlists at one corner."""
     text = (bench or BENCH.read_text())
