@@ -17,8 +17,9 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/dovetail_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find dovetail -name '*.py') $(wildcard cells/*.spice)
+BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/block/dovetail_block.gds
 
-.PHONY: all venv gds lef extract lib verilog views update test pytest pu-kit signoff clean
+.PHONY: all venv gds lef extract lib verilog views block lanes update test pytest pu-kit signoff clean
 
 all: views
 
@@ -54,6 +55,20 @@ $(BUILT_VERILOG) &: $(BUILT_LIB) | venv
 
 views: gds lef lib verilog
 
+# the routed block: four pad lanes and an observation lane, placed, routed and streamed
+block: $(BLOCK)
+build/block/lane.tcl: dovetail/kit.py dovetail/slice.py dovetail/lanes.py | venv
+	$(PY) -m dovetail.lanes tcl --out $@
+$(BLOCK) &: flow/dovetail_block.v flow/block.tcl flow/stream.py build/block/lane.tcl $(BUILT_LEF) $(GDS) | venv
+	openroad -no_init -no_splash -threads 1 -exit flow/block.tcl > build/block/openroad.log 2>&1 \
+		|| { tail -n 30 build/block/openroad.log; exit 1; }
+	$(PY) flow/stream.py --def build/block/dovetail_block.def --lef $(BUILT_LEF) --gds $(GDS) \
+		--top dovetail_block --out build/block/dovetail_block.gds
+
+# each pad lane inside its 80 um window, PU and PD over the pad's c2p
+lanes: $(BLOCK) | venv
+	$(PY) -m dovetail.lanes check --def build/block/dovetail_block.def --lef $(BUILT_LEF)
+
 # copy the rebuilt views over the committed ones
 update: views
 	cp $(BUILT_LEF) lef/
@@ -63,14 +78,14 @@ update: views
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: views
+signoff: views block
 	signoff run signoff/dovetail.toml
 
 # stands in for the rows pu_vs_kit_rise and pu_vs_kit_fall, which signoff cannot run (signoff/pending)
 pu-kit: $(EXTRACTED) | venv
 	$(PY) -m dovetail.study.pu_kit --check --jobs $(JOBS)
 
-test: pytest pu-kit signoff
+test: pytest pu-kit lanes signoff
 
 clean:
 	rm -rf build

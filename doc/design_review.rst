@@ -40,8 +40,8 @@ The first plan was read by a design review that worked its cases through pre-lay
    * - R6
      - The routed block left out dovetail_inv_lv and dovetail_inv_hv, and the routed check fails a listed cell with no instance.
      - medium
-     - An observation lane uses both inverters in a real role.
-     - The routed check's uses items, with the routed block (pending).
+     - The routed block (flow/) has an observation lane that takes a 1.2 V input through dovetail_inv_lv and a converter into dovetail_inv_hv, beside four pad lanes. Every row cell has an instance.
+     - The routed check's uses items, in every signoff run of signoff/dovetail.toml.
    * - R7
      - The CI budget left steps out and did not scale to 2 cores.
      - high
@@ -77,12 +77,12 @@ A second reading of the plan and the specification found three more cases. Each 
    * - 3
      - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
      - Not built yet. A lane's cell placement and internal routes must be fixed, and its extracted wire parasitics must be part of the skew bench, so the same skew rows judge the routed pre-driver.
-     - The skew bench and the routed block (pending).
+     - The skew bench with the routed lane's wires (pending). The routed block exists, with the lane's cells at fixed sites in flow/block.tcl.
 
 Review of the changed pull-down path
 ------------------------------------
 
-The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. The lane-wire bench of R12 comes with the routed block and stands on the pending list.
+The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. The lane-wire bench of R12 stands on the pending list. The routed block it needs now exists.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ The plan's pull-down path now branches off the converter's output. Its review wo
    * - R12
      - The latch output is the sensitive net: before layout each fF on it moved skew_rise by 2.3 ps at typ_27C and 3.9 ps at slow_125C.
      - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C.
-     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The routed lane's own wires come with the routed block (pending).
+     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The routed lane's own wires in the skew bench (pending). In the routed block the link is a 0.5 um Metal2 jog.
    * - R13
      - A grid that follows the core count breaks the rebuilt check.
      - The fit's grid (27 points) and corners are fixed counts, and only its worker count follows the cores, as in the characteriser.

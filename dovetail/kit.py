@@ -86,14 +86,19 @@ def io_library(kit=KIT, root=None):
 
 # parsing
 
-class _Tokens:
-    """Words of a LEF file with their line numbers, comments removed."""
+class Tokens:
+    """Words of a LEF or DEF file with their line numbers, comments removed."""
+
+    error = KitError
+    marks = ";"             # punctuation that stands as a word of its own
 
     def __init__(self, path, text):
         self.path = path
         self.words = []
         for number, line in enumerate(text.splitlines(), 1):
-            line = line.split("#", 1)[0].replace(";", " ; ")
+            line = line.split("#", 1)[0]
+            for mark in self.marks:
+                line = line.replace(mark, f" {mark} ")
             self.words.extend((word, number) for word in line.split())
         self.position = 0
         self.last = 0
@@ -105,11 +110,11 @@ class _Tokens:
         return self.last
 
     def fail(self, message):
-        raise KitError(f"{self.path}, line {self.line()}: {message}")
+        raise self.error(f"{self.path}, line {self.line()}: {message}")
 
     def next(self, context):
         if not self.more():
-            raise KitError(f"{self.path}: {context} is not closed, the file ends at line {self.line()}")
+            raise self.error(f"{self.path}: {context} is not closed, the file ends at line {self.line()}")
         word, self.last = self.words[self.position]
         self.position += 1
         return word
@@ -230,7 +235,7 @@ def _macro(tokens, name):
 
 
 def parse_lef(text, path="LEF"):
-    tokens = _Tokens(path, text)
+    tokens = Tokens(path, text)
     library = Library(Path(path))
     while tokens.more():
         word = tokens.next("library")
@@ -250,15 +255,17 @@ def parse_lef(text, path="LEF"):
     return library
 
 
-def read_lef(path):
-    path = Path(path)
+def read_text(path, kind, error=KitError):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
-        raise KitError(f"{path}: no such LEF file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"{path}: cannot read LEF ({error})") from None
-    return parse_lef(text, path)
+        raise error(f"{path}: no such {kind} file") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: cannot read {kind} ({problem})") from None
+
+
+def read_lef(path):
+    return parse_lef(read_text(path, "LEF"), Path(path))
 
 
 # the slice against the pads

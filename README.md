@@ -97,20 +97,45 @@ Each fF on Y moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C (`py
 
 With VDD up, the latch can only be written through its 3.3 V nodes, so a loss of VDDIO could leave it in an old state. XPRESET, a 3.3 V PMOS on VDD whose gate is on VDDIO, pulls Y up while VDDIO is below about VDD - |Vtp|, and a small NMOS (XSET) then pulls the other latch node down, so PD stays low until the 3.3 V stages write the latch. XPRESET sits in the 1.2 V NWell on an island of thick oxide, and the cell ties the 3.3 V NWell itself, because with 3.3 V PMOS in both NWells signoff cannot tell the two wells apart by the devices they hold. benches/powerup.sp has a fifth copy, vddio_return, with the whole pre-driver: VDD up and D = 0, VDDIO falls to 0 V, D rises, and VDDIO returns over 10 us. The highest PD while PU is below 90% of VDDIO is 0.00035% of VDD (typ_125C) or less at every corner (row vddio_return_overlap). The two devices cost at most 1.8 ps of skew (slow_125C, run build/study/delay_checks/). A sixth copy, vddio_dip, lets VDDIO dip only to 0.8 V. There XPRESET never turns on and the 3.3 V stages cannot yet write the latch, so PD stays high with the pull-up on at every corner. Row vddio_dip_overlap fails and stands on the pending list, and the fix, a VDDIO-valid detector above the stages' write level, is still to come.
 
+## Routed block
+
+flow/ places and routes dovetail_block, four pad lanes and an observation lane in one row of dovetail_site, 360 by 45.36 um with a routing margin of one row height above and below the row. Each pad lane is one 80 um slice over its pad. The pad's width and the span of its c2p pin (38.145 to 41.855 um) are read from the kit's I/O LEF. D enters on the top edge, and PU and PD leave on the bottom edge, which faces the pads, right above c2p. The observation lane, 40 um wide, takes OBSERVE_IN through dovetail_inv_lv and a converter into dovetail_inv_hv and out at OBSERVE_OUT, so both plain inverters have a real place. Every row cell has at least one instance.
+
+The cells of a pad lane sit at fixed sites, the same in every lane (x in um from the lane's left edge):
+
+| Instance | Cell | x | Orientation |
+|---|---|---|---|
+| tap_left | dovetail_tap | 7.0 | N |
+| levelup | dovetail_levelup | 9.0 | mirrored, so Y faces the matching delay |
+| tap_middle | dovetail_tap | 20.0 | N |
+| delay | dovetail_delay_fixed | 22.0 | N |
+| taper_lv | dovetail_taper_lv | 36.5 | N, abutting the delay with Y and A facing |
+| taper_hv | dovetail_taper_hv | 40.5 | mirrored, so Y sits next to the 1.2 V taper's Y |
+| tap_right | dovetail_tap | 52.0 | N |
+
+The pins are D at 19.75 um, PD at 40.25 um and PU at 40.75 um. dovetail_fill covers 0 to 7 um and 54 to 80 um, so the wells and rails run unbroken along the row. Two cells have an odd number of sites, and the fixed sites leave only even gaps for the two-site fill.
+
+The supply grid has four layers. VDD and VSS are on Metal1 followpins over the cells' rails, and VDDIO is on a Metal3 stripe over the cells' track. Each pad lane has 2 um Metal4 straps for VDD, VSS and VDDIO at 60 to 70 um, over fill alone, because pdngen drops its Metal1 to Metal4 via stacks on the rails without looking at the cells' own Metal2 and Metal3. Metal5 stripes for all three nets run the length of the block and are its supply pins. Signals are routed on Metal2 to Metal4 with the detailed router's seed at 7 and one thread, and two runs wrote the same DEF. KLayout streams the GDS with every cell's own layout in place of its LEF abstract (flow/stream.py).
+
+`make block lanes` took 2.5 s on this machine (build/block/openroad.log). It gave 186 instances (153 of them fill), 466 um of signal wire (325 um on Metal2 and 141 um on Metal3) and 16 vias, with no router violation. In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 37.3 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches 159 devices.
+
+`make lanes` runs our own check of the routed DEF (`python -m dovetail.lanes check`). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 7.0 um on the left and 26.0 um on the right in every lane now. The skew of a lane with these wires is still to come (plan:case:routed_lane_skew on the pending list).
+
 ## Building
 
 On a fresh machine:
 
     make            # every cell and view into build/
-    make test       # what CI runs: pytest, the kit-ratio check, then the whole sign-off
+    make block      # the routed block into build/block/
+    make test       # what CI runs: pytest, the kit-ratio check, the lane check, then the whole sign-off
 
 `make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
-The project needs these tools on the machine: Python 3.11, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
+The project needs these tools on the machine: Python 3.11, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenROAD, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
 ## Sign-off
 
-`signoff run signoff/dovetail.toml` judges what the build made: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and its arcs against fresh ngspice runs, the spec rows, rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The spec rows and corners come from `signoff/dovetail.limits.toml`, a locked copy of the specification that the project never edits.
+`signoff run signoff/dovetail.toml` judges what the build made: DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty and its arcs against fresh ngspice runs, the spec rows, rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The spec rows and corners come from `signoff/dovetail.limits.toml`, a locked copy of the specification that the project never edits.
 
 Besides the locked rows, `signoff/dovetail.toml` holds rows of the project's own:
 
@@ -130,6 +155,7 @@ The planted faults live in `tests/faults` as patches that signoff applies to a c
 | levelup_leg_open_schematic | the same leg opened in layout and schematic alike | logic |
 | levelup_guard_open | the guard's hold device opened in layout and schematic alike | spec:brownout_y |
 | delay_fixed_short | the matching delay's first 3.3 V stage dropped and the latch's other output taken, so Y = A still holds, in layout and schematic alike | spec:skew_rise_typ |
+| lane_cell_outside | every lane's right tap placed at 79.0 um in flow/block.tcl, 1.0 um into the next lane's window, with the placement still legal | make lanes |
 
 ## Layout generation and its fallbacks
 
@@ -152,10 +178,11 @@ The rule values the generators use are in `dovetail/pcells/rules.py`, each named
 
 | Path | Holds |
 |---|---|
-| dovetail/ | the Python package: slice, PCells, cell generators, view writers, characteriser, studies, and the ngspice runner that the last two share (spice.py) |
+| dovetail/ | the Python package: slice, PCells, cell generators, view writers, characteriser, studies, the ngspice runner that the last two share (spice.py), and the routed block's DEF reader and lane check (defread.py, lanes.py) |
 | cells/ | schematics, one SPICE file per cell, written as source; the layout reads its device sizes from them |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
 | benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
+| flow/ | the routed block: its structural Verilog, the OpenROAD Tcl and the KLayout stream-out |
 | doc/ | slice, converter and taper sizing studies, the matching delay study, design review |
