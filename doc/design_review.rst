@@ -26,12 +26,12 @@ The first plan was read by a design review that worked its cases through pre-lay
      - No fixed symmetric delay holds 50 ps of skew at every corner: a delay tuned at typ_27C reached -340 ps at slow_125C.
      - high
      - The matching delay gets separate rise and fall delays and a mix of stage types fitted over all seven corners on the extracted netlists. The corners that miss are listed with their figures, and a 15 ps design-point row holds typ_27C.
-     - Spec rows skew_rise, skew_fall, skew_rise_typ and skew_fall_typ, and the fit's own tests. Both come with dovetail_delay_fixed (pending).
+     - Spec rows skew_rise, skew_fall, skew_rise_typ and skew_fall_typ on dovetail_delay_fixed in benches/skew.sp. They hold at every corner, with the worst skew at -24.0 ps (slow_125C, rising D) and 6.2 ps at typ_27C (build/signoff/dovetail/spec/skew/). The fit and its cross-checks (delay_fit.py, chain_fit.py, skew_fit.py and delay_checks.py in dovetail/study) have their own tests. The 20 ps stretch target is still missed on a rising D at four corners and break-before-make at five. Those stretch rows stand on the pending list with their figures, as does the refit of the matching delay on the plan's stand-in output stage.
    * - R4
      - The planted faults pointed at rows that fail on a clean build or cannot be measured. With a converter leg open, PU sticks, both PU measures fail and the run is void, which catches nothing.
      - high
      - levelup_leg_open opens one leg in the layout only and is caught by lvs. levelup_leg_open_schematic opens it in layout and schematic alike and is caught by logic. delay_fixed_short is caught by spec:skew_rise_typ, which has margin on a clean build.
-     - The faults check of every signoff run for the two leg-open faults. delay_fixed_short comes with the matching delay (pending).
+     - The faults check of every signoff run, for all three faults. delay_fixed_short (tests/faults/delay_fixed_short.patch) is caught by spec:skew_rise_typ, at 239.1 ps against the 15 ps limit at typ_27C, where the clean build gives 6.2 ps (signoff run, build/signoff/dovetail/).
    * - R5
      - Locking the limits might leave an empty locked pending list.
      - high, not confirmed

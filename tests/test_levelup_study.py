@@ -1,9 +1,15 @@
 """Selection code of the levelup sizing study."""
 
+import ast
+import dataclasses
+import subprocess
+import sys
+
 import pytest
 
-from dovetail.study import levelup
-from dovetail.study.levelup import Corner, Device, Point, Sizing, imbalance, select, worst_delay
+from dovetail.study import levelup, levelup_common
+from dovetail.study.levelup import Corner, Point, Sizing, imbalance, select, worst_delay
+from dovetail.study.levelup_common import Device
 
 CORNERS = [Corner("typ_27C", "tt", 1.2, 3.3, 27), Corner("slow_125C", "ss", 1.08, 3.0, 125)]
 CHECK = Corner("sf_m40C_0v9", "sf", 0.9, 3.6, -40)
@@ -89,7 +95,7 @@ def test_every_width_on_the_grid():
         for device in levelup.devices(sizing):
             steps = device.finger_width / 0.005
             assert abs(steps - round(steps)) < 1e-6
-            assert device.finger_width <= levelup.FINGER_MAX[device.flavour] + 1e-9
+            assert device.finger_width <= levelup_common.FINGER_MAX[device.flavour] + 1e-9
 
 
 def test_deck_title_first():
@@ -105,6 +111,45 @@ def test_wrong_kit_raises(tmp_path):
     limits.write_text('kind = "cells"\nkit = "nokit"\n')
     with pytest.raises(ValueError, match="nokit"):
         levelup.load_corners(limits)
+
+
+# labels
+
+def test_label_names_the_input_inverter():
+    base = Sizing("stacked", 3.0, 0.6, 0.6)
+    assert dataclasses.replace(base, in_n=1.2).label != base.label
+    assert dataclasses.replace(base, in_p=2.4).label != base.label
+
+
+def test_label_leaves_out_the_default_input_inverter():
+    sizing = Sizing("stacked", 4.8, 0.6, 2.4, out_n=1.6, out_p=2.0, series_x=0.3, guard=True)
+    assert sizing.label == "stacked_l4p8_p0p6_s2p4_o1p6-2_sx0p3_guard"
+    assert dataclasses.replace(sizing, in_n=1.92, in_p=3.84).label == \
+        "stacked_l4p8_p0p6_s2p4_o1p6-2_i1p92-3p84_sx0p3_guard"
+
+
+LABEL_BASES = [Sizing("kit", 3.0, 0.6), Sizing("cascode", 2.0, 0.3, cascode=2.0),
+               Sizing("stacked", 3.0, 0.6, 1.2)]
+
+
+def other_value(sizing, name):
+    value = getattr(sizing, name)
+    if name == "family":
+        return next(family for family in levelup_common.FAMILIES if family != value)
+    if isinstance(value, bool):
+        return not value
+    return value + 0.5
+
+
+@pytest.mark.parametrize("name", [field.name for field in dataclasses.fields(Sizing)])
+def test_every_field_that_changes_the_devices_changes_the_label(name):
+    pairs = [(base, dataclasses.replace(base, **{name: other_value(base, name)}))
+             for base in LABEL_BASES]
+    pairs = [(base, other) for base, other in pairs
+             if levelup.devices(other) != levelup.devices(base)]
+    assert pairs, f"{name} changes no device of any family"
+    for base, other in pairs:
+        assert other.label != base.label, f"{base} and {other}"
 
 
 # balance, power-up and supply loss
@@ -174,7 +219,7 @@ def test_guard_matches_the_committed_cell():
                                             float(sizes["l"][:-1]))
     ours = {f"X{device.name}".upper(): ([device.drain, device.gate, device.source, device.bulk],
                                         device.model, device.total_width, device.gate_length)
-            for device in levelup.guard_devices()}
+            for device in levelup_common.guard_devices()}
     assert ours == committed
     sizing = Sizing("stacked", 4.8, 0.6, 2.4, guard=True)
     hold = next(device for device in levelup.devices(sizing) if device.name == "hold")
@@ -237,3 +282,37 @@ def test_adopted_sizing_matches_the_committed_cell():
 def replace_guarded():
     return Sizing("stacked", 4.8, 0.6, 2.4, out_n=1.6, out_p=2.0, in_n=1.92, in_p=3.84,
                   series_x=0.3, guard=True)
+
+
+# imports
+
+STUDY = levelup.REPO / "dovetail" / "study"
+
+
+@pytest.mark.parametrize("module", ["levelup", "levelup_report", "levelup_common"])
+def test_module_imports_in_a_fresh_interpreter(module):
+    run = subprocess.run([sys.executable, "-c", f"import dovetail.study.{module}"],
+                         cwd=levelup.REPO, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
+def imported(path):
+    """Every module a file imports, at module level or inside a function."""
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            package = "dovetail.study".split(".")
+            parts = package[:len(package) - node.level + 1] if node.level else []
+            base = ".".join(parts + ([node.module] if node.module else []))
+            names.add(base)
+            names.update(f"{base}.{alias.name}" for alias in node.names)
+    return names
+
+
+def test_study_and_report_import_one_way():
+    study, report = "dovetail.study.levelup", "dovetail.study.levelup_report"
+    assert report in imported(STUDY / "levelup.py")
+    assert study not in imported(STUDY / "levelup_report.py")
+    assert not {study, report} & imported(STUDY / "levelup_common.py")

@@ -8,7 +8,7 @@ from pathlib import Path
 from dovetail.cells.levelup import WIDTH as CELL_WIDTH
 from dovetail.slice import HEIGHT
 
-from dovetail.study.levelup import (
+from dovetail.study.levelup_common import (
     BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_FALL, BROWNOUT_HOLD, BROWNOUT_LOW, BROWNOUT_MAX_STEP,
     BROWNOUT_RAMP, BROWNOUT_RETURN, BROWNOUT_START, BROWNOUT_VDD, BROWNOUT_VDD_OFF,
     BROWNOUT_VDDIO, FAMILY_TITLE,
