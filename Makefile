@@ -19,7 +19,7 @@ BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find dovetail -name '*.py') $(wildcard cells/*.spice)
 BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/block/dovetail_block.gds
 
-.PHONY: all venv gds lef extract lib verilog views block lanes update test pytest pu-kit signoff clean
+.PHONY: all venv gds lef extract lib verilog views block lanes update test pytest pu-kit detectors signoff clean
 
 all: views
 
@@ -85,7 +85,12 @@ signoff: views block
 pu-kit: $(EXTRACTED) | venv
 	$(PY) -m dovetail.study.pu_kit --check --jobs $(JOBS)
 
-test: pytest pu-kit lanes signoff
+# the detectors' trip levels by transient and by DC sweep, and the skew they cost
+detectors: $(EXTRACTED) | venv
+	$(PY) -m dovetail.study.detectors --check --jobs $(JOBS)
+	$(PY) -m dovetail.study.detector_skew --check --jobs $(JOBS)
+
+test: pytest pu-kit lanes detectors signoff
 
 clean:
 	rm -rf build

@@ -12,8 +12,14 @@ XLN_YB yb a2 VSS VSS sg13_hv_nmos w=2.400u l=0.45u m=3
 XLN_Y Y a3 VSS VSS sg13_hv_nmos w=2.250u l=0.45u m=4
 XLP_Y Y yb VDD VDD sg13_lv_pmos w=1.800u l=0.13u m=2
 XLP_YB yb Y VDD VDD sg13_lv_pmos w=1.230u l=0.13u m=2
-* While VDDIO is below about VDD - |Vtp|, XPRESET pulls Y up and XSET then pulls yb down, so
-* the latch holds Y = 1 (PD low) until the 3.3 V stages write it.
-XPRESET Y VDDIO VDD VDD sg13_hv_pmos w=0.300u l=0.45u
 XSET yb Y VSS VSS sg13_hv_nmos w=0.300u l=0.45u
+* VDDIO-low detector: XSENSE passes VDD to s only while VDDIO is above about VDD/2 + Vt
+* (1.3 to 1.45 V), so ok is low below that and XHOLD_Y holds Y = 1 (PD low)
+XSENSE VDD VDDIO s VSS sg13_hv_nmos w=0.60u l=0.45u
+XSENSE_PD s VDD VSS VSS sg13_hv_nmos w=0.30u l=5.00u
+XOK1_N sn s VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XOK1_P sn s VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XOK2_N ok sn VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XOK2_P ok sn VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XHOLD_Y Y ok VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 .ends dovetail_delay_fixed

@@ -11,10 +11,14 @@ XSER_X sx an VDDIO VDDIO sg13_hv_pmos w=0.30u l=0.45u
 XCROSS_X x xb sx VDDIO sg13_hv_pmos w=0.60u l=0.45u
 XSER_XB sxb A VDDIO VDDIO sg13_hv_pmos w=2.40u l=0.45u
 XCROSS_XB xb x sxb VDDIO sg13_hv_pmos w=1.50u l=0.45u
-* VDD-missing guard: the diode-biased detector raises miss only while VDD is off, and the hold device then pulls x low
-XDIODE_1 n1 n1 VDDIO VDDIO sg13_hv_pmos w=0.60u l=0.45u
-XDIODE_2 n2 n2 n1 VDDIO sg13_hv_pmos w=0.60u l=0.45u
-XDET_P miss VDD n2 VDDIO sg13_hv_pmos w=0.60u l=0.45u
+* VDD-missing detector: the feed is five 3.3 V PMOS in series with their gates on VDD, so
+* XDET_N holds miss low while VDD is up and the feed raises it once VDD is gone at any VDDIO
+* from 1.0 V; XHOLD then pulls x low (Y low, pull-up off)
+XFEED_1 f1 VDD VDDIO VDDIO sg13_hv_pmos w=0.30u l=5.00u
+XFEED_2 f2 VDD f1 VDDIO sg13_hv_pmos w=0.30u l=5.00u
+XFEED_3 f3 VDD f2 VDDIO sg13_hv_pmos w=0.30u l=5.00u
+XFEED_4 f4 VDD f3 VDDIO sg13_hv_pmos w=0.30u l=5.00u
+XFEED_5 miss VDD f4 VDDIO sg13_hv_pmos w=0.30u l=5.00u
 XDET_N miss VDD VSS VSS sg13_hv_nmos w=1.00u l=0.45u
 XHOLD x miss VSS VSS sg13_hv_nmos w=1.00u l=0.45u
 * output inverter

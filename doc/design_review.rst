@@ -69,7 +69,7 @@ A second reading of the plan and the specification found three more cases. Each 
    * - 1
      - The converter keeps an old Y = 1 state when VDD is lost while A is high, because both legs turn off and nothing decides the latch again. After VDDIO dips and comes back, Y stays at 100% of VDDIO, so the pad's pull-up stays on. The planned power-up bench starts from VDD already off and cannot see this.
      - dovetail_levelup gained a guard powered from VDDIO. Two diode-connected 3.3 V PMOS bias a detector whose gate is on VDD, so it is off while VDD is up and draws at most 106 nA from VDDIO (typ_125C, in the sizing study's static runs). With VDD gone, the detector raises a node that turns on a small NMOS on x, the pair flips and Y goes low. With the hold device opened, the extracted cell ends the brownout with Y at 99.997 to 100% of VDDIO at all seven corners (the faults check of ``signoff run signoff/dovetail.toml``).
-     - Row brownout_y (benches/levelup_brownout.sp) at every corner, with brownout_y_before showing that each run starts from Y high. The fault levelup_guard_open opens the hold device and must fail brownout_y. Row brownout_pu (benches/powerup.sp) holds the same case at PU through dovetail_taper_hv. Row late_vdd_pu loses VDD while VDDIO waits at 1.5 V, below the guard's reach at five corners, and stands on the pending list with its figures.
+     - Row brownout_y (benches/levelup_brownout.sp) at every corner, with brownout_y_before showing that each run starts from Y high. The fault levelup_guard_open opens the hold device and must fail brownout_y. Row brownout_pu (benches/powerup.sp) holds the same case at PU through dovetail_taper_hv. The guard reached only VDDIO above about 2 V, so it was replaced by a VDD-missing detector keyed on VDD alone, and row late_vdd_pu (benches/late_vdd.sp) now loses VDD while VDDIO waits at 1.0, 1.5, 2.0 and 2.5 V. It holds at every corner and wait, and the fault vdd_missing_detector_stuck must fail it.
    * - 2
      - A fixed matching delay cannot hold skew_rise and skew_fall to 50 ps at every corner (R3 measured -340 ps at slow_125C), and no release may ship while the pending list holds a row.
      - Built as dovetail_delay_fixed, a branch of the converter's output: three 3.3 V inverters that follow the 3.3 V taper edge for edge, a level-down latch onto VDD and one 1.2 V stage. Its sizes are fitted on the extracted netlists over all seven corners (doc/matching_delay_study.rst). The fit's point reaches a worst skew of 23.4 ps (fs_125C, rising D) with 6.6 ps at typ_27C.
@@ -102,8 +102,8 @@ The plan's pull-down path now branches off the converter's output. Its review wo
      - The skew rows at every corner; the chain's fit in doc/matching_delay_study.rst (``python -m dovetail.study.chain_fit``).
    * - R11
      - With VDD up, a stale latch held PD high while VDDIO came back and the pull-up was already on, for about 1 us.
-     - XPRESET, a 3.3 V PMOS on VDD with its gate on VDDIO, pulls Y up while VDDIO is low, and XSET then pulls yb down, so the latch holds PD low until the 3.3 V stages take over. On the sequence of R11 the highest PD while PU is below 90% of VDDIO is under 0.001% of VDD at every corner. The two devices cost at most 1.8 ps of skew (slow_125C).
-     - Row vddio_return_overlap (benches/powerup.sp, copy vddio_return) at every corner, with vddio_return_pd_before, vddio_return_pu_after and vddio_return_pd_after showing that each run starts and ends as it should; the skew cost in doc/matching_delay_study.rst.
+     - First XPRESET, a 3.3 V PMOS on VDD with its gate on VDDIO, which pulled Y up while VDDIO was below about VDD - \|Vtp\|. It is replaced by a VDDIO-low detector that holds Y high below 1.33 to 1.44 V of VDDIO, and XSET still pulls yb down, so the latch holds PD low until the 3.3 V stages take over. On the sequence of R11 the pull-up is never on while the pull-down is at any corner.
+     - Row vddio_return_overlap (benches/vddio_dip.sp) at every corner, with vddio_return_pu_after and vddio_return_pd_after showing that each run ends as it should; the detectors' skew cost in ``make detectors``.
    * - R12
      - The latch output is the sensitive net: before layout each fF on it moved skew_rise by 2.3 ps at typ_27C and 3.9 ps at slow_125C.
      - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C.
@@ -128,8 +128,8 @@ The built matching delay was then read by a reviewer who had no part in it, work
      - Covered by
    * - M1
      - With VDD up and D = 0, VDDIO dips to between about 0.6 and 1.1 V and D rises. XPRESET only acts below about VDD - \|Vtp\|, and the 3.3 V stages only write the latch above about 1.1 V, so the latch keeps Y = 0 and PD stays high while the converter already drives PU low. The overlap lasts the whole dip at typ_27C, typ_m40C, slow_125C and sf_m40C, with 26 to 407 uA through a stand-in output stage.
-     - Not fixed. benches/powerup.sp has a sixth copy, vddio_dip, with VDDIO dipping to 0.8 V, and its row vddio_dip_overlap fails at every corner (92.5 to 100% of VDD). It stands on the pending list with its figures. The fix needs a VDDIO-valid detector whose threshold lies above the stages' write level, such as a diode stack like the converter's guard.
-     - Row vddio_dip_overlap (pending).
+     - A VDDIO-low detector in the matching delay holds Y high (PD low) while VDDIO is below 1.33 to 1.44 V, above the stages' write level. Row vddio_dip_overlap runs dips to 0.0, 0.4, 0.8, 1.2 and 1.6 V and holds at every corner and dip.
+     - Row vddio_dip_overlap (benches/vddio_dip.sp) over its sweep; the fault vddio_low_detector_stuck, which must fail it.
    * - M2
      - Outside the seven corners skew_rise passes 50 ps at 10 of 60 crossed-supply points, from +76.6 ps (sf, 125 C, VDD 1.32 V, VDDIO 3.0 V) to -63.1 ps (ss, -40 C, 1.08/3.6 V). On a rising D the PD edge is carried by 1.2 V devices alone, and skew_rise moves by 190 to 300 ps per volt of VDD.
      - Listed on the pending list with the review's figures. The limits apply at the seven corners, which all hold.
@@ -144,3 +144,21 @@ The built matching delay was then read by a reviewer who had no part in it, work
      - ``python -m dovetail.study.delay_checks``, which fails when the two skew figures differ by more than 20%; tests/test_delay_fit.py.
 
 Checked and found sound by the same review: the skew at the seven corners (within 0.5 ps of the fit), the vddio_return case and the older power-up rows, VDDIO lost and back with D held at 0 or 1, VDD lost and back with VDDIO up, 100 us VDDIO ramps with D rising at VDDIO = 0.8 V, the static current at 125 C over five processes and both supply extremes (at most 51 nA from VDD and 1.3 nA from VDDIO), the planted fault delay_fixed_short (skew_rise +238 ps at typ_27C against +3.7 ps for the clean schematic), and narrow D pulses of 150 to 700 ps.
+
+Review of the supply sequences
+------------------------------
+
+A third reading of the plan, with the stand-in output stage in its benches, found that the overlap rows could not tell a stale latch from an ordinary edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25
+
+   * - #
+     - What fails
+     - What we did
+     - Covered by
+   * - R16
+     - The overlap rows took the highest PD while PU was below 90% of VDDIO. PU passes 90% some 0.3 to 0.7 ns before PD falls below 10% of VDD on any rising D, so a dip to 1.6 V that the latch rides through read 100% at every corner with a 0.1 ns step, and the verdict hung on the step.
+     - The rows now take how long the pull-up is on while the pull-down still is, with the whole pre-driver into the stand-in stage. On the cells before the detectors a stale latch at a 0.8 V dip reads 2808 ns at typ_27C and an ordinary edge at a 1.6 V dip reads 0 ns, and the stale figure moves by 3% when the step limit is halved. An ordinary edge at a 1.6 V dip reads 0 to 1.14 ns on the cells as now drawn depending on the step, far from the 10 ns limit either way. It stands on the pending list.
+     - Rows vddio_dip_overlap and vddio_return_overlap (benches/vddio_dip.sp); tests/test_overlap_row.py, which holds the row to both cases on the earlier cells; the faults vdd_missing_detector_stuck and vddio_low_detector_stuck.

@@ -1,5 +1,7 @@
 """Slice template shared by every row cell and view (um)."""
 
+import math
+
 GRID = 0.005
 
 SITE_NAME = "dovetail_site"
@@ -54,3 +56,19 @@ def route_tracks(width):
     """x of every Metal2/Metal4 track inside a cell of this width."""
     count = sites(width)
     return [snap(ROUTE_OFFSET + k * ROUTE_PITCH) for k in range(count)]
+
+
+def on_route_grid(x):
+    """Whether x lies on a Metal2/Metal4 track."""
+    steps = (x - ROUTE_OFFSET) / ROUTE_PITCH
+    return abs(steps - round(steps)) < 1e-6
+
+
+def next_track(x):
+    """The first Metal2/Metal4 track at or right of x."""
+    return snap(ROUTE_OFFSET + math.ceil((x - ROUTE_OFFSET) / ROUTE_PITCH - 1e-6) * ROUTE_PITCH)
+
+
+def nearest_track(x):
+    """The Metal2/Metal4 track closest to x."""
+    return snap(ROUTE_OFFSET + round((x - ROUTE_OFFSET) / ROUTE_PITCH) * ROUTE_PITCH)

@@ -37,10 +37,10 @@ make_tracks Metal5 -x_offset 0.25 -x_pitch 0.50 -y_offset 0.21 -y_pitch 0.42
 # Fixed sites, the same in every lane. The matching delay's output and the 1.2 V taper's input
 # face each other across the abutment, and both outputs fall inside the pad's c2p span.
 set lane_cells {
-    tap_left     7.0 R0
-    levelup      9.0 MY
-    tap_middle  20.0 R0
-    delay       22.0 R0
+    tap_left     0.0 R0
+    levelup      2.0 MY
+    tap_middle  14.0 R0
+    delay       16.0 R0
     taper_lv    36.5 R0
     taper_hv    40.5 MY
     tap_right   52.0 R0
@@ -49,8 +49,8 @@ set observe_cells {
     tap_left    10.0 R0
     inv_lv      12.0 R0
     levelup     14.0 R0
-    inv_hv      25.0 R0
-    tap_right   27.0 R0
+    inv_hv      26.0 R0
+    tap_right   28.0 R0
 }
 
 proc place_group {prefix cells x0 y0} {
@@ -78,13 +78,13 @@ proc edge_pin {name x y} {
 set top [expr {3 * $row_height}]
 for {set lane 0} {$lane < $lanes} {incr lane} {
     set x0 [expr {$lane * $lane_width}]
-    edge_pin "D\[$lane\]" [expr {$x0 + 19.75}] $top
+    edge_pin "D\[$lane\]" [expr {$x0 + 13.75}] $top
     edge_pin "PD\[$lane\]" [expr {$x0 + 40.25}] 0
     edge_pin "PU\[$lane\]" [expr {$x0 + 40.75}] 0
 }
 set x0 [expr {$lanes * $lane_width}]
 edge_pin OBSERVE_IN [expr {$x0 + 12.25}] $top
-edge_pin OBSERVE_OUT [expr {$x0 + 26.75}] 0
+edge_pin OBSERVE_OUT [expr {$x0 + 27.75}] 0
 
 # supplies
 add_global_connection -net VDD -pin_pattern {^VDD$} -power

@@ -5,7 +5,7 @@ from dovetail.study import delay_checks, skew_fit
 NETLIST = """* extracted
 .subckt dovetail_delay_fixed A Y VDD VDDIO VSS
 X0 Y a3 VSS VSS sg13_hv_nmos w=2u l=0.45u
-X1 Y VDDIO VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+X1 Y ok VDD VDD sg13_lv_pmos w=1u l=0.13u
 X2 VSS Y yb VSS sg13_hv_nmos w=0.3u l=0.45u
 C0 A VDD 1e-15
 C1 A a1 2e-15

@@ -64,19 +64,19 @@ def test_routed_lanes_pass(macros, frame):
 
 
 def test_margins_match_the_placement_table(macros, frame):
-    # tap_left at 7.0 um; tap_right at 52.0 um and 2.0 um wide, so 80 - 54 = 26.0 um
+    # tap_left at 0.0 um; tap_right at 52.0 um and 2.0 um wide, so 80 - 54 = 26.0 um
     for lane in judge(TEXT, macros, frame):
-        assert lane.left_margin == 7000
+        assert lane.left_margin == 0
         assert lane.right_margin == 26000
 
 
 def test_least_margin_whichever_cell_comes_first(macros, frame):
-    # tap_left 2.0 um from the left edge while levelup stays 9.0 um from it: least is 2.0
-    near = moved(TEXT, "lane0/tap_left", 2000)
+    # tap_left 1.0 um from the left edge while levelup stays 2.0 um from it: least is 1.0
+    near = moved(TEXT, "lane0/tap_left", 1000)
     reordered = near.replace("    - lane0/tap_left", "    - lane0/zz_tap_left")
     for text in (near, reordered):
         lane = judge(text, macros, frame)[0]
-        assert lane.left_margin == 2000
+        assert lane.left_margin == 1000
         assert lane.passed
 
     # tap_right ends at 72.0 um, 8.0 um from the right edge, taper_hv at 52.0 um, 28.0 um from it
@@ -149,7 +149,7 @@ def test_missing_pin_fails(macros, frame):
 
 
 def test_d_outside_its_window_fails(macros, frame):
-    text = TEXT.replace("+ PLACED ( 99750 45060 ) N", "+ PLACED ( 19250 45060 ) N")
+    text = TEXT.replace("+ PLACED ( 93750 45060 ) N", "+ PLACED ( 13250 45060 ) N")
     assert "pin D[1] on Metal2 spans" in faults(judge(text, macros, frame))[0]
 
 
@@ -162,7 +162,7 @@ def test_lane_without_cells_fails(macros, frame):
 
 
 def test_unplaced_cell_fails(macros, frame):
-    text = TEXT.replace("- lane0/delay dovetail_delay_fixed + FIXED ( 22000 15120 ) N ;",
+    text = TEXT.replace("- lane0/delay dovetail_delay_fixed + FIXED ( 16000 15120 ) N ;",
                         "- lane0/delay dovetail_delay_fixed + UNPLACED ;")
     assert judge(text, macros, frame)[0].faults == ["lane0/delay is not placed"]
 
@@ -185,9 +185,9 @@ def test_missing_def_fails(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text[:text.index("PINS 7")], "no END DESIGN"),
-    (lambda text: text.replace("( 22000 15120 ) N ;", "( 22000 l5120 ) N ;"), "whole number"),
+    (lambda text: text.replace("( 16000 15120 ) N ;", "( 16000 l5120 ) N ;"), "whole number"),
     (lambda text: text.replace("COMPONENTS 16 ;", "COMPONENTS 17 ;"), "declares 17 items and holds 16"),
-    (lambda text: text.replace("( 9000 15120 ) FN ;", "( 9000 15120 ) ;"), "orientation"),
+    (lambda text: text.replace("( 2000 15120 ) FN ;", "( 2000 15120 ) ;"), "orientation"),
     (lambda text: text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), "no UNITS"),
     (lambda text: text.replace("END COMPONENTS", "END PINS"), "ends with END PINS"),
     (lambda text: text.replace("    - lane1/delay", "    - lane0/delay"), "names lane0/delay twice"),

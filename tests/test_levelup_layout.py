@@ -112,4 +112,54 @@ def test_cell_fits_its_width():
     box = cell.dbbox_per_layer(layout.layer(*r.LAYERS["activ"]))
     assert box.left >= sl.EDGE_MARGIN - 1e-9
     assert box.right <= levelup.WIDTH - sl.EDGE_MARGIN + 1e-9
-    assert levelup.WIDTH <= 11.0
+    assert levelup.WIDTH <= 12.0
+    assert round(levelup.WIDTH / sl.SITE_WIDTH) % 2 == 0
+
+
+def test_the_feed_needs_eleven_and_a_half_um(monkeypatch):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    monkeypatch.setattr(levelup, "WIDTH", 11.5)
+    levelup.draw(layout)
+    monkeypatch.setattr(levelup, "WIDTH", 11.0)
+    with pytest.raises(LayoutError, match="edge margin"):
+        levelup.draw(db.Layout())
+
+
+# the VDD-missing feed
+
+def test_feed_runs_from_vddio_to_miss():
+    ends, w, l, gate = levelup.feed_strips(DEVICES)
+    assert ends == [("VDDIO", "f1"), ("f1", "f2"), ("f2", "f3"), ("f3", "f4"), ("f4", "miss")]
+    assert (w, l, gate) == (0.3, 5.0, "VDD")
+
+
+def test_feed_refuses_a_break_in_the_series():
+    broken = dict(DEVICES)
+    device = DEVICES["XFEED_3"]
+    broken["XFEED_3"] = schematic.Device(device.name, ("f3", "VDD", "f9", "VDDIO"), device.model,
+                                         device.w, device.l, device.m)
+    with pytest.raises(LayoutError, match="XFEED_3"):
+        levelup.feed_strips(broken)
+
+
+def test_feed_refuses_two_lengths():
+    mixed = dict(DEVICES)
+    device = DEVICES["XFEED_5"]
+    mixed["XFEED_5"] = schematic.Device(device.name, device.nodes, device.model, device.w, 4.0, device.m)
+    with pytest.raises(LayoutError, match="one length"):
+        levelup.feed_strips(mixed)
+
+
+def test_feed_gates_are_five_strips_under_one_poly():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = levelup.draw(layout)
+    shapes = lambda key: db.Region(cell.begin_shapes_rec(layout.layer(*r.LAYERS[key]))).merged()
+    band = db.Region(db.DBox(0, sl.HVP_BAND[0], levelup.WIDTH, sl.HVP_BAND[1]).to_itype(0.001))
+    gates = db.Region([p for p in (shapes("activ") & shapes("gatpoly") & band).each() if p.bbox().width() > 1000])
+    boxes = [p.bbox().to_dtype(0.001) for p in gates.each()]
+    assert len(boxes) == 5
+    assert all(box.width() == pytest.approx(5.0) and box.height() == pytest.approx(0.3) for box in boxes)
+    assert len({(box.left, box.right) for box in boxes}) == 1
+    assert shapes("gatpoly").interacting(gates).count() == 1

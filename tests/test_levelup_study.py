@@ -213,7 +213,7 @@ def test_guard_matches_the_committed_cell():
     committed = {}
     for line in cell.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].upper().startswith(("XDIODE", "XDET", "XHOLD")):
+        if fields and fields[0].upper().startswith(("XFEED", "XDET", "XHOLD")):
             sizes = dict(field.split("=") for field in fields[6:])
             committed[fields[0].upper()] = (fields[1:5], fields[5], float(sizes["w"][:-1]),
                                             float(sizes["l"][:-1]))

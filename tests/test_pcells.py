@@ -100,3 +100,34 @@ def test_library_defaults(layout, name, layers):
 def test_library_unknown_pcell(layout):
     library.register()
     assert layout.create_cell("no_such_cell", "dovetail", {}) is None
+
+
+# risers across the top and bottom edges
+
+def _canvas(layout):
+    from dovetail.pcells.canvas import Canvas
+    return Canvas(layout, "edge_riser", 4.0)
+
+
+def test_riser_across_an_edge_must_sit_on_a_track(layout):
+    from dovetail import slice as sl
+    canvas = _canvas(layout)
+    canvas.riser("VDD", 1.25, 14.0, sl.HEIGHT, via1=(sl.HEIGHT,))
+    canvas.riser("VSS", 2.75, 1.0, 0.0, via1=(0.0,))
+    for x in (1.26, 1.24, 1.0):
+        with pytest.raises(LayoutError, match="off the routing grid"):
+            canvas.riser("VDD", x, 14.0, sl.HEIGHT)
+    with pytest.raises(LayoutError, match="off the routing grid"):
+        canvas.riser("VSS", 2.74, 1.0, 0.0)
+
+
+def test_riser_inside_the_cell_may_sit_anywhere(layout):
+    canvas = _canvas(layout)
+    canvas.riser("a", 1.26, 4.0, 6.0, via1=(4.0, 6.0))
+
+
+def test_nearest_and_next_track():
+    from dovetail import slice as sl
+    assert sl.nearest_track(14.76) == 14.75 and sl.nearest_track(14.49) == 14.25
+    assert sl.next_track(10.08) == 10.25 and sl.next_track(10.25) == 10.25
+    assert sl.on_route_grid(10.25) and not sl.on_route_grid(10.26)

@@ -56,8 +56,8 @@ def test_mirrored_cell_keeps_its_box(cells, tmp_path):
             continue
         box = layout.cell(instance.cell_index).bbox_per_layer(boundary).transformed(instance.trans)
         assert instance.trans.is_mirror()
-        assert box.left in (9000, 89000)
-        assert box.width() == 11000
+        assert box.left in (2000, 82000)
+        assert box.width() == 12000
 
 
 def test_missing_cell_gds_fails(cells, tmp_path):

@@ -9,7 +9,7 @@ module dovetail_levelup (A, Y);
 
   // typ_27C at the middle table point: slew 0.17 ns, load 0.02 pF
   specify
-    (A => Y) = (0.315, 0.427);
+    (A => Y) = (0.315, 0.426);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-"""dovetail_delay_fixed: three 3.3 V inverters and a level-down latch onto VDD."""
+"""dovetail_delay_fixed: three 3.3 V inverters, a level-down latch onto VDD and a VDDIO-low detector."""
 
 import math
 
@@ -14,36 +14,32 @@ NAME = "dovetail_delay_fixed"
 STAGES = (("XN1", "XP1", "A", "a1"), ("XN2", "XP2", "a1", "a2"), ("XN3", "XP3", "a2", "a3"))
 LATCH_N = ("XLN_YB", "XLN_Y")
 LATCH_P = ("XLP_Y", "XLP_YB")
-PRESET = "XPRESET"
 SET = "XSET"
+HOLD = "XHOLD_Y"
+SENSE = "XSENSE"
+PULLDOWN = "XSENSE_PD"
+# the two 1.2 V inverters from s to ok, in one Activ per band
+BUFFER = (("XOK1_N", "XOK1_P", "s", "sn"), ("XOK2_N", "XOK2_P", "sn", "ok"))
 
-# the latch and its power-up devices: model, drain, gate, source
-LATCH = {
+# the latch, its hold and the detector's 3.3 V devices: model, drain, gate, source
+DEVICES = {
     "XLN_YB": ("sg13_hv_nmos", "yb", "a2", "VSS"),
     "XLN_Y": ("sg13_hv_nmos", "Y", "a3", "VSS"),
     "XLP_Y": ("sg13_lv_pmos", "Y", "yb", "VDD"),
     "XLP_YB": ("sg13_lv_pmos", "yb", "Y", "VDD"),
-    PRESET: ("sg13_hv_pmos", "Y", "VDDIO", "VDD"),
     SET: ("sg13_hv_nmos", "yb", "Y", "VSS"),
+    HOLD: ("sg13_lv_pmos", "Y", "ok", "VDD"),
+    SENSE: ("sg13_hv_nmos", "VDD", "VDDIO", "s"),
+    PULLDOWN: ("sg13_hv_nmos", "s", "VDD", "VSS"),
 }
 
 # Metal3 tracks; a1 and a3 share a track in spans that do not meet
-TRACKS = {"A": 11.0, "a1": 5.0, "a2": 6.5, "a3": 5.0, "yb": 10.0, "Y": 11.5}
+TRACKS = {"A": 11.0, "a1": 5.0, "a2": 6.5, "a3": 5.0, "yb": 10.0, "Y": 11.5, "s": 6.0, "sn": 9.0, "ok": 12.5}
 
-# The preset is a 3.3 V PMOS in the 1.2 V NWell, on an island of thick oxide: its Activ sits
-# 0.62 um above the NWell's edge (NW.c1), and the island clears thin Activ by TGO.b.
-PRESET_LOW = sl.LV_NWELL_SPAN[0] + 0.62
-TGO_OVER_ACTIV = 0.27       # TGO.a
-TGO_OVER_GATE = 0.34        # TGO.c
-TGO_TO_THIN_ACTIV = 0.27    # TGO.b
-TGO_LEAST = 0.86            # TGO.f
+GATE_BAR = 0.30             # poly of a gate bar, as Canvas.mos draws it
 TIE_WIDTH = 0.40
-
-# the preset is tried at these shifts to the right
-PRESET_STEP = 0.05
-PRESET_STEPS = 60
-
 PSD_TO_TIE = 0.03           # pSD.d1
+M2_PITCH = r.M2_WIDTH + r.M2_SPACE
 
 
 def _check(device, model, drain, gate, source):
@@ -56,8 +52,9 @@ def _check(device, model, drain, gate, source):
 def sizes(path=None, name=NAME):
     """The schematic's devices, checked against the topology this generator draws."""
     devices = schematic.read(name, path)
-    missing = [name for name in [n for stage in STAGES for n in stage[:2]] + list(LATCH_N + LATCH_P)
-               + [PRESET, SET] if name not in devices]
+    buffer = [key for stage in BUFFER for key in stage[:2]]
+    wanted = [key for stage in STAGES for key in stage[:2]] + list(DEVICES) + buffer
+    missing = [key for key in wanted if key not in devices]
     if missing:
         raise LayoutError(f"{NAME}: the schematic lacks {', '.join(missing)}")
     for nmos, pmos, gate, out in STAGES:
@@ -65,13 +62,19 @@ def sizes(path=None, name=NAME):
         _check(devices[pmos], "sg13_hv_pmos", out, gate, "VDDIO")
         if devices[nmos].m != devices[pmos].m or devices[nmos].l != devices[pmos].l:
             raise LayoutError(f"{NAME}: {nmos} and {pmos} need the same fingers and length")
-    for key, (model, drain, gate, source) in LATCH.items():
+    for key, (model, drain, gate, source) in DEVICES.items():
         _check(devices[key], model, drain, gate, source)
-    for key in (PRESET, SET):
+    for nmos, pmos, gate, out in BUFFER:
+        _check(devices[nmos], "sg13_lv_nmos", out, gate, "VSS")
+        _check(devices[pmos], "sg13_lv_pmos", out, gate, "VDD")
+    for key in [SET, HOLD, SENSE, PULLDOWN] + buffer:
         if devices[key].m != 1:
             raise LayoutError(f"{NAME}: {key} has one finger")
-    if devices["XLP_Y"].l != devices["XLP_YB"].l:
-        raise LayoutError(f"{NAME}: the latch PMOS need one length")
+    if not devices["XLP_Y"].l == devices["XLP_YB"].l == devices[HOLD].l:
+        raise LayoutError(f"{NAME}: the latch PMOS and {HOLD} need one length")
+    for side in (0, 1):
+        if devices[BUFFER[0][side]].l != devices[BUFFER[1][side]].l:
+            raise LayoutError(f"{NAME}: {BUFFER[0][side]} and {BUFFER[1][side]} need one length")
     return devices
 
 
@@ -88,83 +91,83 @@ def _width(band, device, gate, source, drain):
 
 
 def draw(layout, path=None, name=NAME):
-    """The cell, with the preset at the first place right of the latch PMOS where its gate's
-    drop to the VDDIO track clears the drops of the legs."""
     devices = sizes(path, name)
-    problems = []
-    for step in range(PRESET_STEPS):
-        try:
-            return _draw(layout, devices, name, step * PRESET_STEP)
-        except LayoutError as error:
-            problems.append(str(error))
-            if layout.has_cell(name):
-                layout.delete_cell(layout.cell(name).cell_index())
-    # every distinct reason, so that a fault elsewhere in the cell is not hidden behind the preset
-    reasons = "; ".join(dict.fromkeys(problems))
-    raise LayoutError(f"{name}: no place for {PRESET} in {PRESET_STEPS} shifts: {reasons}")
-
-
-def _draw(layout, devices, name, preset_shift):
     stages = [(devices[nmos], devices[pmos], gate, out) for nmos, pmos, gate, out in STAGES]
     _, _, stage_xs = inverter.chain_size([(nmos.l, nmos.m) for nmos, _, _, _ in stages])
-    latch_p = [devices[key] for key in LATCH_P]
-    preset = devices[PRESET]
 
-    # x of the latch legs after the stages, and of the latch PMOS and the preset above them
+    # x of the latch legs after the stages, the latch PMOS and the hold above them
     last, _, gate, out = stages[-1]
     legs = _legs(devices)
     legs_x = [snap(stage_xs[-1] + _width("hvn", last, gate, "VSS", out) + r.ACTIV_SPACE)]
     for leg in legs:
         legs_x.append(snap(legs_x[-1] + Mos("hvn", *leg).width + r.ACTIV_SPACE))
-    legs_end = legs_x.pop() - r.ACTIV_SPACE
-    gates = [device.nodes[1] for device in latch_p for _ in range(device.m)]
-    widths = [device.w for device in latch_p for _ in range(device.m)]
-    pull = Mos("lvp", widths, latch_p[0].l, gates, _pull_diffusions(latch_p))
+    pulls = _pulls(devices)
     pull_x = legs_x[0]
-    preset_x = snap(pull_x + pull.width + TGO_TO_THIN_ACTIV + TGO_OVER_ACTIV + preset_shift)
-    preset_nets = ["VDD", preset.nodes[0]]
-    preset_end = preset_x + Mos("lvp", preset.w, preset.l, ["VDDIO"], preset_nets).width
-    right = max(legs_end + sl.EDGE_MARGIN, preset_end + TGO_OVER_ACTIV + 0.62)
-    width = sl.SITE_WIDTH * math.ceil((right + sl.ROUTE_OFFSET) / sl.SITE_WIDTH - 1e-6)
 
-    # The 3.3 V NWell is tied here, under the preset's gate, because with 3.3 V PMOS bodies in
-    # both NWells the two wells can no longer be told apart by the devices they hold.
-    tie_x = snap(preset_x + Mos("lvp", preset.w, preset.l, ["VDDIO"], preset_nets).columns()[1][0])
+    # the detector right of the legs, the buffer one Metal2 pitch past the sense's VDD riser
+    sense_x = legs_x.pop()
+    pulldown, sense = devices[PULLDOWN], devices[SENSE]
+    pulldown_nets = [pulldown.nodes[0], pulldown.nodes[2]]
+    sense_nets = [sense.nodes[2], sense.nodes[0]]
+    sense_mos = Mos("hvn", sense.w, sense.l, [sense.nodes[1]], sense_nets)
+    # the sense's VDD column on a routing track, because its riser crosses the cell's top edge
+    drain_offset = sense_mos.columns()[0][-1]
+    sense_x = snap(sl.next_track(sense_x + drain_offset) - drain_offset)
+    pulldown_width = Mos("hvn", pulldown.w, pulldown.l, [pulldown.nodes[1]], pulldown_nets).width
+    buffer_x = snap(sense_x + sense_mos.columns()[0][-1] + M2_PITCH - r.ACTIV_CONT_ENCLOSURE - r.CONT / 2)
+    buffer = [_buffer(devices, pmos) for pmos in (False, True)]
+    buffer_end = buffer_x + Mos("lvn", *buffer[0]).width
+    right = max(sense_x + pulldown_width, buffer_end) + sl.EDGE_MARGIN
+    # An odd number of sites: with the converter's even count, a pad lane's cells then take an
+    # even count and every gap in the row is a whole number of two-site fill cells.
+    sites = math.ceil((right + sl.ROUTE_OFFSET) / sl.SITE_WIDTH - 1e-6)
+    width = sl.SITE_WIDTH * (sites + 1 - sites % 2)
+
+    # The 3.3 V NWell keeps a tie of its own to VDDIO, under the sense's gate drop, because
+    # signoff's LVS otherwise names an untied well by the devices it holds.
+    tie_x = snap(sense_x + sense_mos.columns()[1][0])
     tie_span = (tie_x - TIE_WIDTH / 2, tie_x + TIE_WIDTH / 2)
     gap = (tie_span[0] - PSD_TO_TIE, tie_span[1] + PSD_TO_TIE)
 
     canvas = Canvas(layout, name, width)
     canvas.furniture(pselect_gaps=[("hvp",) + gap])
     tie(canvas, "hvp", *tie_span, "VDDIO")
-    canvas.via("via1", tie_x, sl.VDDIO_Y)
 
     # devices
     for x0, (nmos, pmos, gate, out) in zip(stage_xs, stages):
         inverter.stage(canvas, "hv", x0, nmos.w, pmos.w, nmos.l, nmos.m, gate, out)
-    for x0, (widths_n, length, gates_n, diffusions) in zip(legs_x, legs):
-        leg = canvas.mos("hvn", x0, widths_n, length, gates_n, diffusions)
+    for x0, (widths, length, gates, diffusions) in zip(legs_x, legs):
+        leg = canvas.mos("hvn", x0, widths, length, gates, diffusions)
         canvas.tie_to_supply(leg)
-    pulls = canvas.mos("lvp", pull_x, widths, pull.l, gates, pull.diffusions)
-    canvas.tie_to_supply(pulls)
-    hold = canvas.mos("lvp", preset_x, preset.w, preset.l, ["VDDIO"], preset_nets, low=PRESET_LOW)
-    canvas.tie_to_supply(hold)
+    canvas.tie_to_supply(canvas.mos("lvp", pull_x, *pulls))
+    pulldown_row = canvas.mos("hvn", sense_x, pulldown.w, pulldown.l, [pulldown.nodes[1]], pulldown_nets)
+    canvas.tie_to_supply(pulldown_row)
+    # the sense over the pull-down's gate bar
+    sense_low = sl.HVN_BAND[0] + pulldown.w + r.POLY_ACTIV_SPACE + GATE_BAR + r.POLY_SPACE + r.POLY_ENDCAP
+    sense_row = canvas.mos("hvn", sense_x, sense.w, sense.l, [sense.nodes[1]], sense_nets, low=sense_low)
+    for band, widths in zip(("lvn", "lvp"), buffer):
+        canvas.tie_to_supply(canvas.mos(band, buffer_x, *widths))
 
-    # thick oxide over the preset alone
-    low, high = PRESET_LOW, PRESET_LOW + preset.w
-    margin_x = max(TGO_OVER_ACTIV, (TGO_LEAST - hold.width) / 2)
-    margin_y = max(TGO_OVER_GATE, (TGO_LEAST - preset.w) / 2)
-    canvas.box("thickgateox", hold.x0 - margin_x, low - margin_y, hold.x0 + hold.width + margin_x,
-               high + margin_y)
-
-    # the preset's gate reaches down to the VDDIO track
-    gate_terminal = _terminal(hold, "VDDIO", "gate")[0]
+    # the sense's gate up to the VDDIO track and the tie
+    gate_terminal = _terminal(sense_row, "VDDIO", "gate")[0]
     canvas.riser("VDDIO", gate_terminal.x, gate_terminal.y, sl.VDDIO_Y,
-                 via1=(gate_terminal.y,), via2=(sl.VDDIO_Y,))
+                 via1=(gate_terminal.y, sl.VDDIO_Y), via2=(sl.VDDIO_Y,))
+
+    # The sense's drain and the pull-down's gate join on Metal1 and rise on Metal2 to the VDD
+    # rail; a Metal1 strap up from the drain would pass too close to the sense's own gate bar.
+    # The Via1 sits on the cell's edge, where it meets its mirror image in the row above.
+    drain = _terminal(sense_row, "VDD", "sd")[0]
+    gate_terminal = _terminal(pulldown_row, "VDD", "gate")[0]
+    half = r.CONT / 2 + r.M1_ENDCAP
+    canvas.box("metal1", drain.x - half, drain.low, gate_terminal.x + half, drain.high, "VDD")
+    canvas.box("metal1", gate_terminal.x - half, gate_terminal.y, gate_terminal.x + half, drain.high, "VDD")
+    canvas.riser("VDD", drain.x, drain.y, sl.HEIGHT, via1=(drain.y, sl.HEIGHT))
 
     # signal nets, and the pins at either edge
     a_pin = canvas.pin("A", inverter.A_PIN_X, TRACKS["A"])
     y_pin = canvas.pin("Y", width - sl.ROUTE_OFFSET, TRACKS["Y"])
-    for net in ["A"] + [stage[3] for stage in STAGES] + ["yb", "Y"]:
+    nets = ["A"] + [stage[3] for stage in STAGES] + ["yb", "Y"] + [stage[2] for stage in BUFFER] + ["ok"]
+    for net in nets:
         extra = [a_pin] if net == "A" else [y_pin] if net == "Y" else []
         canvas.route(net, TRACKS[net], extra=extra)
     canvas.check()
@@ -188,12 +191,25 @@ def _legs(devices):
     return legs
 
 
-def _pull_diffusions(latch_p):
-    """One Activ for both latch PMOS, sharing the VDD column between them."""
-    nets = []
-    for device in latch_p:
-        part = _alternate("VDD", device.nodes[0], device.m)
+def _pulls(devices):
+    """(widths, length, gates, diffusions) of one Activ for both latch PMOS, sharing the VDD
+    column between them, and the hold on its end with its drain on Y outermost."""
+    widths, gates, nets = [], [], []
+    for device in [devices[key] for key in LATCH_P]:
         if device.m % 2:
             raise LayoutError(f"{NAME}: {device.name} needs an even number of fingers")
+        part = _alternate("VDD", device.nodes[0], device.m)
         nets += part if not nets else part[1:]
-    return nets
+        widths += [device.w] * device.m
+        gates += [device.nodes[1]] * device.m
+    hold = devices[HOLD]
+    return widths + [hold.w], hold.l, gates + [hold.nodes[1]], nets + [hold.nodes[0]]
+
+
+def _buffer(devices, pmos):
+    """(widths, length, gates, diffusions) of the buffer's NMOS or PMOS: the two inverters share
+    their source column."""
+    first, second = (devices[stage[1 if pmos else 0]] for stage in BUFFER)
+    supply = first.nodes[2]
+    return ([first.w, second.w], first.l, [first.nodes[1], second.nodes[1]],
+            [first.nodes[0], supply, second.nodes[0]])

@@ -3,12 +3,13 @@
 from dovetail import slice as sl
 from dovetail.cells import schematic
 from dovetail.pcells import rules as r
-from dovetail.pcells.canvas import Canvas, LayoutError
+from dovetail.pcells.canvas import Canvas, LayoutError, Mos, Terminal, gap_to_gate, snap
 
 NAME = "dovetail_levelup"
-WIDTH = 11.0
+WIDTH = 12.0                # 11.5 um draws; an even number of sites keeps the row's gaps even
 ROW_X = 0.60                # puts the output column on a routing track
 BUS_WIDTH = 0.26
+FEED = ("XFEED_1", "XFEED_2", "XFEED_3", "XFEED_4", "XFEED_5")
 
 # Metal3 tracks; xb, an and miss share y = 6.0 in spans that do not meet
 A_LOW, A_HIGH = 3.0, 9.0
@@ -16,8 +17,6 @@ AN_LOW, AN_MIDDLE, AN_HIGH = 2.5, 6.0, 10.0
 XB_TRACK = 6.0
 X_TRACK, X_LINK = 5.0, 8.5
 MISS_TRACK = 6.0
-N1_TRACK, N2_TRACK = 9.0, 9.5
-VDD_TRACK = 11.0
 
 
 class Chain:
@@ -97,6 +96,81 @@ def ground_bus(canvas, device, down):
         canvas.box("metal1", x - half, 0, x + half, bottom, "VSS")
 
 
+def feed_strips(devices):
+    """The feed's devices in series from VDDIO to miss: the nets at the ends of each, their size and gate."""
+    ends, net = [], "VDDIO"
+    for name in FEED:
+        device = devices[name]
+        drain, _, source, _ = device.nodes
+        if net not in (drain, source) or device.m != 1:
+            raise LayoutError(f"{name} is no single finger with a diffusion on {net}")
+        ends.append((net, drain if net == source else source))
+        net = ends[-1][1]
+    if net != "miss":
+        raise LayoutError(f"the feed ends on {net}, not on miss")
+    kinds = {(devices[name].w, devices[name].l, devices[name].nodes[1]) for name in FEED}
+    if len(kinds) != 1:
+        raise LayoutError("the feed's devices need one width, one length and one gate")
+    return (ends, *kinds.pop())
+
+
+def feed(canvas, devices, start, gate_x):
+    """The feed as Activ strips stacked up the 3.3 V PMOS band under one gate, a device each, joined
+    end to end on Metal1. The bottom strip shares the contacted column start on its left, and the gate
+    is contacted under it at gate_x. Returns the gate and the far end of the last strip."""
+    ends, w, l, gate_net = feed_strips(devices)
+    if start.net != ends[0][0]:
+        raise LayoutError(f"the feed starts on {ends[0][0]}, not on {start.net}")
+    bottom, top = snap(start.low - r.ACTIV_CONT_ENCLOSURE), sl.HVP_BAND[1]
+    if abs(start.high - start.low + 2 * r.ACTIV_CONT_ENCLOSURE - w) > 1e-6:
+        raise LayoutError(f"the column at x = {start.x} is not as wide as the feed's {w} um")
+    # Spread over the whole band, the second strip clears the end of the x-side pair's gate by just Gat.d.
+    pitch = snap((top - bottom - w) / (len(ends) - 1))
+    if pitch - w < r.ACTIV_SPACE - 1e-9:
+        raise LayoutError(f"{len(ends)} strips of {w} um do not fit the hvp band")
+    reach = r.CONT / 2 + gap_to_gate(l)
+    edge = r.CONT / 2 + r.ACTIV_CONT_ENCLOSURE
+    left = start.x
+    gate_left = snap(left + reach)
+    gate_right = snap(gate_left + l)
+    right = snap(gate_right + reach)
+    if right + edge > canvas.width - sl.EDGE_MARGIN + 1e-9:
+        raise LayoutError(f"the feed runs past the cell edge margin at x = {right + edge}")
+    inset = r.POLY_CONT_ENCLOSURE + r.CONT / 2
+    if not gate_left + inset <= gate_x <= gate_right - inset:
+        raise LayoutError(f"the feed's gate contact at x = {gate_x} leaves its gate")
+
+    # strips, turning back at alternate ends
+    contacts = {}
+    for index, (first, last) in enumerate(ends):
+        low = snap(bottom + index * pitch)
+        middle = snap(low + w / 2)
+        canvas.box("activ", left - edge, low, right + edge, low + w)
+        nets = (first, last) if index % 2 == 0 else (last, first)
+        for x, net in zip((left, right), nets):
+            if index > 0 or x != left:
+                canvas.contact(x, middle)
+            contacts.setdefault((x, net), []).append(middle)
+
+    # links between strips
+    half = r.CONT / 2 + r.M1_ENDCAP
+    for (x, net), ys in contacts.items():
+        if len(ys) > 1:
+            canvas.box("metal1", x - half, min(ys) - r.CONT / 2, x + half, max(ys) + r.CONT / 2, net)
+    last = ends[-1][1]
+    x = right if len(ends) % 2 else left
+    (y,) = contacts[x, last]
+    end = Terminal(last, x, y, "sd", snap(y - r.CONT / 2), snap(y + r.CONT / 2))
+
+    # one gate over every strip, contacted below the bottom one like a gate bar
+    poly_low = bottom - r.POLY_CONT_ACTIV_SPACE - r.CONT - r.POLY_CONT_ENCLOSURE
+    canvas.box("gatpoly", gate_left, poly_low, gate_right, bottom + (len(ends) - 1) * pitch + w + r.POLY_ENDCAP)
+    canvas.contact(gate_x, snap(bottom - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2))
+    metal_low, metal_high = bottom - r.POLY_CONT_ACTIV_SPACE - 0.34, bottom - r.POLY_CONT_ACTIV_SPACE
+    canvas.box("metal1", gate_x - 0.15, metal_low, gate_x + 0.15, metal_high, gate_net)
+    return Terminal(gate_net, gate_x, snap((metal_low + metal_high) / 2), "gate"), end
+
+
 def draw(layout):
     devices = schematic.read(NAME)
     canvas = Canvas(layout, NAME, WIDTH)
@@ -105,14 +179,18 @@ def draw(layout):
     # 3.3 V NMOS: output NMOS, the legs and the hold device in one Activ, then the detector NMOS
     chain = Chain(devices).device("XOUT_N", "Y").device("XLEG_XB").device("XLEG_X").device("XHOLD")
     legs = chain.place(canvas, "hvn", ROW_X, tie=False)
+    # the detector's gate on a routing track, because its VDD riser crosses the cell's top edge
     detector_n = Chain(devices).device("XDET_N", "VSS")
-    detector_n = detector_n.place(canvas, "hvn", legs.x0 + legs.width + r.ACTIV_SPACE, tie=False)
+    first = legs.x0 + legs.width + r.ACTIV_SPACE
+    offset = Mos("hvn", detector_n.widths, devices["XDET_N"].l, detector_n.gates,
+                 detector_n.diffusions).columns()[1][0]
+    detector_n = detector_n.place(canvas, "hvn", snap(sl.next_track(first + offset) - offset), tie=False)
 
-    # 3.3 V PMOS: output PMOS and the xb-side pair, then the x-side pair and the guard's chain
+    # 3.3 V PMOS: output PMOS and the xb-side pair, then the x-side pair and the feed on its supply
     pull_xb = Chain(devices).device("XOUT_P", "Y").pair("XSER_XB", "XCROSS_XB").place(canvas, "hvp", ROW_X)
     chain = Chain(devices).pair("XSER_X", "XCROSS_X", "x")
-    chain.device("XDIODE_1").device("XDIODE_2").device("XDET_P")
-    pull_x = chain.place(canvas, "hvp", pull_xb.x0 + pull_xb.width + r.ACTIV_SPACE)
+    pull_x = chain.place(canvas, "hvp", pull_xb.x0 + pull_xb.width + r.ACTIV_SPACE, tie=False)
+    feed_gate, feed_end = feed(canvas, devices, column(pull_x, "VDDIO"), gate(detector_n, "VDD").x)
 
     # input inverter at the left edge, under and over the rows
     inverter_n = Chain(devices).device("XIN_N", "VSS").place(canvas, "lvn", sl.EDGE_MARGIN)
@@ -175,20 +253,28 @@ def draw(layout):
     canvas.track("an", AN_MIDDLE, limiter_an.x, legs_an.x)
     canvas.track("an", AN_HIGH, drain_p.x, limiter_an.x)
 
-    # guard: the detector's drains and the hold gate, the diode links, and both detector gates to VDD
-    points = [column(detector_n, "miss"), column(pull_x, "miss"), gate(legs, "miss")]
-    for terminal in points:
-        canvas.riser("miss", terminal.x, terminal.y, MISS_TRACK, via1=(terminal.y,), via2=(MISS_TRACK,))
-    canvas.track("miss", MISS_TRACK, min(t.x for t in points), max(t.x for t in points))
-    for net, y in (("n1", N1_TRACK), ("n2", N2_TRACK)):
-        points = [column(pull_x, net), gate(pull_x, net)]
-        for terminal in points:
-            canvas.riser(net, terminal.x, terminal.y, y, via1=(terminal.y,), via2=(y,))
-        canvas.track(net, y, points[0].x, points[1].x)
-    detect_n, detect_p = gate(detector_n, "VDD"), gate(pull_x, "VDD")
-    canvas.riser("VDD", detect_n.x, detect_n.y, sl.HEIGHT, via1=(detect_n.y, sl.HEIGHT), via2=(VDD_TRACK,))
-    canvas.riser("VDD", detect_p.x, detect_p.y, VDD_TRACK, via1=(detect_p.y,), via2=(VDD_TRACK,))
-    canvas.track("VDD", VDD_TRACK, detect_p.x, detect_n.x)
+    # VDDIO: the feed's links leave no room above the shared supply column for a Metal1 strap
+    supply = column(pull_x, "VDDIO")
+    half = r.CONT / 2 + r.M1_ENDCAP
+    via_y = snap(supply.low + r.M1_VIA_STRIP / 2)
+    canvas.box("metal1", supply.x - half, supply.low, supply.x + half, supply.low + r.M1_VIA_STRIP, "VDDIO")
+    canvas.riser("VDDIO", supply.x, via_y, sl.VDDIO_Y, via1=(via_y,), via2=(sl.VDDIO_Y,))
+
+    # miss: the detector's drain up to the feed's end, and the hold gate on the track
+    drain, hold = column(detector_n, "miss"), gate(legs, "miss")
+    pad = r.VIA / 2 + r.M1_ENDCAP
+    left, right = min(drain.x, feed_end.x) - half, max(drain.x, feed_end.x) + half
+    short = r.M1_AREA / (2 * pad) - (right - left)
+    if short > 0:
+        left, right = snap(left - short / 2 - r.GRID), snap(right + short / 2 + r.GRID)
+    canvas.box("metal1", left, feed_end.y - pad, right, feed_end.y + pad, "miss")
+    canvas.riser("miss", drain.x, drain.y, feed_end.y, via1=(drain.y, feed_end.y), via2=(MISS_TRACK,))
+    canvas.riser("miss", hold.x, hold.y, MISS_TRACK, via1=(hold.y,), via2=(MISS_TRACK,))
+    canvas.track("miss", MISS_TRACK, hold.x, drain.x)
+
+    # VDD: the detector gate and the feed's gate on one riser to the rail
+    detect = gate(detector_n, "VDD")
+    canvas.riser("VDD", detect.x, detect.y, sl.HEIGHT, via1=(detect.y, feed_gate.y, sl.HEIGHT))
 
     canvas.check()
     return canvas.cell

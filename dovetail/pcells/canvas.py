@@ -375,6 +375,11 @@ class Canvas:
         if high - low < r.M2_AREA / r.M2_WIDTH:
             grow = (r.M2_AREA / r.M2_WIDTH - (high - low)) / 2 + r.GRID
             low, high = low - grow, high + grow
+        # A riser that crosses the cell's top or bottom edge meets the risers of the row above
+        # or below, placed N, MX or R180 at any site. On the routing grid they either coincide
+        # or clear each other; a few hundredths off it, two Via1 overlap into a bad cut.
+        if (low < 0 or high > sl.HEIGHT) and not sl.on_route_grid(x):
+            raise LayoutError(f"{net}: a riser across the cell's edge at x = {x} is off the routing grid")
         half = r.M2_WIDTH / 2
         self.box("metal2", x - half, snap(low), x + half, snap(high), net)
         for y in via1:

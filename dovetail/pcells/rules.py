@@ -48,6 +48,7 @@ M1_ENDCAP = 0.05            # M1.c1
 VIA = 0.19                  # V1.a, V2.a
 M2_WIDTH = 0.20             # M2.a, M3.a
 M2_SPACE = 0.21             # M2.b
+M1_AREA = 0.09              # M1.d
 M2_AREA = 0.144             # M2.d, M3.d
 M1_VIA_STRIP = 0.35         # least Metal1 strip that holds a Via1 (V1.c1) and meets M1.d
 

@@ -8,8 +8,8 @@ runs three things and writes build/study/delay_checks/figures.csv:
   against the same figure worked out from the Liberty tables of the two cells;
 * its A-to-Y delay at typ_27C against a second simulation, the schematic with the extracted
   capacitance of each node lumped to ground;
-* the skew that the power-up devices (XPRESET, XSET) cost, with both taken out of the extracted
-  netlist and their wiring left in.
+* the skew that the power-up devices on the latch (XHOLD_Y, XSET) cost, with both taken out of
+  the extracted netlist and their wiring left in.
 """
 
 import argparse
@@ -117,8 +117,8 @@ def _device_lines(text):
 
 
 def without_powerup_devices(text):
-    """The extracted netlist with XPRESET and XSET taken out; each must be found exactly once."""
-    wanted = {delay.PRESET: delay.LATCH[delay.PRESET], delay.SET: delay.LATCH[delay.SET]}
+    """The extracted netlist with XHOLD_Y and XSET taken out; each must be found exactly once."""
+    wanted = {key: delay.DEVICES[key] for key in (delay.HOLD, delay.SET)}
     drop = []
     for key, (model, drain, gate, source) in wanted.items():
         matches = [index for index, words in _device_lines(text)

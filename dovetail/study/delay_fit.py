@@ -45,6 +45,8 @@ LARGEST = {"hvn": 2.50, "hvp": 2.50, "lvp": 2.20, "lvn": 1.90}
 
 # Total widths in um; L is 0.45 um for the 3.3 V devices and 0.13 um for the 1.2 V ones.
 # The centre came from a search on the schematic behind the extracted converter and taper.
+# preset is the 3.3 V PMOS that the committed figures were run with; the VDDIO-low detector has
+# taken its place and it is no longer written.
 CENTRE = {
     "n1": 0.45, "p1": 0.89, "n2": 1.94, "p2": 1.37, "n3": 3.70, "p3": 5.92,
     "lnyb": 6.00, "lny": 9.00, "lpy": 3.00, "lpyb": 2.46, "preset": 0.30, "set": 0.30,
@@ -58,6 +60,17 @@ GRID = {
     "lnyb": (6.00, 7.20, 8.64),
     "p1": (0.89, 1.07, 1.28),
 }
+
+# the VDDIO-low detector and its hold on Y, outside the fit
+DETECTOR = (
+    "XSENSE VDD VDDIO s VSS sg13_hv_nmos w=0.60u l=0.45u",
+    "XSENSE_PD s VDD VSS VSS sg13_hv_nmos w=0.30u l=5.00u",
+    "XOK1_N sn s VSS VSS sg13_lv_nmos w=0.30u l=0.13u",
+    "XOK1_P sn s VDD VDD sg13_lv_pmos w=0.30u l=0.13u",
+    "XOK2_N ok sn VSS VSS sg13_lv_nmos w=0.30u l=0.13u",
+    "XOK2_P ok sn VDD VDD sg13_lv_pmos w=0.30u l=0.13u",
+    "XHOLD_Y Y ok VDD VDD sg13_lv_pmos w=1.00u l=0.13u",
+)
 
 # the pin-to-pin link of the abutted pair, on Metal2 across the shared edge
 LINK_Y = (11.05, 11.45)
@@ -103,8 +116,8 @@ def schematic(sizes, name=delay.NAME):
         count, finger = fingers(sizes[key], "lvp", even=True)
         lines.append(_device(f"XLP_{'Y' if key == 'lpy' else 'YB'}", drain, gate, "VDD", "VDD",
                              "sg13_lv_pmos", finger, 0.13, count))
-    lines.append(_device("XPRESET", "Y", "VDDIO", "VDD", "VDD", "sg13_hv_pmos", snap(sizes["preset"]), 0.45, 1))
     lines.append(_device("XSET", "yb", "Y", "VSS", "VSS", "sg13_hv_nmos", snap(sizes["set"]), 0.45, 1))
+    lines += DETECTOR
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

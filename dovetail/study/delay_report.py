@@ -165,14 +165,12 @@ def write(page=PAGE):
         rise, fall = checks[("powerup_skew_cost", name)]
         rows.append([name, f"{rise:+.1f}", f"{fall:+.1f}"])
     out += ["The power-up devices", "--------------------", "",
-            "With VDD up and D = 0, VDDIO falls to 0 V, D rises and VDDIO returns over 10 us "
-            "(benches/powerup.sp, the copy vddio_return). The design review found that without XPRESET and "
-            "XSET the latch keeps its old state and holds PD high until VDDIO reaches about 1.1 V while the "
-            "pull-up is on from about 0.7 V. With them, PD stays below 10% of VDD whenever PU is below 90% "
-            "of VDDIO at every corner (row vddio_return_overlap). A dip of VDDIO to 0.8 V instead of 0 V is "
-            "not covered: XPRESET never turns on, the stages cannot yet write the latch, and PD stays high "
-            "with the pull-up on at every corner (row vddio_dip_overlap, on the pending list). The two "
-            "devices' cost in skew, with both taken out of the extracted netlist "
+            "With VDD up, the latch can only be written through its 3.3 V nodes. The design review found "
+            "that with nothing more the latch keeps its old state when VDDIO is lost or dips while D rises, and "
+            "holds PD high while the pull-up is already on. The VDDIO-low detector's hold device XHOLD_Y keeps Y "
+            "high while VDDIO is low, and XSET then pulls yb down (benches/vddio_dip.sp, rows "
+            "vddio_dip_overlap and vddio_return_overlap). The two devices' cost in skew, with both taken out "
+            "of the extracted netlist "
             f"and their wiring left in (runs {CHECKS_RUN}/with_powerup/ and without_powerup/):", ""]
     out += table(["Corner", "skew_rise change (ps)", "skew_fall change (ps)"], rows)
 

@@ -154,20 +154,20 @@ class Sizing:
         return "_".join(parts).replace(".", "p")
 
 
-# VDD-missing guard (width, length in um), as in the committed cell
-GUARD_DIODE = (0.6, 0.45)
-GUARD_DETECT_P = (0.6, 0.45)
+# VDD-missing detector (width, length in um), as in the committed cell
+GUARD_FEED = (0.3, 5.0)
+GUARD_FEED_COUNT = 5
 GUARD_DETECT_N = (1.0, 0.45)
 GUARD_HOLD = (1.0, 0.45)
 
 
 def guard_devices():
-    # The two diodes drop the source of det_p to about VDDIO minus two thresholds,
-    # so that VDD on its gate turns it off.
-    return [
-        pmos("diode_1", "hv", "n1", "n1", "VDDIO", *GUARD_DIODE),
-        pmos("diode_2", "hv", "n2", "n2", "n1", *GUARD_DIODE),
-        pmos("det_p", "hv", "miss", "VDD", "n2", *GUARD_DETECT_P),
+    # The feed's gates sit on VDD, so it is weak while VDD is up and det_n wins; once VDD is
+    # gone it raises miss at any VDDIO from 1.0 V, and hold pulls x low.
+    nets = ["VDDIO"] + [f"f{index}" for index in range(1, GUARD_FEED_COUNT)] + ["miss"]
+    feed = [pmos(f"feed_{index + 1}", "hv", nets[index + 1], "VDD", nets[index], *GUARD_FEED)
+            for index in range(GUARD_FEED_COUNT)]
+    return feed + [
         nmos("det_n", "hv", "miss", "VDD", "VSS", *GUARD_DETECT_N),
         nmos("hold", "hv", "x", "miss", "VSS", *GUARD_HOLD),
     ]

@@ -259,13 +259,13 @@ the output inverter.
 """))
 
     names = [f"X{device.name}" for device in guard_devices()]
+    feed, detect, hold = names[:-2], names[-2], names[-1]
     out.append(prose(f"""
-The guard is the five devices from {names[0]} to {names[-1]}. The two diode-connected 3.3 V
-PMOS ({names[0]} and {names[1]}) hold the source of the detector PMOS {names[2]} about two
-thresholds below VDDIO, so a gate at VDD (1.08 to 1.32 V) keeps it off and {names[3]} holds the
-node miss low. When VDD is off, {names[2]} turns on and miss rises, so {names[4]} pulls x low,
-the pair flips and Y goes low. While VDD is up the guard only adds the gate and drain of
-{names[4]} to x and a leakage current from VDDIO.
+The guard is the VDD-missing detector, the devices from {names[0]} to {names[-1]}. Its feed,
+{len(feed)} 3.3 V PMOS in series ({feed[0]} to {feed[-1]}) with their gates on VDD, is weak
+while VDD is up, so {detect} holds the node miss low. When VDD is gone the feed raises miss at
+any VDDIO from about 1.0 V, so {hold} pulls x low, the pair flips and Y goes low. While VDD is
+up the guard only adds the gate and drain of {hold} to x and the feed's current from VDDIO.
 """))
 
     out.append(prose(f"""

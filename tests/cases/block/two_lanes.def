@@ -11,19 +11,19 @@ VIAS 1 ;
     - via1_2_2000_600_1_5_410_410 + VIARULE via1Array + CUTSIZE 190 190  + LAYERS Metal1 Via1 Metal2  + CUTSPACING 220 220  + ENCLOSURE 50 205 5 50  + ROWCOL 1 5  ;
 END VIAS
 COMPONENTS 16 ;
-    - FILLER_0_0 dovetail_fill + SOURCE DIST + PLACED ( 0 15120 ) N ;
     - FILLER_0_108 dovetail_fill + SOURCE DIST + PLACED ( 54000 15120 ) N ;
-    - lane0/delay dovetail_delay_fixed + FIXED ( 22000 15120 ) N ;
-    - lane0/levelup dovetail_levelup + FIXED ( 9000 15120 ) FN ;
-    - lane0/tap_left dovetail_tap + FIXED ( 7000 15120 ) N ;
-    - lane0/tap_middle dovetail_tap + FIXED ( 20000 15120 ) N ;
+    - FILLER_0_110 dovetail_fill + SOURCE DIST + PLACED ( 55000 15120 ) N ;
+    - lane0/delay dovetail_delay_fixed + FIXED ( 16000 15120 ) N ;
+    - lane0/levelup dovetail_levelup + FIXED ( 2000 15120 ) FN ;
+    - lane0/tap_left dovetail_tap + FIXED ( 0 15120 ) N ;
+    - lane0/tap_middle dovetail_tap + FIXED ( 14000 15120 ) N ;
     - lane0/tap_right dovetail_tap + FIXED ( 52000 15120 ) N ;
     - lane0/taper_hv dovetail_taper_hv + FIXED ( 40500 15120 ) FN ;
     - lane0/taper_lv dovetail_taper_lv + FIXED ( 36500 15120 ) N ;
-    - lane1/delay dovetail_delay_fixed + FIXED ( 102000 15120 ) N ;
-    - lane1/levelup dovetail_levelup + FIXED ( 89000 15120 ) FN ;
-    - lane1/tap_left dovetail_tap + FIXED ( 87000 15120 ) N ;
-    - lane1/tap_middle dovetail_tap + FIXED ( 100000 15120 ) N ;
+    - lane1/delay dovetail_delay_fixed + FIXED ( 96000 15120 ) N ;
+    - lane1/levelup dovetail_levelup + FIXED ( 82000 15120 ) FN ;
+    - lane1/tap_left dovetail_tap + FIXED ( 80000 15120 ) N ;
+    - lane1/tap_middle dovetail_tap + FIXED ( 94000 15120 ) N ;
     - lane1/tap_right dovetail_tap + FIXED ( 132000 15120 ) N ;
     - lane1/taper_hv dovetail_taper_hv + FIXED ( 120500 15120 ) FN ;
     - lane1/taper_lv dovetail_taper_lv + FIXED ( 116500 15120 ) N ;
@@ -32,11 +32,11 @@ PINS 7 ;
     - D[0] + NET D[0] + DIRECTION INPUT + USE SIGNAL
       + PORT
         + LAYER Metal2 ( -100 -300 ) ( 100 300 )
-        + PLACED ( 19750 45060 ) N ;
+        + PLACED ( 13750 45060 ) N ;
     - D[1] + NET D[1] + DIRECTION INPUT + USE SIGNAL
       + PORT
         + LAYER Metal2 ( -100 -300 ) ( 100 300 )
-        + PLACED ( 99750 45060 ) N ;
+        + PLACED ( 93750 45060 ) N ;
     - PD[0] + NET PD[0] + DIRECTION OUTPUT + USE SIGNAL
       + PORT
         + LAYER Metal2 ( -100 -300 ) ( 100 300 )

@@ -8,18 +8,18 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 
 | Cell | Function | Domain | Width | State |
 |---|---|---|---|---|
-| dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 11.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 12.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_taper_hv | Y = !A, three inverters into the PU load, 0 to VDDIO in and out | 3.3 V | 11.5 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_taper_lv | Y = !A, one inverter into the PD load | 1.2 V | 4.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
-| dovetail_delay_fixed | Y = A, the matching delay, 0 to VDDIO in, 0 to VDD out | both | 14.5 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
+| dovetail_delay_fixed | Y = A, the matching delay, 0 to VDDIO in, 0 to VDD out | both | 20.5 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_inv_lv | Y = !A, the inverter PCell at its default size | 1.2 V | 2.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_inv_hv | Y = !A, the inverter PCell at its default size, 0 to VDDIO in and out | 3.3 V | 2.0 um | layout, schematic, LEF, Liberty at seven corners, Verilog |
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | layout, schematic, LEF, Liberty, Verilog |
 | dovetail_fill | carries rails, track and bands | both | 1.0 um | layout, schematic, LEF, Liberty, Verilog |
 
-dovetail_levelup is the plan's stacked converter: two 3.3 V legs driven by A and its complement pull down a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). A small guard, powered from VDDIO, pulls the converter's output low whenever VDD is missing, so an old high state cannot keep the pad's pull-up on through a loss of VDD. While VDD is up, the guard draws at most 106 nA from VDDIO (typ_125C, after extraction, run build/study/levelup/extracted/). In Liberty the cell is a low-to-high level shifter.
+dovetail_levelup is the plan's stacked converter: two 3.3 V legs driven by A and its complement pull down a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). A VDD-missing detector, powered from VDDIO, pulls the converter's output low whenever VDD is gone, so an old high state cannot keep the pad's pull-up on through a loss of VDD (see Supply detectors below). In Liberty the cell is a low-to-high level shifter.
 
-The cell was redrawn from 19.0 um (287.3 um2) to 11.0 um (166.3 um2), 1.75 times the area of the kit's sg13g2_LevelUp (4.75 by 20.04 um), which has no guard. Each leg is folded into four fingers in one Activ with the output NMOS and the hold device, and each series PMOS shares one Activ with its cross-coupled PMOS as a stacked pair. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, so Y falls sooner, while the legs still win the contention at sf_m40C with VDD at 0.9 V. After extraction, into 10 fF with a 50 ps input ramp, the delays are:
+The cell is now 12.0 um wide (181.4 um2), 1.91 times the area of the kit's sg13g2_LevelUp (4.75 by 20.04 um), which has no guard. It was redrawn from 19.0 um (287.3 um2) to 11.0 um (166.3 um2) before the supply detectors, and the tables below are of that 11.0 um cell with its first guard, from the sizing study's runs. The detector that replaced the guard left every device on the signal path as it was. Each leg is folded into four fingers in one Activ with the output NMOS and the hold device, and each series PMOS shares one Activ with its cross-coupled PMOS as a stacked pair. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, so Y falls sooner, while the legs still win the contention at sf_m40C with VDD at 0.9 V. After extraction, into 10 fF with a 50 ps input ramp, the delays are:
 
 | Corner | 19.0 um rise/fall (ps) | 11.0 um rise/fall (ps) | Fall change |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The 11.0 um figures are from run build/study/levelup/extracted/ and the 19.0 um 
 | sf_m40C | 310/332 | 1470/1449 | 1166 | 1615 | 45.16 | 0.00 |
 | fs_125C | 203/433 | 371/817 | 660 | 574 | 11.04 | 0.29 |
 
-The energy is all that both supplies deliver over one full input cycle, the 109 fJ of the load at 3.3 V included. The static current is the larger of the two input states, and almost all of ours is the guard's.
+The energy is all that both supplies deliver over one full input cycle, the 109 fJ of the load at 3.3 V included. The static current is the larger of the two input states, and almost all of ours was the first guard's. The detector that replaced it draws more, up to 0.86 uA (see Supply detectors).
 
 Every cell has three supply ports, because the rails and the track run through every cell.
 
@@ -61,19 +61,19 @@ D through dovetail_levelup and dovetail_taper_hv to PU, with the pull-down path 
 
 | Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall |
 |---|---|---|---|
-| typ_27C | 799/724 | 1104/1205 | 0.724/0.601 |
-| typ_m40C | 696/638 | 939/1036 | 0.741/0.615 |
-| typ_125C | 967/860 | 1393/1429 | 0.694/0.602 |
-| slow_125C | 1270/1136 | 1921/2318 | 0.661/0.490 |
-| fast_m40C | 573/502 | 789/749 | 0.726/0.671 |
-| sf_m40C | 835/627 | 1882/1953 | 0.444/0.321 |
-| fs_125C | 978/933 | 1423/1273 | 0.687/0.733 |
+| typ_27C | 799/723 | 1104/1205 | 0.724/0.600 |
+| typ_m40C | 696/637 | 939/1036 | 0.741/0.615 |
+| typ_125C | 967/859 | 1393/1429 | 0.694/0.601 |
+| slow_125C | 1270/1135 | 1921/2318 | 0.661/0.490 |
+| fast_m40C | 573/502 | 789/749 | 0.726/0.670 |
+| sf_m40C | 835/626 | 1881/1954 | 0.444/0.321 |
+| fs_125C | 978/932 | 1423/1273 | 0.687/0.732 |
 
-The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.741 rising (typ_m40C) and 0.733 falling (fs_125C). The matching delay's first inverter on the converter's output added 16 to 65 ps to the pull-up path. signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp, to all seven printed digits at fs_125C (978.0/932.9 ps; `signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/fs_125C/). Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.741 rising (typ_m40C) and 0.732 falling (fs_125C). The matching delay's first inverter on the converter's output added 16 to 65 ps to the pull-up path. signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/), as a test holds. Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
 
 The PU load takes 268.7 fF of gate charge per volt over the 0 to 3.3 V swing at typ_27C, and 308.0 fF small-signal with the channel on, against 354.7 fF for Cox W (L + 2 lov) from the kit's model card (`python -m dovetail.study.pu_load`, with the comparison in tests/test_pu_load.py).
 
-benches/powerup.sp runs four copies of the pull-up path on supplies of their own. With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.8% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). The brownout of the second review's case 1 (D = 1, VDD lost, VDDIO dips to 1 V and returns) ends with PU at 99.9998% of VDDIO at every corner (row brownout_pu). When VDD is lost with D = 1 while VDDIO waits at 1.5 V before it ramps up, the guard in the converter cannot act yet: PU stays low, the pull-up on, until VDDIO reaches 1.62 V (slow_125C) to 2.43 V (typ_m40C), at five of the seven corners. Row late_vdd_pu fails there and stands on the pending list with those figures.
+benches/powerup.sp runs three copies of the pull-up path on supplies of their own. With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.8% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). The brownout of the second review's case 1 (D = 1, VDD lost, VDDIO dips to 1 V and returns) ends with PU at 99.9998% of VDDIO at every corner (row brownout_pu). benches/late_vdd.sp loses VDD with D = 1 while VDDIO waits at 1.0, 1.5, 2.0 or 2.5 V before it ramps up. With the VDD-missing detector PU stays at 99.70% of VDDIO or more from the end of the wait on, at every corner and every wait (row late_vdd_pu, least at typ_27C with the wait at 2.0 V).
 
 ## Pull-down path and skew
 
@@ -83,19 +83,77 @@ The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in ben
 
 | Corner | skew_rise (ps) | skew_fall (ps) |
 |---|---|---|
-| typ_27C | +6.2 | -1.6 |
-| typ_m40C | -2.4 | -1.1 |
-| typ_125C | +21.1 | -0.6 |
-| slow_125C | -24.0 | -19.8 |
-| fast_m40C | +23.1 | +3.5 |
-| sf_m40C | -16.4 | -12.8 |
-| fs_125C | +23.0 | +6.5 |
+| typ_27C | +5.8 | -1.7 |
+| typ_m40C | -2.8 | -1.2 |
+| typ_125C | +20.7 | -0.8 |
+| slow_125C | -24.8 | -20.1 |
+| fast_m40C | +22.9 | +3.4 |
+| sf_m40C | -16.9 | -13.0 |
+| fs_125C | +22.7 | +6.3 |
 
 Every corner holds the 50 ps limit on both edges (rows skew_rise and skew_fall), and typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ). The 20 ps stretch target is missed on a rising D at four corners, and break-before-make is missed at five. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
 
 Each fF on Y moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The cell's Liberty gives the same figure as the load slope of its delay tables.
 
-With VDD up, the latch can only be written through its 3.3 V nodes, so a loss of VDDIO could leave it in an old state. XPRESET, a 3.3 V PMOS on VDD whose gate is on VDDIO, pulls Y up while VDDIO is below about VDD - |Vtp|, and a small NMOS (XSET) then pulls the other latch node down, so PD stays low until the 3.3 V stages write the latch. XPRESET sits in the 1.2 V NWell on an island of thick oxide, and the cell ties the 3.3 V NWell itself, because with 3.3 V PMOS in both NWells signoff cannot tell the two wells apart by the devices they hold. benches/powerup.sp has a fifth copy, vddio_return, with the whole pre-driver: VDD up and D = 0, VDDIO falls to 0 V, D rises, and VDDIO returns over 10 us. The highest PD while PU is below 90% of VDDIO is 0.00035% of VDD (typ_125C) or less at every corner (row vddio_return_overlap). The two devices cost at most 1.8 ps of skew (slow_125C, run build/study/delay_checks/). A sixth copy, vddio_dip, lets VDDIO dip only to 0.8 V. There XPRESET never turns on and the 3.3 V stages cannot yet write the latch, so PD stays high with the pull-up on at every corner. Row vddio_dip_overlap fails and stands on the pending list, and the fix, a VDDIO-valid detector above the stages' write level, is still to come.
+With VDD up, the latch can only be written through its 3.3 V nodes, so a loss of VDDIO could leave it in an old state. The VDDIO-low detector in the cell holds Y high (PD low) while VDDIO is too low for those nodes to write it, and a small NMOS (XSET) then pulls the other latch node down (see Supply detectors). The cell ties the 3.3 V NWell itself, under the detector's VDDIO gate, because signoff's LVS otherwise names an untied well by the devices it holds. The fit on the study page was run on the 14.5 um cell before the detector, whose power-up device was a 3.3 V PMOS with its gate on VDDIO. The skew above is that of the cell as now drawn.
+
+## Supply detectors
+
+Each pad lane carries its own two detectors, one in the converter and one in the matching delay, so a lane stands alone and no cell gained a port.
+
+| Detector | Cell | Senses | Acts on | Devices |
+|---|---|---|---|---|
+| VDD-missing | dovetail_levelup | VDD on the gates of a weak feed from VDDIO and of XDET_N | x, through XHOLD, so Y goes low and PU high (pull-up off) | XFEED_1 to XFEED_5 (3.3 V PMOS, 0.3/5.0 um each, in series), XDET_N, XHOLD |
+| VDDIO-low | dovetail_delay_fixed | VDDIO on the gate of XSENSE, which passes VDD to node s | Y, through XHOLD_Y, so PD stays low | XSENSE, XSENSE_PD (0.3/5.0 um), two 1.2 V inverters to ok, XHOLD_Y (1.2 V PMOS, 1.0 um) |
+
+The VDD-missing detector must work on VDD alone at any VDDIO from 1.0 to 3.6 V. A plain VDDIO - VDD detector cannot, because that difference already spans 1.68 to 2.52 V in normal operation. XDET_N holds node miss low while VDD is up. The feed's gates sit on VDD, so with VDD up it passes only the current that XDET_N sinks, and once VDD is gone it raises miss even at a VDDIO of 1.0 V. XHOLD then pulls x low, the cross-coupled pair flips and Y goes low. The feed's current is the detector's whole cost in static current. It sets the length of the feed, which we chose with a short study on the extracted converter (`python -m dovetail.study.detectors`, run build/study/detectors/):
+
+| Feed, five devices of 0.3 um by | 2 um | 3 um | 4 um | 5 um | 7 um |
+|---|---|---|---|---|---|
+| highest current from VDDIO, uA (sf_m40C) | 2.24 | 1.47 | 1.09 | 0.86 | 0.61 |
+| lowest PU after VDD is lost at a 1.0 V VDDIO, % | 100.0 | 100.0 | 100.0 | 100.0 | 99.9 |
+
+Every length holds PU high after VDD is lost, so the current alone decides. With a detector in each lane, 5 um is the shortest feed under 1 uA per lane. One detector shared by the four pad lanes would have met that with 2 um and a quarter of the gate area, but it needs a row cell of its own and a new input on every converter, with its views and the routing across the block. We kept the detector in each converter. The feed is drawn as five Activ strips stacked up the 3.3 V PMOS band under one gate, so the converter grew only from 11.0 to 11.5 um, and to 12.0 um so that a pad lane's cells take an even number of sites (181.4 um2, 15.1 um2 more than the 11.0 um cell).
+
+The VDDIO-low detector sits in the VDD domain and draws nothing from VDDIO. XSENSE, a 3.3 V NMOS with its drain on VDD and its gate on VDDIO, pulls s up to VDD only once VDDIO is about VDD/2 plus a threshold above it, and the long XSENSE_PD pulls s down otherwise. Two 1.2 V inverters turn s into ok, which is low while VDDIO is low, and XHOLD_Y then holds Y at VDD against a 3.3 V latch NMOS that can only see VDDIO on its gate. Its pull-down draws 0.6 to 2.5 uA from VDD. The matching delay grew from 14.5 to 20.5 um (310.0 um2), 20.0 um for the detector and one more site so that its count of sites is odd.
+
+The trip levels, each found by a transient with the supply falling over 200 us and checked against a DC sweep of the same supply (`make detectors`, which fails on a pair more than 5% apart):
+
+| Corner | VDD missing below, V, at a VDDIO of 1.0 / 1.5 / 2.5 V / its own | VDDIO low below, V |
+|---|---|---|
+| typ_27C | 0.377 / 0.505 / 0.588 / 0.619 (transient 0.6194, DC 0.6195) | 1.402 (transient 1.4018, DC 1.4021) |
+| typ_m40C | 0.396 / 0.555 / 0.632 / 0.658 | 1.430 |
+| typ_125C | 0.316 / 0.414 / 0.501 / 0.540 | 1.350 |
+| slow_125C | 0.352 / 0.468 / 0.564 / 0.591 | 1.327 |
+| fast_m40C | 0.379 / 0.502 / 0.567 / 0.598 | 1.444 |
+| sf_m40C | 0.427 / 0.590 / 0.669 / 0.702 | 1.416 |
+| fs_125C | 0.281 / 0.378 / 0.463 / 0.489 | 1.357 |
+
+At each corner's own VDDIO the VDD-missing detector acts below 0.49 to 0.70 V, about half of the lowest VDD of 1.08 V. At a VDDIO of 1.0 V its feed is weaker and it acts only below 0.28 to 0.43 V, which falls short of that and stands on the pending list. A weaker XDET_N raised the low-VDDIO figures but put the trip at 0.93 V at sf_m40C, too near VDD. The VDDIO-low detector acts below 1.33 to 1.44 V, above the 1.09 V at which the 3.3 V stages first write the latch.
+
+What the detectors do in the sequences that failed before, in signoff's runs of the extracted cells (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/):
+
+| Row | Sweep | Result | Limit |
+|---|---|---|---|
+| late_vdd_pu | VDDIO waits at 1.0, 1.5, 2.0, 2.5 V | PU at 99.70% of VDDIO or more | at least 90% |
+| vddio_dip_overlap | VDDIO dips to 0.0, 0.4, 0.8, 1.2, 1.6 V | 0 ns at every corner and dip, except 1.14 ns at slow_125C with a 1.6 V dip | at most 10 ns |
+| static_vddio_d0, static_vddio_d1 | D at 0 and at 1, both supplies up | 0.163 uA (fs_125C) to 0.864 uA (sf_m40C) from VDDIO per lane | at most 1 uA |
+
+The overlap rows measure how long the pull-up is on (PU below 90% of VDDIO) while the pull-down still is (PD above 10% of VDD), in benches/vddio_dip.sp with the whole pre-driver into the plan's stand-in output stage. As first written they took the highest PD while PU was below 90%, which counted every rising D. On the cells before the detectors (tests/cases/detectors/before), a stale latch at a 0.8 V dip reads 2808 ns at typ_27C and an ordinary edge at a 1.6 V dip reads 0 ns, and tests/test_overlap_row.py holds the row to both. The stale figure moves by 3% when the step limit is halved from 10 to 5 ns. An ordinary edge at a 1.6 V dip does not hold that well: it reads 0 or 0.6 to 1.1 ns depending on the step, far below the limit either way, and stands on the pending list.
+
+Taking the two hold devices out of the extracted netlists moves the skew by at most 2.1 ps (slow_125C, rising D), under the 3 ps the detectors may cost (`make detectors`, run build/study/detector_skew/):
+
+| Corner | skew_rise with / without (ps) | skew_fall with / without (ps) |
+|---|---|---|
+| typ_27C | 5.82 / 7.03 | -1.75 / -1.39 |
+| typ_m40C | -2.76 / -1.60 | -1.24 / -0.95 |
+| typ_125C | 20.66 / 21.91 | -0.82 / -0.38 |
+| slow_125C | -24.75 / -22.63 | -20.05 / -19.48 |
+| fast_m40C | 22.86 / 23.55 | 3.43 / 3.67 |
+| sf_m40C | -16.88 / -15.53 | -12.96 / -12.71 |
+| fs_125C | 22.66 / 23.83 | 6.29 / 6.79 |
+
+The wiring that the detectors added stays in both runs, and the "with" figures equal signoff's own run to the printed digits. Set beside the signoff run before the detectors, skew_rise moved by -0.2 to -0.8 ps (most at slow_125C) and skew_fall by at most 0.3 ps.
 
 ## Routed block
 
@@ -105,21 +163,21 @@ The cells of a pad lane sit at fixed sites, the same in every lane (x in um from
 
 | Instance | Cell | x | Orientation |
 |---|---|---|---|
-| tap_left | dovetail_tap | 7.0 | N |
-| levelup | dovetail_levelup | 9.0 | mirrored, so Y faces the matching delay |
-| tap_middle | dovetail_tap | 20.0 | N |
-| delay | dovetail_delay_fixed | 22.0 | N |
+| tap_left | dovetail_tap | 0.0 | N |
+| levelup | dovetail_levelup | 2.0 | mirrored, so Y faces the matching delay |
+| tap_middle | dovetail_tap | 14.0 | N |
+| delay | dovetail_delay_fixed | 16.0 | N |
 | taper_lv | dovetail_taper_lv | 36.5 | N, abutting the delay with Y and A facing |
 | taper_hv | dovetail_taper_hv | 40.5 | mirrored, so Y sits next to the 1.2 V taper's Y |
 | tap_right | dovetail_tap | 52.0 | N |
 
-The pins are D at 19.75 um, PD at 40.25 um and PU at 40.75 um. dovetail_fill covers 0 to 7 um and 54 to 80 um, so the wells and rails run unbroken along the row. Two cells have an odd number of sites, and the fixed sites leave only even gaps for the two-site fill.
+The pins are D at 13.75 um, PD at 40.25 um and PU at 40.75 um. The lane's cells abut from 0 to 54 um, and dovetail_fill covers 54 to 80 um, so the wells and rails run unbroken along the row. dovetail_taper_hv and dovetail_delay_fixed have an odd number of sites, so a lane's cells take an even number and every gap is a whole number of two-site fill cells. The widened converter and matching delay pushed the lane's left part against the window's edge, because the two tapers stay over c2p.
 
 The supply grid has four layers. VDD and VSS are on Metal1 followpins over the cells' rails, and VDDIO is on a Metal3 stripe over the cells' track. Each pad lane has 2 um Metal4 straps for VDD, VSS and VDDIO at 60 to 70 um, over fill alone, because pdngen drops its Metal1 to Metal4 via stacks on the rails without looking at the cells' own Metal2 and Metal3. Metal5 stripes for all three nets run the length of the block and are its supply pins. Signals are routed on Metal2 to Metal4 with the detailed router's seed at 7 and one thread, and two runs wrote the same DEF. KLayout streams the GDS with every cell's own layout in place of its LEF abstract (flow/stream.py).
 
-`make block lanes` took 2.5 s on this machine (build/block/openroad.log). It gave 186 instances (153 of them fill), 466 um of signal wire (325 um on Metal2 and 141 um on Metal3) and 16 vias, with no router violation. In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 37.3 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches 159 devices.
+`make block lanes` gave 157 instances (124 of them fill), 498 um of signal wire (331 um on Metal2 and 167 um on Metal3) and 15 vias, with no router violation (build/block/openroad.log). In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 49.7 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches 210 devices.
 
-`make lanes` runs our own check of the routed DEF (`python -m dovetail.lanes check`). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 7.0 um on the left and 26.0 um on the right in every lane now. The skew of a lane with these wires is still to come (plan:case:routed_lane_skew on the pending list).
+`make lanes` runs our own check of the routed DEF (`python -m dovetail.lanes check`). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 26.0 um on the right in every lane now. The skew of a lane with these wires is still to come (plan:case:routed_lane_skew on the pending list).
 
 ## Building
 
@@ -127,7 +185,7 @@ On a fresh machine:
 
     make            # every cell and view into build/
     make block      # the routed block into build/block/
-    make test       # what CI runs: pytest, the kit-ratio check, the lane check, then the whole sign-off
+    make test       # what CI runs: pytest, the kit-ratio check, the lane check, the detector checks, then the whole sign-off
 
 `make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
@@ -143,9 +201,10 @@ Besides the locked rows, `signoff/dovetail.toml` holds rows of the project's own
 |---|---|---|
 | brownout_y, brownout_y_before | benches/levelup_brownout.sp | VDD is lost while Y of dovetail_levelup is high, and VDDIO dips to 1 V and comes back: Y must then stay at most 10% of VDDIO |
 | brownout_pu, brownout_pu_before | benches/powerup.sp | the same case seen at PU through dovetail_taper_hv: PU must end at least 90% of VDDIO |
-| late_vdd_pu, late_vdd_pu_before | benches/powerup.sp | VDD is lost with D = 1 while VDDIO waits at 1.5 V, then VDDIO ramps up: PU must stay at least 90% of VDDIO (fails at five corners, pending) |
-| vddio_return_overlap, vddio_return_pd_before, vddio_return_pu_after, vddio_return_pd_after | benches/powerup.sp | with VDD up and D = 0, VDDIO is lost and returns after D has risen: PD must stay below 10% of VDD whenever PU is below 90% of VDDIO, and the run must start with PD high and end with PU and PD low |
-| vddio_dip_overlap, vddio_dip_pd_before | benches/powerup.sp | the same with VDDIO dipping to 0.8 V (fails at every corner, pending) |
+| late_vdd_pu, late_vdd_pu_before | benches/late_vdd.sp | VDD is lost with D = 1 while VDDIO waits at 1.0, 1.5, 2.0 or 2.5 V, then VDDIO ramps up: PU must stay at least 90% of VDDIO, and each case must start with the pull-up on |
+| vddio_dip_overlap, vddio_dip_pd_before | benches/vddio_dip.sp | with VDD up and D = 0, VDDIO dips to 0.0, 0.4, 0.8, 1.2 or 1.6 V, D rises and VDDIO returns, into the stand-in output stage: the pull-up may be on while the pull-down still is for at most 10 ns, and each case must start with PD high |
+| vddio_return_overlap, vddio_return_pu_after, vddio_return_pd_after | benches/vddio_dip.sp | the same with VDDIO lost to 0 V, and the run must end with PU and PD low |
+| static_vddio_d0, static_vddio_d1 | benches/static.sp | one lane's current from VDDIO with both supplies up and D at 0 or at 1: at most 1 uA |
 
 The planted faults live in `tests/faults` as patches that signoff applies to a copy of the project.
 
@@ -153,9 +212,11 @@ The planted faults live in `tests/faults` as patches that signoff applies to a c
 |---|---|---|
 | levelup_leg_open | one leg's drain left off its cross-coupled node, in layout only | lvs |
 | levelup_leg_open_schematic | the same leg opened in layout and schematic alike | logic |
-| levelup_guard_open | the guard's hold device opened in layout and schematic alike | spec:brownout_y |
+| levelup_guard_open | the VDD-missing detector's hold device opened in layout and schematic alike | spec:brownout_y |
 | delay_fixed_short | the matching delay's first 3.3 V stage dropped and the latch's other output taken, so Y = A still holds, in layout and schematic alike | spec:skew_rise_typ |
-| lane_cell_outside | every lane's right tap placed at 79.0 um in flow/block.tcl, 1.0 um into the next lane's window, with the placement still legal | make lanes |
+| lane_cell_outside | the last pad lane's right tap placed at 79.0 um in flow/block.tcl, 1.0 um into the observation lane's window, with the placement still legal | make lanes |
+| vdd_missing_detector_stuck | the VDD-missing detector's output held inactive: the hold device's gate on VSS, in layout and schematic alike | spec:late_vdd_pu |
+| vddio_low_detector_stuck | the VDDIO-low detector's output held inactive: the hold device's gate on yb in place of ok, in layout and schematic alike | spec:vddio_dip_overlap |
 
 ## Layout generation and its fallbacks
 
