@@ -113,7 +113,7 @@ The VDD-missing detector must work on VDD alone at any VDDIO from 1.0 to 3.6 V. 
 | highest current from VDDIO, uA (sf_m40C) | 2.24 | 1.47 | 1.09 | 0.86 | 0.61 |
 | lowest PU after VDD is lost at a 1.0 V VDDIO, % | 100.0 | 100.0 | 100.0 | 100.0 | 99.9 |
 
-Every length holds PU high after VDD is lost, so the current alone decides. With a detector in each lane, 5 um is the shortest feed under 1 uA per lane. One detector shared by the four pad lanes would have met that with 2 um and a quarter of the gate area, but it needs a row cell of its own and a new input on every converter, with its views and the routing across the block. We kept the detector in each converter. The feed is drawn as five Activ strips stacked up the 3.3 V PMOS band under one gate, so the converter grew only from 11.0 to 11.5 um, and to 12.0 um so that a pad lane's cells take an even number of sites (181.4 um2, 15.1 um2 more than the 11.0 um cell).
+Every length holds PU high after VDD is lost, so the current alone decides. For the 5 um feed the study's 0.864 uA at sf_m40C, the converter alone at a DC operating point, equals the 0.8643 uA that signoff's run of benches/static.sp gives for the whole lane. With a detector in each lane, 5 um is the shortest feed under 1 uA per lane. One detector shared by the four pad lanes would have met that with 2 um and a quarter of the gate area, but it needs a row cell of its own and a new input on every converter, with its views and the routing across the block. We kept the detector in each converter. The feed is drawn as five Activ strips stacked up the 3.3 V PMOS band under one gate, so the converter grew only from 11.0 to 11.5 um, and to 12.0 um so that a pad lane's cells take an even number of sites (181.4 um2, 15.1 um2 more than the 11.0 um cell).
 
 The VDDIO-low detector sits in the VDD domain and draws nothing from VDDIO. XSENSE, a 3.3 V NMOS with its drain on VDD and its gate on VDDIO, pulls s up to VDD only once VDDIO is about VDD/2 plus a threshold above it, and the long XSENSE_PD pulls s down otherwise. Two 1.2 V inverters turn s into ok, which is low while VDDIO is low, and XHOLD_Y then holds Y at VDD against a 3.3 V latch NMOS that can only see VDDIO on its gate. Its pull-down draws 0.6 to 2.5 uA from VDD. The matching delay grew from 14.5 to 20.5 um (310.0 um2), 20.0 um for the detector and one more site so that its count of sites is odd.
 
@@ -141,7 +141,7 @@ What the detectors do in the sequences that failed before, in signoff's runs of 
 
 The overlap rows measure how long the pull-up is on (PU below 90% of VDDIO) while the pull-down still is (PD above 10% of VDD), in benches/vddio_dip.sp with the whole pre-driver into the plan's stand-in output stage. As first written they took the highest PD while PU was below 90%, which counted every rising D. On the cells before the detectors (tests/cases/detectors/before), a stale latch at a 0.8 V dip reads 2808 ns at typ_27C and an ordinary edge at a 1.6 V dip reads 0 ns, and tests/test_overlap_row.py holds the row to both. The stale figure moves by 3% when the step limit is halved from 10 to 5 ns. An ordinary edge at a 1.6 V dip does not hold that well: it reads 0 or 0.6 to 1.1 ns depending on the step, far below the limit either way, and stands on the pending list.
 
-Taking the two hold devices out of the extracted netlists moves the skew by at most 2.1 ps (slow_125C, rising D), under the 3 ps the detectors may cost (`make detectors`, run build/study/detector_skew/):
+Taking the two hold devices out of the extracted netlists moves the skew by at most 2.1 ps (slow_125C, rising D), under the 3 ps the detectors may cost. `make detectors` runs this too and fails on a cost past 3 ps (run build/study/detector_skew/):
 
 | Corner | skew_rise with / without (ps) | skew_fall with / without (ps) |
 |---|---|---|
