@@ -115,7 +115,7 @@ The VDD-missing detector must work on VDD alone at any VDDIO from 1.0 to 3.6 V. 
 
 Every length holds PU high after VDD is lost, so the current alone decides. For the 5 um feed the study's 0.864 uA at sf_m40C, the converter alone at a DC operating point, equals the 0.8643 uA that signoff's run of benches/static.sp gives for the whole lane. With a detector in each lane, 5 um is the shortest feed under 1 uA per lane. One detector shared by the four pad lanes would have met that with 2 um and a quarter of the gate area, but it needs a row cell of its own and a new input on every converter, with its views and the routing across the block. We kept the detector in each converter. The feed is drawn as five Activ strips stacked up the 3.3 V PMOS band under one gate, so the converter grew only from 11.0 to 11.5 um, and to 12.0 um so that a pad lane's cells take an even number of sites (181.4 um2, 15.1 um2 more than the 11.0 um cell).
 
-The VDDIO-low detector sits in the VDD domain and draws nothing from VDDIO. XSENSE, a 3.3 V NMOS with its drain on VDD and its gate on VDDIO, pulls s up to VDD only once VDDIO is about VDD/2 plus a threshold above it, and the long XSENSE_PD pulls s down otherwise. Two 1.2 V inverters turn s into ok, which is low while VDDIO is low, and XHOLD_Y then holds Y at VDD against a 3.3 V latch NMOS that can only see VDDIO on its gate. Its pull-down draws 0.6 to 2.5 uA from VDD. The matching delay grew from 14.5 to 20.5 um (310.0 um2), 20.0 um for the detector and one more site so that its count of sites is odd.
+The VDDIO-low detector sits in the VDD domain and draws nothing from VDDIO. XSENSE, a 3.3 V NMOS with its drain on VDD and its gate on VDDIO, pulls s up to VDD only once VDDIO is about VDD/2 plus a threshold above it, and the long XSENSE_PD pulls s down otherwise. Two 1.2 V inverters turn s into ok, which is low while VDDIO is low, and XHOLD_Y then holds Y at VDD against a 3.3 V latch NMOS that can only see VDDIO on its gate. A lane draws 0.64 to 2.51 uA from VDD, most of it through that pull-down (signoff's run of benches/static.sp, build/signoff/dovetail/spec/static/). The matching delay grew from 14.5 to 20.5 um (310.0 um2), 20.0 um for the detector and one more site so that its count of sites is odd.
 
 The trip levels, each found by a transient with the supply falling over 200 us and checked against a DC sweep of the same supply (`make detectors`, which fails on a pair more than 5% apart):
 
