@@ -131,12 +131,9 @@ def test_a_garbled_device_line_is_refused(line):
         detectors.feed_devices(CONVERTER.replace(FEED_LINE, line))
 
 
-def test_spice_numbers():
-    assert detectors.spice_number("300n") == pytest.approx(0.3e-6)
-    assert detectors.spice_number("0.30u") == pytest.approx(0.3e-6)
-    assert detectors.spice_number("3e-7") == pytest.approx(0.3e-6)
-    with pytest.raises(ValueError):
-        detectors.spice_number("0.3uu")
+@pytest.mark.parametrize("width", ["300n", "0.30u", "3e-7"])
+def test_feed_widths_in_any_unit_are_found(width):
+    assert len(detectors.feed_devices(CONVERTER.replace("w=0.3u", f"w={width}"))) == 5
 
 
 # the log
@@ -218,3 +215,12 @@ def test_trip_deck_at_a_corner():
     text = detectors.trip_deck(vddio, "transient", corner)
     assert "Vvddio vddio 0 PWL(0 3 1u 3 0.000201 0)" in text
     assert "FIND v(vddio) WHEN v(xdut.ok)=0.54 FALL=1" in text
+
+
+def test_the_lost_vdd_case_is_the_late_vdd_bench_at_one_volt(tmp_path):
+    text = detectors.lost_vdd_deck()
+    assert ".param vddio_wait = 1\n" in text and "pu_min_pct" in text
+    bench = tmp_path / "late_vdd.sp"
+    bench.write_text("* late\n.tran 2n 14u\n")
+    with pytest.raises(ValueError, match="one .param line"):
+        detectors.lost_vdd_deck(bench)

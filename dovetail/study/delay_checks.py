@@ -116,9 +116,9 @@ def _device_lines(text):
             yield index, words
 
 
-def without_powerup_devices(text):
-    """The extracted netlist with XHOLD_Y and XSET taken out; each must be found exactly once."""
-    wanted = {key: delay.DEVICES[key] for key in (delay.HOLD, delay.SET)}
+def without_devices(text, wanted):
+    """The extracted netlist with the devices of wanted {name: (model, drain, gate, source)} taken
+    out; each must be found exactly once, with its drain and source either way round."""
     drop = []
     for key, (model, drain, gate, source) in wanted.items():
         matches = [index for index, words in _device_lines(text)
@@ -127,6 +127,11 @@ def without_powerup_devices(text):
             raise ValueError(f"{key} found {len(matches)} times in the extracted netlist")
         drop += matches
     return "\n".join(line for index, line in enumerate(text.splitlines()) if index not in drop) + "\n"
+
+
+def without_powerup_devices(text):
+    """The extracted netlist with XHOLD_Y and XSET taken out."""
+    return without_devices(text, {key: delay.DEVICES[key] for key in (delay.HOLD, delay.SET)})
 
 
 # comparisons

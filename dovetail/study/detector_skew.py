@@ -6,7 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dovetail.study import skew_fit
+from dovetail.cells import schematic
+from dovetail.study import delay_checks, skew_fit
 from dovetail.study.levelup import load_corners
 
 REPO = Path(__file__).resolve().parents[2]
@@ -25,32 +26,18 @@ HOLDS = {
 FIELDS = ("corner", "edge", "with_ps", "without_ps", "cost_ps")
 
 
-def schematic_devices(cell, folder=REPO / "cells"):
+def schematic_devices(cell):
     """{name: (model, drain, gate, source)} of the cell's schematic."""
-    devices = {}
-    for line in (Path(folder) / f"{cell}.spice").read_text().splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[0][:1] in "Xx":
-            devices[words[0]] = (words[5], words[1], words[2], words[3])
-    return devices
+    return {name: (device.model, *device.nodes[:3]) for name, device in schematic.read(cell).items()}
 
 
 def without_holds(text, cell, devices=None):
     """The extracted netlist of cell with its hold devices taken out; each must be found exactly once."""
     devices = devices or schematic_devices(cell)
-    drop = []
-    for name in HOLDS[cell]:
-        if name not in devices:
-            raise ValueError(f"the schematic of {cell} has no {name}")
-        model, drain, gate, source = devices[name]
-        found = [index for index, line in enumerate(text.splitlines())
-                 if len(line.split()) >= 6 and line[:1] in "Xx"
-                 and line.split()[5] == model and line.split()[2] == gate
-                 and {line.split()[1], line.split()[3]} == {drain, source}]
-        if len(found) != 1:
-            raise ValueError(f"{name} found {len(found)} times in the extracted netlist of {cell}")
-        drop += found
-    return "\n".join(line for index, line in enumerate(text.splitlines()) if index not in drop) + "\n"
+    missing = [name for name in HOLDS[cell] if name not in devices]
+    if missing:
+        raise ValueError(f"the schematic of {cell} has no {', '.join(missing)}")
+    return delay_checks.without_devices(text, {name: devices[name] for name in HOLDS[cell]})
 
 
 def costs(with_runs, without_runs):

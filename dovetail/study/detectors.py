@@ -3,13 +3,13 @@
 import argparse
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from dovetail import spice
+from dovetail.cells import schematic
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
 from dovetail.study.pu_kit import deck
@@ -40,9 +40,6 @@ LANES = {"internal": 1, "shared": 4}
 
 FIELDS = ("figure", "corner", "value", "unit", "run")
 
-_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
-_SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
 
 
 # agreement
@@ -55,13 +52,6 @@ def agree(transient, dc, bound=AGREEMENT):
 
 
 # the feed in a netlist
-
-def spice_number(word):
-    match = _NUMBER.fullmatch(word)
-    if not match:
-        raise ValueError(f"{word!r} is not a number")
-    return float(match.group(1)) * _SCALE[(match.group(2) or "").lower()]
-
 
 def _parameters(words, line):
     found = {}
@@ -90,11 +80,11 @@ def feed_devices(text):
         if words[5].lower() != FEED_MODEL or words[2].upper() != FEED_GATE:
             continue
         try:
-            width = spice_number(parameters["w"])
-            spice_number(parameters["l"])
+            width = schematic.value(parameters["w"], "feed")
+            schematic.value(parameters["l"], "feed")
         except (KeyError, ValueError):
             raise ValueError(f"garbled device line {line.strip()!r}") from None
-        if math.isclose(width, FEED_WIDTH * 1e-6, rel_tol=1e-6):
+        if math.isclose(width, FEED_WIDTH, rel_tol=1e-6):
             found.append(index)
     if len(found) != FEED_COUNT:
         raise ValueError(f"found {len(found)} feed devices ({FEED_MODEL}, gate {FEED_GATE}, "
@@ -180,22 +170,14 @@ def static_deck(level):
     return "\n".join(lines) + "\n"
 
 
-LOST_VDD = f"""* VDD lost at VDDIO = {LOST_VDDIO:g} V, then VDDIO up to the corner's: PU must stay high
-Vvss vss 0 0
-Vvdd vdd 0 PWL(0 {{vdd}} 2u {{vdd}} 2.1u 0)
-Va a 0 PWL(0 {{vdd}} 2u {{vdd}} 2.1u 0)
-Vvddio vddio 0 PWL(0 0 1u {LOST_VDDIO:g} 3u {LOST_VDDIO:g} 13u {{vddio}})
-Xdut a y vdd vddio vss dovetail_levelup
-Xtaper_hv y pu vdd vddio vss dovetail_taper_hv
-Xload vddio pu vddio vddio sg13_hv_pmos w=6.66u l=0.60u m=16
-.tran 2n 14u 0 10n
-.meas tran pu_min_pct MIN par('100 * v(pu) / max(v(vddio), 1m)') FROM=3u TO=14u
-.control
-set num_threads=1
-run
-.endc
-.end
-"""
+def lost_vdd_deck(bench=REPO / "benches" / "late_vdd.sp", wait=LOST_VDDIO):
+    """benches/late_vdd.sp with VDDIO waiting at wait while VDD is lost."""
+    lines = Path(bench).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(".param vddio_wait")]
+    if len(found) != 1:
+        raise ValueError(f"{bench} must set vddio_wait on one .param line")
+    lines[found[0]] = f".param vddio_wait = {wait:g}"
+    return "\n".join(lines) + "\n"
 
 
 # running
@@ -364,7 +346,7 @@ def sizing_jobs(paths, corners, lengths=FEED_LENGTHS):
             for level, name in ((0, "a_low"), (1, "a_high")):
                 jobs.append(Job(f"{label}/{corner.name}/static_{name}", "i_vddio_ua", corner,
                                 static_deck(level), (), files))
-            jobs.append(Job(f"{label}/{corner.name}/lost_vdd", "pu_min_pct", corner, LOST_VDD,
+            jobs.append(Job(f"{label}/{corner.name}/lost_vdd", "pu_min_pct", corner, lost_vdd_deck(),
                             (paths["dovetail_taper_hv"],), files))
     return jobs
 
