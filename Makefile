@@ -6,6 +6,7 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS := dovetail_levelup dovetail_taper_hv dovetail_taper_lv dovetail_delay_fixed dovetail_inv_lv dovetail_inv_hv dovetail_tap dovetail_fill
 LOGIC_CELLS := dovetail_levelup dovetail_taper_hv dovetail_taper_lv dovetail_delay_fixed dovetail_inv_lv dovetail_inv_hv
@@ -17,9 +18,11 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/dovetail_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find dovetail -name '*.py') $(wildcard cells/*.spice)
-BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/block/dovetail_block.gds
+BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/block/dovetail_block.spef \
+	build/block/dovetail_block.gds
+WIRES := build/lane/lane_wires.sp
 
-.PHONY: all venv gds lef extract lib verilog views block lanes update test pytest pu-kit detectors signoff clean
+.PHONY: all venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit detectors signoff clean
 
 all: views
 
@@ -59,15 +62,25 @@ views: gds lef lib verilog
 block: $(BLOCK)
 build/block/lane.tcl: dovetail/kit.py dovetail/slice.py dovetail/lanes.py | venv
 	$(PY) -m dovetail.lanes tcl --out $@
-$(BLOCK) &: flow/dovetail_block.v flow/block.tcl flow/stream.py build/block/lane.tcl $(BUILT_LEF) $(GDS) | venv
+$(BLOCK) &: flow/dovetail_block.v flow/block.tcl flow/libraries.tcl flow/stepped.tcl flow/stream.py \
+		build/block/lane.tcl dovetail/lanes.py dovetail/defread.py $(BUILT_LEF) $(GDS) | venv
 	openroad -no_init -no_splash -threads 1 -exit flow/block.tcl > build/block/openroad.log 2>&1 \
 		|| { tail -n 30 build/block/openroad.log; exit 1; }
+	$(PY) -m dovetail.lanes step --def build/block/routed.def --out build/block/dovetail_block.def
+	openroad -no_init -no_splash -threads 1 -exit flow/stepped.tcl > build/block/stepped.log 2>&1 \
+		|| { tail -n 30 build/block/stepped.log; exit 1; }
 	$(PY) flow/stream.py --def build/block/dovetail_block.def --lef $(BUILT_LEF) --gds $(GDS) \
 		--top dovetail_block --out build/block/dovetail_block.gds
 
 # each pad lane inside its 80 um window, PU and PD over the pad's c2p
 lanes: $(BLOCK) | venv
 	$(PY) -m dovetail.lanes check --def build/block/dovetail_block.def --lef $(BUILT_LEF)
+
+# lane 0's wires for the skew bench; every lane must carry the same, and one net is worked by hand
+$(WIRES): build/block/dovetail_block.spef dovetail/lanewires.py | venv
+	$(PY) -m dovetail.lanewires spice --spef $< --lane 0 --out $@
+wires: $(WIRES) | venv
+	$(PY) -m dovetail.lanewires check --spef build/block/dovetail_block.spef --def build/block/dovetail_block.def
 
 # copy the rebuilt views over the committed ones
 update: views
@@ -78,19 +91,19 @@ update: views
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: views block
+signoff: views block $(WIRES)
 	signoff run signoff/dovetail.toml
 
 # stands in for the rows pu_vs_kit_rise and pu_vs_kit_fall, which signoff cannot run (signoff/pending)
-pu-kit: $(EXTRACTED) | venv
+pu-kit: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.pu_kit --check --jobs $(JOBS)
 
 # the detectors' trip levels by transient and by DC sweep, and the skew they cost
-detectors: $(EXTRACTED) | venv
+detectors: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.detectors --check --jobs $(JOBS)
 	$(PY) -m dovetail.study.detector_skew --check --jobs $(JOBS)
 
-test: pytest pu-kit lanes detectors signoff
+test: pytest pu-kit lanes wires detectors signoff
 
 clean:
 	rm -rf build

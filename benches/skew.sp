@@ -12,15 +12,22 @@ Vvdd vdd 0 {vdd}
 Vvddio vddio 0 {vddio}
 Vd d 0 PWL(0 0 {t_rise} 0 {t_rise + ramp} {vdd} {t_fall} {vdd} {t_fall + ramp} 0)
 
-Xlevelup d y vdd vddio vss dovetail_levelup
-Xtaper y pu vdd vddio vss dovetail_taper_hv
-Xdelay y yd vdd vddio vss dovetail_delay_fixed
-Xtaper_lv yd pd vdd vddio vss dovetail_taper_lv
+* lane 0 of the routed block: its cells, and its wires as OpenROAD extracted them (make wires)
+.include ../build/lane/lane_wires.sp
+Xwire_d d d_in vss lane_wire_d
+Xlevelup d_in y vdd vddio vss dovetail_levelup
+Xwire_y y y_delay y_taper vss lane_wire_shifted
+Xtaper y_taper pu_out vdd vddio vss dovetail_taper_hv
+Xdelay y_delay yd vdd vddio vss dovetail_delay_fixed
+Xwire_yd yd yd_in vss lane_wire_matched
+Xtaper_lv yd_in pd_out vdd vddio vss dovetail_taper_lv
+Xwire_pu pu_out pu vss lane_wire_pu
+Xwire_pd pd_out pd vss lane_wire_pd
 
-* PU load: the pull-up of the kit's sg13g2_IOPadOut16mA, 16 fingers of 6.66 um, L 0.60 um
+* PU load at the lane's PU pin: the pull-up of the kit's sg13g2_IOPadOut16mA, 16 fingers of 6.66 um, L 0.60 um
 Xpu_load vddio pu vddio vddio sg13_hv_pmos w=6.66u l=0.60u m=16
 
-* PD load: a thin-oxide pull-down of the 16 mA class, 10 fingers of 4 um, L 0.13 um
+* PD load at the lane's PD pin: a thin-oxide pull-down of the 16 mA class, 10 fingers of 4 um, L 0.13 um
 Xpd_load vss pd vss vss sg13_lv_nmos w=4u l=0.13u m=10
 
 * 5 ps steps keep every delay within 0.01 ps of a run at 2 ps

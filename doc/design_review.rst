@@ -16,7 +16,7 @@ The first plan was read by a design review that worked its cases through pre-lay
      - A fixed 1.0 ns limit from D to PU cannot be met at slow_125C: the best of 96 sizings gave 935/1360 ps there, and the kit's own pre-driver takes 1921/2318 ps.
      - high
      - The absolute limit is dropped. Our D-to-PU delay must be at most 0.85 of the kit pre-driver's (sg13g2_GateLevelUpInv) in the same bench, on each edge, at every corner.
-     - Spec rows pu_vs_kit_rise and pu_vs_kit_fall. signoff cannot take the kit's I/O cells into a bench, so both rows are pending with a 'tool:' reason, and ``python -m dovetail.study.pu_kit`` runs benches/skew.sp beside benches/skew_kit.sp at every corner: 0.321 to 0.733 of the kit's time after extraction on a falling D and 0.444 to 0.741 on a rising D.
+     - Spec rows pu_vs_kit_rise and pu_vs_kit_fall. signoff cannot take the kit's I/O cells into a bench, so both rows are pending with a 'tool:' reason, and ``python -m dovetail.study.pu_kit`` runs benches/skew.sp beside benches/skew_kit.sp at every corner: 0.333 to 0.761 of the kit's time after extraction on a falling D and 0.466 to 0.788 on a rising D, with lane 0's routed wires in the bench.
    * - R2
      - The corners left out converter contention, and the cascoded leg of the paper is slower than a plain 3.3 V input device. At sf, -40 C, VDD 1.08 V and VDDIO 3.6 V a small converter never switched.
      - high
@@ -76,13 +76,13 @@ A second reading of the plan and the specification found three more cases. Each 
      - The rows skew_rise, skew_fall, skew_rise_typ and skew_fall_typ at every corner; the fault delay_fixed_short, which must fail skew_rise_typ.
    * - 3
      - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
-     - Not built yet. A lane's cell placement and internal routes must be fixed, and its extracted wire parasitics must be part of the skew bench, so the same skew rows judge the routed pre-driver.
-     - The skew bench with the routed lane's wires (pending). The routed block exists, with the lane's cells at fixed sites in flow/block.tcl.
+     - The lane's cells sit at fixed sites in flow/block.tcl. The router takes each lane its own way (4.07 to 5.79 fF on the converter's output across the four lanes), so make block copies lane 0's wires into the other lanes. OpenROAD extracts them with the kit's OpenRCX rules, and benches/skew.sp runs the cells with lane 0's wires between them. The wires move skew_rise by +2.0 to +7.2 ps and skew_fall by less than 0.6 ps, to +9.9 and -1.9 ps at typ_27C (``python -m dovetail.study.lane_skew``).
+     - The skew rows at every corner on the bench with lane 0's wires. ``make wires`` holds each lane net's wire capacitance equal across the lanes within 5% and works D[0] out by hand. The fault lanes_not_stepped leaves the router's own wires in every lane and must fail ``make wires``.
 
 Review of the changed pull-down path
 ------------------------------------
 
-The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. The lane-wire bench of R12 stands on the pending list. The routed block it needs now exists.
+The plan's pull-down path now branches off the converter's output. Its review worked the new path through pre-layout runs and found five more cases, R9 to R13. The lane-wire bench of R12 is built.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The plan's pull-down path now branches off the converter's output. Its review wo
      - Covered by
    * - R10
      - On a falling D the pull-up path took 0.835 (typ_27C), 0.853 (typ_125C), 0.959 (fast_m40C) and 1.083 (fs_125C) of the kit pre-driver's time before extraction, against a limit of 0.85. Most of it was the converter's slow falling output, 517 ps into 10 fF at typ_27C after extraction.
-     - dovetail_levelup was resized and redrawn. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, and the output PMOS went from 2.0 to 1.6 um. The cell went from 19.0 to 11.0 um wide. After extraction the falling output is 31 to 33% faster at every corner (355 ps at typ_27C, 433 ps at fs_125C, 233 ps at fast_m40C), and the rising output is faster too. The sizing study's switching case at sf_m40C with VDD at 0.9 V, its power-up runs and its brownout case still pass, and so does the row brownout_y on the extracted cell. dovetail_taper_hv then took the rest: its first PMOS went from 0.72 to 2.40 um and its second NMOS from 1.5 to 2.5 um (doc/taper_study.rst). With both cells extracted and the matching delay also on the converter's output, the falling-D path takes 0.321 to 0.733 of the kit's time and the rising-D path 0.444 to 0.741, worst at fs_125C and typ_m40C.
+     - dovetail_levelup was resized and redrawn. The legs grew from 4.8 to 9.6 um and the xb-side cross PMOS from 0.6 to 1.5 um, and the output PMOS went from 2.0 to 1.6 um. The cell went from 19.0 to 11.0 um wide. After extraction the falling output is 31 to 33% faster at every corner (355 ps at typ_27C, 433 ps at fs_125C, 233 ps at fast_m40C), and the rising output is faster too. The sizing study's switching case at sf_m40C with VDD at 0.9 V, its power-up runs and its brownout case still pass, and so does the row brownout_y on the extracted cell. dovetail_taper_hv then took the rest: its first PMOS went from 0.72 to 2.40 um and its second NMOS from 1.5 to 2.5 um (doc/taper_study.rst). With both cells extracted and the matching delay also on the converter's output, the falling-D path takes 0.321 to 0.733 of the kit's time and the rising-D path 0.444 to 0.741, worst at fs_125C and typ_m40C. With lane 0's routed wires added to the bench these became 0.333 to 0.761 and 0.466 to 0.788.
      - The rows pu_vs_kit_rise and pu_vs_kit_fall at every corner, pending with a 'tool:' reason while signoff cannot take the kit's cell into a bench; meanwhile ``python -m dovetail.study.pu_kit`` on the extracted cells, with the kit's figures at typ_27C held to R1's by a test. The converter study's falling-edge stage (doc/levelup_study.rst) and the taper study.
    * - R9
      - No pull-down path that starts at D holds 50 ps at every corner, because 1.2 V devices cannot follow the 3.3 V taper where VDD and VDDIO move apart. Before layout a 1.2 V chain reached 221 ps and a replica converter 112 ps.
@@ -107,7 +107,7 @@ The plan's pull-down path now branches off the converter's output. Its review wo
    * - R12
      - The latch output is the sensitive net: before layout each fF on it moved skew_rise by 2.3 ps at typ_27C and 3.9 ps at slow_125C.
      - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C.
-     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The routed lane's own wires in the skew bench (pending). In the routed block the link is a 0.5 um Metal2 jog.
+     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The skew rows on the bench with lane 0's routed wires, where the link is a 0.5 um Metal2 jog of 0.04 fF.
    * - R13
      - A grid that follows the core count breaks the rebuilt check.
      - The fit's grid (27 points) and corners are fixed counts, and only its worker count follows the cores, as in the characteriser.

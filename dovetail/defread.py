@@ -7,6 +7,7 @@ from dovetail import kit
 
 ORIENTATIONS = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
 PLACED = ("PLACED", "FIXED", "COVER")
+WIRING = ("ROUTED", "FIXED", "COVER", "NOSHIELD")
 
 
 class DefError(Exception):
@@ -63,6 +64,22 @@ class Row:
 
 
 @dataclass
+class Net:
+    name: str
+    connections: list = field(default_factory=list)     # (component, pin), ("PIN", port) for a block port
+    segments: list = field(default_factory=list)        # (layer, x1, y1, x2, y2) wire centre lines
+    vias: list = field(default_factory=list)            # (via, x, y)
+    patches: list = field(default_factory=list)         # (layer, x1, y1, x2, y2) of RECT, no length
+
+    def lengths(self, units):
+        """Wire length per layer in um, for units database units per um."""
+        totals = {}
+        for layer, x1, y1, x2, y2 in self.segments:
+            totals[layer] = totals.get(layer, 0) + abs(x2 - x1) + abs(y2 - y1)
+        return {layer: total / units for layer, total in totals.items()}
+
+
+@dataclass
 class Design:
     path: Path
     name: str = ""
@@ -71,9 +88,13 @@ class Design:
     rows: list = field(default_factory=list)
     components: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
 
     def um(self, value):
         return value / self.units
+
+    def net_lengths(self, name):
+        return self.nets[name].lengths(self.units)
 
 
 # orientations without a quarter turn, as (x, y) factors
@@ -91,6 +112,18 @@ class _Tokens(kit.Tokens):
 
     def peek(self):
         return self.words[self.position][0] if self.more() else None
+
+    def item(self, keyword):
+        """Words of one item of a section, which must reach its ';' before END keyword."""
+        words = []
+        while self.more():
+            word = self.next(keyword)
+            if word == ";":
+                return words
+            if word == "END" and self.peek() == keyword:
+                self.fail(f"{keyword} item {words[0] if words else ''} has no ';' before END {keyword}")
+            words.append(word)
+        self.fail(f"{keyword} item {words[0] if words else ''} has no ';', the file ends first")
 
     def integer(self, word, what):
         try:
@@ -120,7 +153,7 @@ def _section(tokens, keyword, read_item):
             break
         if word != "-":
             tokens.fail(f"an item of {keyword} must start with '-', found '{word}'")
-        items.append(read_item(tokens, tokens.statement(keyword)))
+        items.append(read_item(tokens, tokens.item(keyword)))
     if len(items) != count:
         tokens.fail(f"{keyword} declares {count} items and holds {len(items)}")
     return items
@@ -178,6 +211,123 @@ def _pin(tokens, words):
     return pin
 
 
+def _net(tokens, words):
+    if not words:
+        tokens.fail("a net needs a name")
+    net = Net(words[0])
+    what = f"net {net.name}"
+
+    # connections
+    index = 1
+    while index < len(words) and words[index] == "(":
+        try:
+            close = words.index(")", index)
+        except ValueError:
+            tokens.fail(f"{what} has a connection without ')'")
+        inside = words[index + 1:close]
+        if len(inside) < 2 or inside[2:] not in ([], ["+", "SYNTHESIZED"]):
+            tokens.fail(f"{what} has a connection that is not '( component pin )'")
+        net.connections.append((inside[0], inside[1]))
+        index = close + 1
+
+    # wiring and other attributes
+    while index < len(words):
+        if words[index] != "+" or index + 1 >= len(words):
+            tokens.fail(f"{what}: expected '+' and an attribute, found '{words[index]}'")
+        if words[index + 1] in WIRING:
+            index = _wiring(tokens, net, words, index + 2, what)
+            continue
+        index += 2
+        while index < len(words) and words[index] != "+":
+            index += 1
+    return net
+
+
+def _wiring(tokens, net, words, index, what):
+    """Paths from words[index] up to the next '+' or the end; returns where they stop."""
+    while True:
+        if index >= len(words) or words[index] in ("(", ")", "*", "+", "NEW", "-"):
+            found = words[index] if index < len(words) else ";"
+            tokens.fail(f"{what}: a path needs a layer, found '{found}'")
+        layer = words[index]
+        index += 1
+        while index < len(words) and words[index] in ("TAPER", "TAPERRULE", "STYLE", "MASK"):
+            index += 1 if words[index] == "TAPER" else 2
+
+        previous = None
+        via = None
+        while index < len(words) and words[index] not in ("NEW", "+"):
+            word = words[index]
+            if word == "MASK":
+                index += 2
+            elif word == "RECT":
+                if previous is None:
+                    tokens.fail(f"{what}: the path on {layer} starts with RECT, not a point")
+                index = _patch(tokens, net, layer, words, index + 1, previous, what)
+            elif word == "VIRTUAL":
+                tokens.fail(f"{what} has VIRTUAL in its route, which this reader does not place")
+            elif word == "-":
+                tokens.fail(f"{what} has no ';' before the next net")
+            elif word == "(":
+                point, index = _route_point(tokens, words, index, previous, what)
+                if via is not None:
+                    # The wire past a via runs on the via's other layer, which only the LEF knows.
+                    tokens.fail(f"{what} runs on past via {via} at {previous}, whose layers this reader does not know")
+                if previous is not None:
+                    if point[0] != previous[0] and point[1] != previous[1]:
+                        tokens.fail(f"{what} has a diagonal segment on {layer} from {previous} to {point}")
+                    net.segments.append((layer, *previous, *point))
+                previous = point
+            elif previous is None:
+                tokens.fail(f"{what}: the path on {layer} starts with '{word}', not a point")
+            else:
+                via = word
+                net.vias.append((via, *previous))
+                index += 1
+                if index < len(words) and words[index] in ORIENTATIONS:
+                    index += 1
+        if previous is None:
+            tokens.fail(f"{what}: the path on {layer} has no point")
+        if index >= len(words) or words[index] == "+":
+            return index
+        index += 1
+
+
+def _patch(tokens, net, layer, words, index, previous, what):
+    """A RECT '( dx1 dy1 dx2 dy2 )' about the previous point; returns the index past it."""
+    if index + 5 >= len(words) or words[index] != "(" or words[index + 5] != ")":
+        tokens.fail(f"{what} has a malformed RECT '{' '.join(words[index - 1:index + 6])}'")
+    x1, y1, x2, y2 = (tokens.integer(word, what) for word in words[index + 1:index + 5])
+    x, y = previous
+    net.patches.append((layer, x + min(x1, x2), y + min(y1, y2), x + max(x1, x2), y + max(y1, y2)))
+    return index + 6
+
+
+def _route_point(tokens, words, index, previous, what):
+    """(x, y) of the point '( x y [extension] )' at words[index], and the index past it."""
+    for close in (index + 3, index + 4):
+        if close < len(words) and words[close] == ")":
+            break
+    else:
+        tokens.fail(f"{what} has a malformed point '{' '.join(words[index:index + 5])}'")
+    values = words[index + 1:close]
+    if "(" in values:
+        tokens.fail(f"{what} has a malformed point '{' '.join(words[index:close + 1])}'")
+
+    # '*' repeats the previous point's coordinate
+    point = []
+    for axis, word in enumerate(values[:2]):
+        if word != "*":
+            point.append(tokens.integer(word, what))
+        elif previous is not None:
+            point.append(previous[axis])
+        else:
+            tokens.fail(f"{what} has '*' in the first point of a path")
+    if len(values) == 3:
+        tokens.integer(values[2], what)
+    return tuple(point), close + 1
+
+
 def _pass_over(tokens, keyword):
     while True:
         word = tokens.next(keyword)
@@ -192,14 +342,14 @@ def parse_def(text, path="DEF"):
     ended = False
     while tokens.more():
         word = tokens.next("design")
-        if word in ("COMPONENTS", "PINS"):
-            read = _component if word == "COMPONENTS" else _pin
+        if word in ("COMPONENTS", "PINS", "NETS"):
+            read, table = {"COMPONENTS": (_component, design.components), "PINS": (_pin, design.pins),
+                           "NETS": (_net, design.nets)}[word]
             for item in _section(tokens, word, read):
-                table = design.components if word == "COMPONENTS" else design.pins
                 if item.name in table:
                     tokens.fail(f"{word} names {item.name} twice")
                 table[item.name] = item
-        elif word in ("VIAS", "SPECIALNETS", "NETS", "NONDEFAULTRULES", "BLOCKAGES", "FILLS",
+        elif word in ("VIAS", "SPECIALNETS", "NONDEFAULTRULES", "BLOCKAGES", "FILLS",
                       "REGIONS", "GROUPS", "PROPERTYDEFINITIONS", "SCANCHAINS", "STYLES"):
             _pass_over(tokens, word)
         elif word == "END":

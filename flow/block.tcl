@@ -3,15 +3,7 @@
 
 set out build/block
 file mkdir $out
-set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-
-read_lef $tech_lef
-read_lef build/lef/dovetail_site.lef
-foreach lef [lsort [glob build/lef/dovetail_*.lef]] {
-    if {$lef ne "build/lef/dovetail_site.lef"} {
-        read_lef $lef
-    }
-}
+source flow/libraries.tcl
 read_verilog flow/dovetail_block.v
 link_design dovetail_block
 
@@ -119,6 +111,6 @@ set_routing_layers -signal Metal2-Metal4
 global_route
 detailed_route -or_seed 7 -droute_end_iter 64
 
-write_def $out/dovetail_block.def
-write_db $out/dovetail_block.odb
-write_verilog $out/dovetail_block.v
+# The router takes each lane its own way, so make block copies lane 0's wires into the
+# others (python -m dovetail.lanes step) and flow/stepped.tcl reads the result back.
+write_def $out/routed.def

@@ -43,8 +43,27 @@ def test_grid_is_fixed_and_each_inner_point_has_two_neighbours_per_parameter():
 
 def test_pair_bench_puts_the_pair_in_place_of_both_cells():
     text = delay_fit.pair_bench("dovetail_delay_pair_p00")
-    assert "Xpair y pd vdd vddio vss dovetail_delay_pair_p00" in text
+    assert "Xpair y_delay pd_out vdd vddio vss dovetail_delay_pair_p00" in text
     assert "dovetail_delay_fixed\n" not in text and "dovetail_taper_lv\n" not in text
+    assert "lane_wire_matched\n" not in text and "lane_wire_pd\n" in text
+
+
+def test_pair_bench_takes_cells_joined_directly(tmp_path, monkeypatch):
+    bench = tmp_path / "skew.sp"
+    bench.write_text("* title\nXdelay y yd vdd vddio vss dovetail_delay_fixed\n"
+                     "Xtaper_lv yd pd vdd vddio vss dovetail_taper_lv\n")
+    monkeypatch.setattr(skew_fit, "BENCH", bench)
+    assert delay_fit.pair_bench("p").splitlines() == ["* title", "Xpair y pd vdd vddio vss p"]
+
+
+def test_pair_bench_refuses_a_stage_that_the_delay_does_not_drive(tmp_path, monkeypatch):
+    bench = tmp_path / "skew.sp"
+    bench.write_text("* title\nXdelay y yd vdd vddio vss dovetail_delay_fixed\n"
+                     "Xwire yd other vss lane_wire_matched\n"
+                     "Xtaper_lv yd_in pd vdd vddio vss dovetail_taper_lv\n")
+    monkeypatch.setattr(skew_fit, "BENCH", bench)
+    with pytest.raises(ValueError, match="does not take the matching delay's output"):
+        delay_fit.pair_bench("p")
 
 
 def test_pair_bench_refuses_a_bench_without_the_matching_delay(tmp_path, monkeypatch):

@@ -57,6 +57,24 @@ def test_deck_puts_the_corner_after_the_title(tmp_path):
     assert lines[7:] == ["Va a 0 {vdd}", ".end"]
 
 
+def test_deck_takes_the_bench_includes_from_the_bench_folder(tmp_path):
+    for folder in ("wires", "benches"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "wires" / "lane.sp").write_text("* wires\n")
+    text = pu_kit.deck("* title\n.include ../wires/lane.sp\n.end\n", TYP, [], tmp_path / "benches")
+    assert f".include {(tmp_path / 'wires' / 'lane.sp').resolve()}" in text.splitlines()
+
+
+def test_deck_with_an_include_that_is_not_there_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    with pytest.raises(FileNotFoundError, match="lane.sp, which is not there"):
+        pu_kit.deck("* title\n.include ../wires/lane.sp\n.end\n", TYP, [], tmp_path / "benches")
+
+
+def test_skew_bench_includes_the_lane_wires():
+    assert "\n.include ../build/lane/lane_wires.sp\n" in pu_kit.OURS_DECK.read_text()
+
+
 def test_deck_without_a_title_fails():
     with pytest.raises(ValueError, match="title"):
         pu_kit.deck("Va a 0 1\n.end\n", TYP, [])

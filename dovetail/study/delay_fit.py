@@ -230,11 +230,17 @@ def pair_bench(pair):
     lines = skew_fit.BENCH.read_text().splitlines()
     at, delay_line = skew_fit.instance(lines, delay.NAME)
     stage_at, stage_line = skew_fit.instance(lines, taper.LV)
+    dropped = [stage_at]
+
+    # the pair carries its own link, so the lane's wire between the two cells goes
     if delay_line[2] != stage_line[1]:
-        raise ValueError("the 1.2 V stage does not take the matching delay's output")
+        links = [index for index, line in enumerate(lines)
+                 if line[:1].lower() == "x" and line.split()[1:3] == [delay_line[2], stage_line[1]]]
+        if len(links) != 1:
+            raise ValueError("the 1.2 V stage does not take the matching delay's output")
+        dropped.append(links[0])
     lines[at] = f"Xpair {delay_line[1]} {stage_line[2]} {' '.join(delay_line[3:6])} {pair}"
-    del lines[stage_at]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n"
 
 
 # the study

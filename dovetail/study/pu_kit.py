@@ -26,8 +26,9 @@ from dovetail.study.levelup import KIT_IO_NETLIST, LIMITS, load_corners
 
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "pu_kit"
-OURS_DECK = REPO / "benches" / "skew.sp"
-KIT_DECK = REPO / "benches" / "skew_kit.sp"
+BENCHES = REPO / "benches"
+OURS_DECK = BENCHES / "skew.sp"
+KIT_DECK = BENCHES / "skew_kit.sp"
 OUR_CELLS = ("dovetail_levelup", "dovetail_taper_hv", "dovetail_delay_fixed", "dovetail_taper_lv")
 ROWS = {"rise": "pu_vs_kit_rise", "fall": "pu_vs_kit_fall"}
 MEASURES = ("t_pu_rise", "t_pu_fall")
@@ -47,11 +48,22 @@ def limits(path=LIMITS):
     return found
 
 
-def deck(body, corner, includes):
-    """The bench's text with the corner's models, supplies, temperature and netlists after its title."""
+def deck(body, corner, includes, folder=BENCHES):
+    """The bench's text with the corner's models, supplies, temperature and netlists after its title.
+
+    The bench's own .include lines are taken from folder, where the bench lies, since the deck
+    runs elsewhere; a file that is not there fails the deck.
+    """
     lines = body.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise ValueError("a bench deck starts with its title line")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(folder, words[1].strip("'\""))
+            if not path.is_file():
+                raise FileNotFoundError(f"the bench includes {path}, which is not there (make wires)")
+            lines[index] = f".include {path.resolve()}"
     header = [f".lib cornerMOSlv.lib mos_{corner.process}",
               f".lib cornerMOShv.lib mos_{corner.process}",
               f".param vdd = {corner.vdd:g}",

@@ -57,19 +57,19 @@ Every cell has three supply ports, because the rails and the track run through e
 
 dovetail_taper_hv is three 3.3 V inverters (L 0.45 um) into the PU load, the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA. Its stages are n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um (one, two and eight fingers). The stages that make PU rise on a falling D, the first PMOS and the second NMOS, are wider than in the plan's pre-layout taper (0.72 and 1.5 um), because that taper put our falling-D path at 0.90 of the kit pre-driver's time at fs_125C behind the extracted converter. The sizing is in [doc/taper_study.rst](doc/taper_study.rst). dovetail_taper_lv is one 1.2 V inverter of 2.88/5.76 um (three fingers) for the PD load. The two plain inverters are the inverter PCell at its default sizes, 0.74/1.12 um (1.2 V) and 1.00/2.00 um (3.3 V).
 
-D through dovetail_levelup and dovetail_taper_hv to PU, with the pull-down path on the converter's output as in the pre-driver and every cell as signoff extracts it, against the kit's sg13g2_GateLevelUpInv on the same PU load and the same 50 ps input ramp (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/):
+D through dovetail_levelup and dovetail_taper_hv to PU, with the pull-down path on the converter's output as in the pre-driver, every cell as signoff extracts it and lane 0's routed wires between them, against the kit's sg13g2_GateLevelUpInv on the same PU load and the same 50 ps input ramp (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/):
 
 | Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall |
 |---|---|---|---|
-| typ_27C | 799/723 | 1104/1205 | 0.724/0.600 |
-| typ_m40C | 696/637 | 939/1036 | 0.741/0.615 |
-| typ_125C | 967/859 | 1393/1429 | 0.694/0.601 |
-| slow_125C | 1270/1135 | 1921/2318 | 0.661/0.490 |
-| fast_m40C | 573/502 | 789/749 | 0.726/0.670 |
-| sf_m40C | 835/626 | 1881/1954 | 0.444/0.321 |
-| fs_125C | 978/932 | 1423/1273 | 0.687/0.732 |
+| typ_27C | 850/751 | 1104/1205 | 0.769/0.623 |
+| typ_m40C | 740/662 | 939/1036 | 0.788/0.639 |
+| typ_125C | 1029/892 | 1393/1429 | 0.739/0.624 |
+| slow_125C | 1352/1176 | 1921/2318 | 0.704/0.507 |
+| fast_m40C | 607/522 | 789/749 | 0.769/0.698 |
+| sf_m40C | 876/650 | 1882/1954 | 0.466/0.333 |
+| fs_125C | 1050/968 | 1423/1273 | 0.738/0.761 |
 
-The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.741 rising (typ_m40C) and 0.732 falling (fs_125C). The matching delay's first inverter on the converter's output added 16 to 65 ps to the pull-up path. signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/), as a test holds. Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall), and every ratio is under it, the worst 0.788 rising (typ_m40C) and 0.761 falling (fs_125C). The matching delay's first inverter on the converter's output added 16 to 65 ps to the pull-up path, and the lane's wires 20 to 82 ps more (0.741 and 0.732 were the worst ratios with ideal wires). signoff cannot take the kit's I/O cells into a bench (it looks for sg13g2_GateLevelUpInv among the kit's cells and finds no schematic for it), so benches/skew.sp holds our path alone and the two rows stay pending with a 'tool:' reason. In their place `make test` runs `python -m dovetail.study.pu_kit --check`, which fails on a ratio above its row's bound. It runs benches/skew.sp and benches/skew_kit.sp with the corner's models and supplies, as signoff puts them in front of a deck. For our path it gives the same delays as signoff's own run of benches/skew.sp (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/), as a test holds. Its kit figures at typ_27C, 1104/1205 ps, are those of the first design review's R1, which a test holds to 1%. The kit's cell runs from its netlist with no wiring capacitance while ours is extracted, which favours the kit.
 
 The PU load takes 268.7 fF of gate charge per volt over the 0 to 3.3 V swing at typ_27C, and 308.0 fF small-signal with the channel on, against 354.7 fF for Cox W (L + 2 lov) from the kit's model card (`python -m dovetail.study.pu_load`, with the comparison in tests/test_pu_load.py).
 
@@ -79,19 +79,21 @@ benches/powerup.sp runs three copies of the pull-up path on supplies of their ow
 
 The pull-down path branches off the converter's output. dovetail_delay_fixed takes it through three 3.3 V inverters (L 0.45 um) that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. The latch output Y drives dovetail_taper_lv, which drives PD, the gate of a 40 um thin-oxide pull-down (10 fingers of 4 um, L 0.13 um). dovetail_taper_lv abuts the matching delay with the two pins facing, Y at the delay's right edge and A at the taper's left edge, so the sensitive net stays a short link. The sizes come from a fit on extracted netlists over the seven corners, which is described in [doc/matching_delay_study.rst](doc/matching_delay_study.rst) with its grid, its neighbours and a 1.2 V chain from D fitted the same way.
 
-The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/):
+The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it and lane 0's wires from the routed block between them (see Routed block). The routed column is signoff's own run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/). The ideal column is the same bench with the wires replaced by shorts, and both columns come from `python -m dovetail.study.lane_skew` (run build/study/lane_skew/extracted/), whose routed runs equal signoff's to the 0.01 ps printed.
 
-| Corner | skew_rise (ps) | skew_fall (ps) |
-|---|---|---|
-| typ_27C | +5.8 | -1.7 |
-| typ_m40C | -2.8 | -1.2 |
-| typ_125C | +20.7 | -0.8 |
-| slow_125C | -24.8 | -20.1 |
-| fast_m40C | +22.9 | +3.4 |
-| sf_m40C | -16.9 | -13.0 |
-| fs_125C | +22.7 | +6.3 |
+| Corner | skew_rise routed (ps) | skew_rise ideal (ps) | skew_fall routed (ps) | skew_fall ideal (ps) |
+|---|---|---|---|---|
+| typ_27C | +9.9 | +5.8 | -1.9 | -1.7 |
+| typ_m40C | +0.5 | -2.8 | -1.3 | -1.2 |
+| typ_125C | +26.2 | +20.7 | -1.0 | -0.8 |
+| slow_125C | -18.1 | -24.8 | -20.6 | -20.1 |
+| fast_m40C | +25.7 | +22.9 | +3.6 | +3.4 |
+| sf_m40C | -14.9 | -16.9 | -13.5 | -13.0 |
+| fs_125C | +29.9 | +22.7 | +6.5 | +6.3 |
 
-Every corner holds the 50 ps limit on both edges (rows skew_rise and skew_fall), and typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ). The 20 ps stretch target is missed on a rising D at four corners, and break-before-make is missed at five. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
+With the wires, skew_rise moves by +2.0 to +7.2 ps (the pull-up comes later) and skew_fall by less than 0.6 ps. Of the lane's 14.1 fF of wire, 5.8 fF is on the converter's output, whose branch to dovetail_taper_hv is the longer one (38.7 against 22.4 ohm past the fork), and 0.04 fF on the sensitive link from the matching delay to dovetail_taper_lv.
+
+Every corner holds the 50 ps limit on both edges (rows skew_rise and skew_fall), and typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ). The 20 ps stretch target is missed on a rising D at three corners and on a falling D at slow_125C, and break-before-make is missed at four corners. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
 
 Each fF on Y moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The cell's Liberty gives the same figure as the load slope of its delay tables.
 
@@ -175,9 +177,30 @@ The pins are D at 13.75 um, PD at 40.25 um and PU at 40.75 um. The lane's cells 
 
 The supply grid has four layers. VDD and VSS are on Metal1 followpins over the cells' rails, and VDDIO is on a Metal3 stripe over the cells' track. Each pad lane has 2 um Metal4 straps for VDD, VSS and VDDIO at 60 to 70 um, over fill alone, because pdngen drops its Metal1 to Metal4 via stacks on the rails without looking at the cells' own Metal2 and Metal3. Metal5 stripes for all three nets run the length of the block and are its supply pins. Signals are routed on Metal2 to Metal4 with the detailed router's seed at 7 and one thread, and two runs wrote the same DEF. KLayout streams the GDS with every cell's own layout in place of its LEF abstract (flow/stream.py).
 
-`make block lanes` gave 157 instances (124 of them fill), 498 um of signal wire (331 um on Metal2 and 167 um on Metal3) and 15 vias, with no router violation (build/block/openroad.log). In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 49.7 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches 210 devices.
+The detailed router takes each lane its own way: in one run the converter's output came out at 4.07 to 5.79 fF across the four lanes, because only lane 0's Metal3 run passed next to the VDDIO stripe. So `make block` copies lane 0's wires into the other three lanes (`python -m dovetail.lanes step`, which shifts each lane-0 net's route by the lane pitch onto the net of the same name and pins), and OpenROAD reads the result back for the database, the Verilog and the extraction (flow/stepped.tcl). The routed DEF is build/block/routed.def and the stepped one build/block/dovetail_block.def.
 
-`make lanes` runs our own check of the routed DEF (`python -m dovetail.lanes check`). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 26.0 um on the right in every lane now. The skew of a lane with these wires is still to come (plan:case:routed_lane_skew on the pending list).
+`make block lanes` gave 157 instances (124 of them fill), 516 um of signal wire (346 um on Metal2 and 170 um on Metal3) and 14 vias, with no router violation (build/block/openroad.log). In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 49.7 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes on the stepped block (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches (210 devices in netgen's report).
+
+`make lanes` runs our own check of the routed DEF (`python -m dovetail.lanes check`). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 26.0 um on the right in every lane now.
+
+### Lane wires
+
+OpenROAD extracts the block's wires with the kit's OpenRCX rules (`extract_parasitics`, in flow/stepped.tcl) into build/block/dovetail_block.spef. `python -m dovetail.lanewires spice` turns lane 0's five nets into build/lane/lane_wires.sp, one subcircuit per net whose ports are the net's pins, and benches/skew.sp includes it between the cells. A bench run without that file fails. Coupling to other nets is grounded at its full value, as a delay calculation without crosstalk takes it. The largest coupling is 1.27 fF between the PU and PD wires, which run side by side to the pad.
+
+| Net | Pins | Wire (um) | C (fF) | R (ohm) |
+|---|---|---|---|---|
+| D[0] | block pin, dovetail_levelup A | 26.5 on Metal2 | 2.27 | 11.6 |
+| lane0/shifted | dovetail_levelup Y, dovetail_delay_fixed A, dovetail_taper_hv A | 9.8 on Metal2, 39.8 on Metal3 | 5.79 | 21.5 to the fork, 22.4 and 38.7 past it |
+| lane0/matched | dovetail_delay_fixed Y, dovetail_taper_lv A | 0.5 on Metal2 | 0.04 | 0.2 |
+| PU[0] | dovetail_taper_hv Y, block pin | 19.3 on Metal2 | 2.98 | 8.5 |
+| PD[0] | dovetail_taper_lv Y, block pin | 19.3 on Metal2 | 2.98 | 8.5 |
+
+`make wires` checks the extraction two ways (`python -m dovetail.lanewires check`):
+
+- Each lane net's total capacitance must agree between the four lanes within 5% (greatest over least), so that lane 0 stands for all. After stepping, the widest spread is 0.32% on the converter's output. Without the step the same check fails at 42.2%, which the fault lanes_not_stepped plants.
+- D[0], one straight Metal2 run, is worked by hand from its length in the DEF and the kit's own figures: 18.18 aF/um2 of area and 34.80 aF/um of edge capacitance to substrate (the kit's Magic extraction rules, nominal variant) and 0.088 ohm/square at 0.20 um (the kit's layer stack). By hand it is 1.95 fF and 11.64 ohm, and OpenRCX gives 2.27 fF (+16.3%) and 11.64 ohm. The check fails past 30% on capacitance and 10% on resistance, so a factor of 2 or a unit slip cannot pass.
+
+OpenRCX works from the block's database, in which a cell is its LEF abstract (pins and obstructions) and not its drawn metal, so the coupling of a wire that crosses a cell to that cell's own shapes is at best approximated. The converter's output crosses the matching delay and both tapers on Metal3 for about 39 um. If all of that ran over the cells' Metal2, the kit's Magic rules would give it 112 aF/um in place of 65 aF/um to substrate, about 1.8 fF more. On the converter's output that moves both paths alike (8 fF there moved the skew by 2 ps or less before layout, R12 of the design review). The D wire crosses 11.5 um of the converter on Metal2 and is driven by the bench's source. The sensitive link is a 0.5 um jog at the abutment. This bound is worked by hand and was not simulated.
 
 ## Building
 
@@ -185,7 +208,8 @@ On a fresh machine:
 
     make            # every cell and view into build/
     make block      # the routed block into build/block/
-    make test       # what CI runs: pytest, the kit-ratio check, the lane check, the detector checks, then the whole sign-off
+    make wires      # lane 0's extracted wires for the skew bench, and the lanes compared
+    make test       # what CI runs: pytest, the kit-ratio check, the lane and wire checks, the detector checks, then the whole sign-off
 
 `make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
@@ -215,6 +239,7 @@ The planted faults live in `tests/faults` as patches that signoff applies to a c
 | levelup_guard_open | the VDD-missing detector's hold device opened in layout and schematic alike | spec:brownout_y |
 | delay_fixed_short | the matching delay's first 3.3 V stage dropped and the latch's other output taken, so Y = A still holds, in layout and schematic alike | spec:skew_rise_typ |
 | lane_cell_outside | the last pad lane's right tap placed at 79.0 um in flow/block.tcl, 1.0 um into the observation lane's window, with the placement still legal | make lanes |
+| lanes_not_stepped | the step that copies lane 0's wires into the other lanes returns the routed DEF unchanged | make wires |
 | vdd_missing_detector_stuck | the VDD-missing detector's output held inactive: the hold device's gate on VSS, in layout and schematic alike | spec:late_vdd_pu |
 | vddio_low_detector_stuck | the VDDIO-low detector's output held inactive: the hold device's gate on yb in place of ok, in layout and schematic alike | spec:vddio_dip_overlap |
 
@@ -239,11 +264,11 @@ The rule values the generators use are in `dovetail/pcells/rules.py`, each named
 
 | Path | Holds |
 |---|---|
-| dovetail/ | the Python package: slice, PCells, cell generators, view writers, characteriser, studies, the ngspice runner that the last two share (spice.py), and the routed block's DEF reader and lane check (defread.py, lanes.py) |
+| dovetail/ | the Python package: slice, PCells, cell generators, view writers, characteriser, studies, the ngspice runner that the last two share (spice.py), the routed block's DEF reader, lane check and lane stepping (defread.py, lanes.py), and the lane wires from the block's SPEF (lanewires.py) |
 | cells/ | schematics, one SPICE file per cell, written as source; the layout reads its device sizes from them |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
 | benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
-| flow/ | the routed block: its structural Verilog, the OpenROAD Tcl and the KLayout stream-out |
+| flow/ | the routed block: its structural Verilog, the OpenROAD Tcl (place and route, then the stepped block read back and extracted) and the KLayout stream-out |
 | doc/ | slice, converter and taper sizing studies, the matching delay study, design review |
