@@ -170,8 +170,8 @@ def _shifted(route, dx):
 def step(text, width, lanes=LANES, path="DEF"):
     """The DEF with lane 0's wires copied into every other lane, width database units apart.
 
-    Only nets whose connections all lie in lane 0 are copied, each onto the net of the same
-    name and connections in the other lane, and that net's own wires are dropped.
+    Each net named for lane 0 (lane0/... or a port bit [0]) is copied onto the net of the same
+    name and pins in the other lane, whose own wires are dropped.
     """
     design = parse_def(text, path)
     head, statements, order, tail = _statements(text, path)

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dovetail import lanewires, spice
-from dovetail.study import skew_fit
+from dovetail.study import pu_kit, skew_fit
 from dovetail.study.levelup import load_corners
 
 REPO = Path(__file__).resolve().parents[2]
@@ -20,7 +20,6 @@ BUILD = REPO / "build" / "study" / "lane_skew"
 EXTRACTED = REPO / "build" / "extracted"
 WIRES = REPO / "build" / "lane" / "lane_wires.sp"
 WIRES_LINE = ".include ../build/lane/lane_wires.sp"
-PATH_CELLS = ("dovetail_levelup", "dovetail_taper_hv", "dovetail_delay_fixed", "dovetail_taper_lv")
 FIELDS = ("corner", "edge", "routed_ps", "ideal_ps", "wires_ps")
 
 
@@ -51,7 +50,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(argv)
 
-    netlists = [EXTRACTED / f"{cell}.spice" for cell in PATH_CELLS]
+    netlists = [EXTRACTED / f"{cell}.spice" for cell in pu_kit.OUR_CELLS]
     for path in netlists + [WIRES]:
         if not path.is_file():
             print(f"lane_skew: no {path} (make extract wires)", file=sys.stderr)
