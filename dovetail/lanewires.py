@@ -20,8 +20,8 @@ HAND_RESISTANCE = 0.10
 MAGIC_RULES = "libs.tech/magic/ihp-sg13g2-extract.tech"
 LAYER_STACK = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 
-# Each lane net, its name in the block and its pins in the fragment's port order. The
-# first pin of every net but d is the driver's output.
+# Each lane net, its name in the block and its pins in the fragment's port order, the
+# driving pin first
 NETS = {
     "d": ("D[{lane}]", (("PIN", "D[{lane}]"), ("levelup", "A"))),
     "shifted": ("lane{lane}/shifted", (("levelup", "Y"), ("delay", "A"), ("taper_hv", "A"))),
@@ -31,7 +31,7 @@ NETS = {
 }
 
 UNITS = {"C_UNIT": {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "F": 1.0},
-         "R_UNIT": {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}}
+         "R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
 
 
 class WireError(Exception):

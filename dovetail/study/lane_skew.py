@@ -1,5 +1,8 @@
 """Skew of the extracted pre-driver with lane 0's routed wires and with ideal wires, at every corner.
 
+A third run adds BOUND_FF on the converter's output to the routed wires, the hand-worked bound
+of the coupling to the cells' own metal that OpenRCX does not see there.
+
     python -m dovetail.study.lane_skew [--run NAME] [--jobs N]
 
 writes build/study/lane_skew/NAME/figures.csv and prints the table.
@@ -20,28 +23,37 @@ BUILD = REPO / "build" / "study" / "lane_skew"
 EXTRACTED = REPO / "build" / "extracted"
 WIRES = REPO / "build" / "lane" / "lane_wires.sp"
 WIRES_LINE = ".include ../build/lane/lane_wires.sp"
-FIELDS = ("corner", "edge", "routed_ps", "ideal_ps", "wires_ps")
+BOUND_FF = 1.8
+BOUND_NODE = "y"
+FIELDS = ("corner", "edge", "routed_ps", "ideal_ps", "wires_ps", "bound_ps")
 
 
 def benches(text, ideal):
-    """{label: bench} with the routed wires and with the ideal ones; the bench must include
-    the routed wires exactly once."""
+    """{label: bench} with the routed wires, with the ideal ones, and with the routed wires and
+    the bound; the bench must include the routed wires exactly once and have one .tran line."""
     lines = text.splitlines()
     found = [index for index, line in enumerate(lines) if line.strip() == WIRES_LINE]
     if len(found) != 1:
         raise ValueError(f"the bench has '{WIRES_LINE}' {len(found)} times, not once")
+    analyses = [index for index, line in enumerate(lines) if line.startswith(".tran")]
+    if len(analyses) != 1:
+        raise ValueError("the bench must have one .tran line")
     swapped = list(lines)
     swapped[found[0]] = f".include {Path(ideal).resolve()}"
-    return {"routed": text, "ideal": "\n".join(swapped) + "\n"}
+    bound = lines[:analyses[0]] + [f"Cbound {BOUND_NODE} vss {BOUND_FF:g}f"] + lines[analyses[0]:]
+    return {"routed": text, "ideal": "\n".join(swapped) + "\n", "bound": "\n".join(bound) + "\n"}
 
 
 def table(runs):
-    """(corner, edge, routed, ideal, routed - ideal) per corner and edge of D."""
-    if sorted(runs["routed"]) != sorted(runs["ideal"]):
-        raise ValueError("the runs with and without wires are not at the same corners")
-    return [(corner, edge, runs["routed"][corner].skew(edge), runs["ideal"][corner].skew(edge),
-             runs["routed"][corner].skew(edge) - runs["ideal"][corner].skew(edge))
-            for corner in runs["routed"] for edge in skew_fit.EDGES]
+    """(corner, edge, routed, ideal, routed - ideal, bound - routed) per corner and edge of D."""
+    if not sorted(runs["routed"]) == sorted(runs["ideal"]) == sorted(runs["bound"]):
+        raise ValueError("the three sets of runs are not at the same corners")
+    rows = []
+    for corner in runs["routed"]:
+        for edge in skew_fit.EDGES:
+            routed, ideal, bound = (runs[label][corner].skew(edge) for label in ("routed", "ideal", "bound"))
+            rows.append((corner, edge, routed, ideal, routed - ideal, bound - routed))
+    return rows
 
 
 def main(argv=None):
@@ -77,12 +89,12 @@ def main(argv=None):
 
     rows = table(runs)
     skew_fit.write_rows(out / "figures.csv", FIELDS,
-                        [(corner, edge, f"{routed:.2f}", f"{bare:.2f}", f"{change:.2f}")
-                         for corner, edge, routed, bare, change in rows],
+                        [(corner, edge) + tuple(f"{value:.2f}" for value in values) for corner, edge, *values in rows],
                         note=f"written by python -m dovetail.study.lane_skew --run {options.run}")
-    print(f"{'corner':10} {'edge':5} {'routed (ps)':>12} {'ideal (ps)':>11} {'wires (ps)':>11}")
-    for corner, edge, routed, bare, change in rows:
-        print(f"{corner:10} {edge:5} {routed:12.2f} {bare:11.2f} {change:11.2f}")
+    print(f"{'corner':10} {'edge':5} {'routed (ps)':>12} {'ideal (ps)':>11} {'wires (ps)':>11} "
+          f"{f'+{BOUND_FF:g} fF (ps)':>12}")
+    for corner, edge, routed, bare, change, bound in rows:
+        print(f"{corner:10} {edge:5} {routed:12.2f} {bare:11.2f} {change:11.2f} {bound:12.2f}")
     print(f"wrote {out / 'figures.csv'}")
     return 0
 

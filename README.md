@@ -79,7 +79,7 @@ benches/powerup.sp runs three copies of the pull-up path on supplies of their ow
 
 The pull-down path branches off the converter's output. dovetail_delay_fixed takes it through three 3.3 V inverters (L 0.45 um) that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. The latch output Y drives dovetail_taper_lv, which drives PD, the gate of a 40 um thin-oxide pull-down (10 fingers of 4 um, L 0.13 um). dovetail_taper_lv abuts the matching delay with the two pins facing, Y at the delay's right edge and A at the taper's left edge, so the sensitive net stays a short link. The sizes come from a fit on extracted netlists over the seven corners, which is described in [doc/matching_delay_study.rst](doc/matching_delay_study.rst) with its grid, its neighbours and a 1.2 V chain from D fitted the same way.
 
-The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it and lane 0's wires from the routed block between them (see Routed block). The routed column is signoff's own run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/). The ideal column is the same bench with the wires replaced by shorts, and both columns come from `python -m dovetail.study.lane_skew` (run build/study/lane_skew/extracted/), whose routed runs equal signoff's to the 0.01 ps printed.
+The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it and lane 0's wires from the routed block between them (see Routed block). The routed column is signoff's own run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/). The ideal column is the same bench with the wires replaced by shorts, and both columns come from `python -m dovetail.study.lane_skew` (run build/study/lane_skew/extracted/), whose routed runs equal signoff's to the 0.01 ps printed. The ideal column equals signoff's run before the lane wires entered the bench.
 
 | Corner | skew_rise routed (ps) | skew_rise ideal (ps) | skew_fall routed (ps) | skew_fall ideal (ps) |
 |---|---|---|---|---|
@@ -200,7 +200,7 @@ OpenROAD extracts the block's wires with the kit's OpenRCX rules (`extract_paras
 - Each lane net's total capacitance must agree between the four lanes within 5% (greatest over least), so that lane 0 stands for all. After stepping, the widest spread is 0.32% on the converter's output. Without the step the same check fails at 42.2%, which the fault lanes_not_stepped plants.
 - D[0], one straight Metal2 run, is worked by hand from its length in the DEF and the kit's own figures: 18.18 aF/um2 of area and 34.80 aF/um of edge capacitance to substrate (the kit's Magic extraction rules, nominal variant) and 0.088 ohm/square at 0.20 um (the kit's layer stack). By hand it is 1.95 fF and 11.64 ohm, and OpenRCX gives 2.27 fF (+16.3%) and 11.64 ohm. The check fails past 30% on capacitance and 10% on resistance, so a factor of 2 or a unit slip cannot pass.
 
-OpenRCX works from the block's database, in which a cell is its LEF abstract (pins and obstructions) and not its drawn metal, so the coupling of a wire that crosses a cell to that cell's own shapes is at best approximated. The converter's output crosses the matching delay and both tapers on Metal3 for about 39 um. If all of that ran over the cells' Metal2, the kit's Magic rules would give it 112 aF/um in place of 65 aF/um to substrate, about 1.8 fF more. On the converter's output that moves both paths alike (8 fF there moved the skew by 2 ps or less before layout, R12 of the design review). The D wire crosses 11.5 um of the converter on Metal2 and is driven by the bench's source. The sensitive link is a 0.5 um jog at the abutment. This bound is worked by hand and was not simulated.
+OpenRCX works from the block's database, in which a cell is its LEF abstract (pins and obstructions) and not its drawn metal, so the coupling of a wire that crosses a cell to that cell's own shapes is at best approximated. The converter's output crosses the matching delay and both tapers on Metal3 for about 39 um. If all of that ran over the cells' Metal2, the kit's Magic rules would give it 112 aF/um in place of 65 aF/um to substrate, about 1.8 fF more. The D wire crosses 11.5 um of the converter on Metal2 and is driven by the bench's source, and the sensitive link is a 0.5 um jog at the abutment. The lane-skew study runs the bench a third time with 1.8 fF more on the converter's output. That moves skew_rise by +1.0 to +2.7 ps (slow_125C) and skew_fall by less than 0.3 ps, so the worst corner would read +32.4 ps (fs_125C) and typ_27C +11.6 ps. The converter's output is thus not as neutral as the design review's pre-layout runs found (8 fF moved the skew by 2 ps or less, R12): on the extracted cells each fF there moves skew_rise by 0.6 to 1.5 ps. At that slope its 5.8 fF of wire would give 3.4 to 8.7 ps, a little more than the 2.0 to 7.2 ps that the whole of the lane's wiring adds.
 
 ## Building
 
