@@ -107,7 +107,7 @@ The plan's pull-down path now branches off the converter's output. Its review wo
    * - R12
      - The latch output is the sensitive net: before layout each fF on it moved skew_rise by 2.3 ps at typ_27C and 3.9 ps at slow_125C.
      - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C.
-     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The skew rows on the bench with lane 0's routed wires, where the link is a 0.5 um Metal2 jog of 0.04 fF.
+     - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The skew rows on the bench with lane 0's routed wires, where the link is a 0.5 um Metal2 jog of 0.04 fF. On the extracted cells the converter's output is less neutral than before layout: each fF there moves skew_rise by 0.6 to 1.5 ps (``python -m dovetail.study.lane_skew``, its run with 1.8 fF added), so the 5.8 fF of its routed wire counts, and the lanes are stepped from lane 0 to keep it equal in every lane.
    * - R13
      - A grid that follows the core count breaks the rebuilt check.
      - The fit's grid (27 points) and corners are fixed counts, and only its worker count follows the cores, as in the characteriser.
