@@ -76,7 +76,7 @@ $(BLOCK) &: flow/dovetail_block.v flow/block.tcl flow/libraries.tcl flow/stepped
 lanes: $(BLOCK) | venv
 	$(PY) -m dovetail.lanes check --def build/block/dovetail_block.def --lef $(BUILT_LEF)
 
-# lane 0's wires for the skew bench; every lane must carry the same, and one net is worked by hand
+# lane 0's wires for the skew bench; every lane must carry the same, and D[0] must meet a formula
 $(WIRES): build/block/dovetail_block.spef dovetail/lanewires.py | venv
 	$(PY) -m dovetail.lanewires spice --spef $< --lane 0 --out $@
 wires: $(WIRES) | venv

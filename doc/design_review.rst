@@ -77,7 +77,7 @@ A second reading of the plan and the specification found three more cases. Each 
    * - 3
      - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
      - The lane's cells sit at fixed sites in flow/block.tcl. The router takes each lane its own way (4.07 to 5.79 fF on the converter's output across the four lanes), so make block copies lane 0's wires into the other lanes. OpenROAD extracts them with the kit's OpenRCX rules, and benches/skew.sp runs the cells with lane 0's wires between them. The wires move skew_rise by +2.0 to +7.2 ps and skew_fall by less than 0.6 ps, to +9.9 and -1.9 ps at typ_27C (``python -m dovetail.study.lane_skew``).
-     - The skew rows at every corner on the bench with lane 0's wires. ``make wires`` holds each lane net's wire capacitance equal across the lanes within 5% and works D[0] out by hand. The fault lanes_not_stepped leaves the router's own wires in every lane and must fail ``make wires``.
+     - The skew rows at every corner on the bench with lane 0's wires. ``make wires`` holds each lane net's wire capacitance equal across the lanes within 5% and holds D[0] to a formula in its length and the kit's layer figures. The fault lanes_not_stepped leaves the router's own wires in every lane and must fail ``make wires``.
 
 Review of the changed pull-down path
 ------------------------------------

@@ -14,9 +14,9 @@ GENERATOR = "python -m dovetail.lanewires spice"
 IDEAL_GENERATOR = "python -m dovetail.lanewires ideal"
 LANES = (0, 1, 2, 3)
 AGREEMENT = 0.05            # greatest over least total capacitance of a lane net, less one
-HAND_NET = "d"
-HAND_CAPACITANCE = 0.30     # extracted against hand-worked, relative to the hand figure
-HAND_RESISTANCE = 0.10
+FORMULA_NET = "d"
+FORMULA_CAPACITANCE = 0.30     # extracted against the formula, relative to the formula's figure
+FORMULA_RESISTANCE = 0.10
 MAGIC_RULES = "libs.tech/magic/ihp-sg13g2-extract.tech"
 LAYER_STACK = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 
@@ -300,7 +300,7 @@ def spreads(spef, lanes=LANES):
     return found
 
 
-# hand calculation on one net
+# one net against a formula
 
 @dataclass(frozen=True)
 class Layer:
@@ -346,7 +346,7 @@ def kit_layer(name, magic_rules, layer_stack):
 
 
 @dataclass
-class Hand:
+class Formula:
     net: str
     layer: str
     length: float           # um
@@ -358,38 +358,38 @@ class Hand:
 
     def passed(self):
         capacitance, resistance = self.shares()
-        return abs(capacitance) <= HAND_CAPACITANCE and abs(resistance) <= HAND_RESISTANCE
+        return abs(capacitance) <= FORMULA_CAPACITANCE and abs(resistance) <= FORMULA_RESISTANCE
 
 
-def hand_check(spef, design, lane, root):
+def formula_check(spef, design, lane, root):
     """The extracted capacitance and resistance of one lane's D net against its length in the DEF."""
-    net = lane_net(spef, HAND_NET, lane)
+    net = lane_net(spef, FORMULA_NET, lane)
     routed = design.nets.get(net.name)
     if routed is None:
         raise WireError(f"{design.path}: no routed net {net.name}")
     lengths = {layer: length for layer, length in routed.lengths(design.units).items() if length > 0}
     if len(lengths) != 1 or routed.vias:
         raise WireError(f"{net.name} runs on {', '.join(sorted(lengths)) or 'no layer'} with "
-                        f"{len(routed.vias)} vias; the hand calculation takes one layer and no via")
+                        f"{len(routed.vias)} vias; the formula takes one layer and no via")
     (name, length), = lengths.items()
     layer = kit_layer(name, root / MAGIC_RULES, root / LAYER_STACK)
     extracted = (net.capacitance(), sum(ohm for _, _, ohm in net.resistors))
-    return Hand(net.name, name, length, extracted, (layer.capacitance(length), layer.resistance(length)))
+    return Formula(net.name, name, length, extracted, (layer.capacitance(length), layer.resistance(length)))
 
 
 # command line
 
-def report(found, hand):
+def report(found, formula):
     lines = ["net       least (lane, fF)   greatest (lane, fF)   spread   verdict"]
     for spread in found:
         lines.append(f"{spread.role:<9} {spread.least[0]}  {spread.least[1] * 1e15:8.4f}      "
                      f"{spread.greatest[0]}  {spread.greatest[1] * 1e15:8.4f}       "
                      f"{spread.share * 100:6.2f}%  {'pass' if spread.passed() else 'FAIL'}")
-    capacitance, resistance = hand.shares()
-    lines.append(f"{hand.net} on {hand.layer}, {hand.length:.2f} um: extracted {hand.extracted[0] * 1e15:.3f} fF "
-                 f"and {hand.extracted[1]:.2f} ohm, by hand {hand.worked[0] * 1e15:.3f} fF and "
-                 f"{hand.worked[1]:.2f} ohm ({capacitance * 100:+.1f}% and {resistance * 100:+.1f}%): "
-                 f"{'pass' if hand.passed() else 'FAIL'}")
+    capacitance, resistance = formula.shares()
+    lines.append(f"{formula.net} on {formula.layer}, {formula.length:.2f} um: extracted {formula.extracted[0] * 1e15:.3f} fF "
+                 f"and {formula.extracted[1]:.2f} ohm, by formula {formula.worked[0] * 1e15:.3f} fF and "
+                 f"{formula.worked[1]:.2f} ohm ({capacitance * 100:+.1f}% and {resistance * 100:+.1f}%): "
+                 f"{'pass' if formula.passed() else 'FAIL'}")
     return "\n".join(lines)
 
 
@@ -402,10 +402,10 @@ def main(argv=None):
     spice.add_argument("--out", required=True)
     ideal = commands.add_parser("ideal", help="write ideal wires of the same subcircuits")
     ideal.add_argument("--out", required=True)
-    check = commands.add_parser("check", help="compare the lanes, and one net with a hand calculation")
+    check = commands.add_parser("check", help="compare the lanes, and one net with a formula from its length")
     check.add_argument("--spef", required=True)
     check.add_argument("--def", dest="def_path", required=True)
-    check.add_argument("--lane", type=int, default=0, help="the lane whose D net is worked by hand")
+    check.add_argument("--lane", type=int, default=0, help="the lane whose D net is held to the formula")
     check.add_argument("--lanes", nargs="+", type=int, default=list(LANES))
     options = parser.parse_args(argv)
 
@@ -419,12 +419,12 @@ def main(argv=None):
             return 0
         spef = read_spef(options.spef)
         found = spreads(spef, options.lanes)
-        hand = hand_check(spef, read_def(options.def_path), options.lane, kit.pdk_root() / kit.KIT)
+        formula = formula_check(spef, read_def(options.def_path), options.lane, kit.pdk_root() / kit.KIT)
     except (WireError, DefError, kit.KitError) as error:
         print(f"lanewires: {error}", file=sys.stderr)
         return 1
-    print(report(found, hand))
-    return 0 if all(spread.passed() for spread in found) and hand.passed() else 1
+    print(report(found, formula))
+    return 0 if all(spread.passed() for spread in found) and formula.passed() else 1
 
 
 if __name__ == "__main__":

@@ -166,7 +166,7 @@ def test_net_with_other_pins_fails():
                                 .replace("3 *8:8 *13:A 38.7", "3 *8:8 *17:A 38.7")), 0, "case.spef")
 
 
-# one net by hand
+# one net against a formula
 
 def metal2():
     return lanewires.kit_layer("Metal2", KIT_ROOT / lanewires.MAGIC_RULES, KIT_ROOT / lanewires.LAYER_STACK)
@@ -177,7 +177,7 @@ def test_kit_metal2():
     assert (layer.width, layer.area, layer.perimeter, layer.sheet) == (0.2, 18.18, 34.798, 0.088)
 
 
-def test_hand_figures_of_one_wire():
+def test_formula_figures_of_one_wire():
     # 26.46 um at 0.2 um: 18.18 aF/um2 on 5.292 um2 and 34.798 aF/um on 53.32 um of edge
     layer = metal2()
     assert layer.capacitance(26.46) == pytest.approx((18.18 * 5.292 + 34.798 * 53.32) * 1e-18)
@@ -185,16 +185,16 @@ def test_hand_figures_of_one_wire():
     assert layer.resistance(26.46) == pytest.approx(0.088 * 132.3)
 
 
-def hand(capacitance, resistance):
+def by_formula(capacitance, resistance):
     design = parse_def(DEF_CASE.read_text(), "case.def")
     text = TEXT.replace("1 D[0] 0.0011\n2 *12:A 0.0011", f"1 D[0] {capacitance / 2e-12:.9g}\n2 *12:A {capacitance / 2e-12:.9g}")
     text = text.replace("*D_NET *1 0.0022", f"*D_NET *1 {capacitance / 1e-12:.9g}")
     text = text.replace("1 D[0] *12:A 11.64", f"1 D[0] *12:A {resistance:.9g}")
-    return lanewires.hand_check(spef(text), design, 0, KIT_ROOT)
+    return lanewires.formula_check(spef(text), design, 0, KIT_ROOT)
 
 
-def test_the_case_passes_by_hand():
-    found = hand(2.2e-15, 11.64)
+def test_the_case_meets_the_formula():
+    found = by_formula(2.2e-15, 11.64)
     assert found.length == pytest.approx(26.46) and found.layer == "Metal2"
     assert found.passed()
 
@@ -203,27 +203,27 @@ def test_the_case_passes_by_hand():
                                            (1.0, False), (-0.5, False)])
 def test_capacitance_just_past_the_bound_fails(share, passed):
     worked = metal2().capacitance(26.46)
-    assert hand(worked * (1 + share), 11.64).passed() is passed
+    assert by_formula(worked * (1 + share), 11.64).passed() is passed
 
 
 @pytest.mark.parametrize("share, passed", [(0.0999, True), (0.1001, False), (-0.1001, False), (1.0, False)])
 def test_resistance_just_past_the_bound_fails(share, passed):
     worked = metal2().resistance(26.46)
-    assert hand(2.2e-15, worked * (1 + share)).passed() is passed
+    assert by_formula(2.2e-15, worked * (1 + share)).passed() is passed
 
 
-def test_hand_check_needs_one_layer_without_vias():
+def test_formula_needs_one_layer_without_vias():
     design = parse_def(DEF_CASE.read_text().replace("( * 45150 0 ) ;", "( * 45150 0 ) Via2_YX ;"), "case.def")
     with pytest.raises(WireError, match="one layer and no via"):
-        lanewires.hand_check(spef(), design, 0, KIT_ROOT)
+        lanewires.formula_check(spef(), design, 0, KIT_ROOT)
 
 
-def test_hand_check_needs_the_routed_net():
+def test_formula_needs_the_routed_net():
     text = DEF_CASE.read_text()
     start, end = text.index("    - D[0] ( PIN"), text.index("    - lane0/matched")
     design = parse_def(text[:start].replace("\nNETS 2 ;", "\nNETS 1 ;") + text[end:], "case.def")
     with pytest.raises(WireError, match="no routed net D\\[0\\]"):
-        lanewires.hand_check(spef(), design, 0, KIT_ROOT)
+        lanewires.formula_check(spef(), design, 0, KIT_ROOT)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -1,7 +1,7 @@
 """Skew of the extracted pre-driver with lane 0's routed wires and with ideal wires, at every corner.
 
-A third run adds BOUND_FF on the converter's output to the routed wires, the hand-worked bound
-of the coupling to the cells' own metal that OpenRCX does not see there.
+A third run adds BOUND_FF on the converter's output to the routed wires, a bound worked out from
+the kit's overlap capacitance for the coupling to the cells' own metal that OpenRCX does not see there.
 
     python -m dovetail.study.lane_skew [--run NAME] [--jobs N]
 

@@ -198,7 +198,7 @@ OpenROAD extracts the block's wires with the kit's OpenRCX rules (`extract_paras
 `make wires` checks the extraction two ways (`python -m dovetail.lanewires check`):
 
 - Each lane net's total capacitance must agree between the four lanes within 5% (greatest over least), so that lane 0 stands for all. After stepping, the widest spread is 0.32% on the converter's output. Without the step the same check fails at 42.2%, which the fault lanes_not_stepped plants.
-- D[0], one straight Metal2 run, is worked by hand from its length in the DEF and the kit's own figures: 18.18 aF/um2 of area and 34.80 aF/um of edge capacitance to substrate (the kit's Magic extraction rules, nominal variant) and 0.088 ohm/square at 0.20 um (the kit's layer stack). By hand it is 1.95 fF and 11.64 ohm, and OpenRCX gives 2.27 fF (+16.3%) and 11.64 ohm. The check fails past 30% on capacitance and 10% on resistance, so a factor of 2 or a unit slip cannot pass.
+- D[0], one straight Metal2 run, is held to a formula in its length from the DEF and the kit's own figures: 18.18 aF/um2 of area and 34.80 aF/um of edge capacitance to substrate (the kit's Magic extraction rules, nominal variant) and 0.088 ohm/square at 0.20 um (the kit's layer stack). The formula gives 1.95 fF and 11.64 ohm, and OpenRCX gives 2.27 fF (+16.3%) and 11.64 ohm. The check fails past 30% on capacitance and 10% on resistance, so a factor of 2 or a unit slip cannot pass.
 
 OpenRCX works from the block's database, in which a cell is its LEF abstract (pins and obstructions) and not its drawn metal, so the coupling of a wire that crosses a cell to that cell's own shapes is at best approximated. The converter's output crosses the matching delay and both tapers on Metal3 for about 39 um. If all of that ran over the cells' Metal2, the kit's Magic rules would give it 112 aF/um in place of 65 aF/um to substrate, about 1.8 fF more. The D wire crosses 11.5 um of the converter on Metal2 and is driven by the bench's source, and the sensitive link is a 0.5 um jog at the abutment. The lane-skew study runs the bench a third time with 1.8 fF more on the converter's output. That moves skew_rise by +1.0 to +2.7 ps (slow_125C) and skew_fall by less than 0.3 ps, so the worst corner would read +32.4 ps (fs_125C) and typ_27C +11.6 ps. The converter's output is thus not as neutral as the design review's pre-layout runs found (8 fF moved the skew by 2 ps or less, R12): on the extracted cells each fF there moves skew_rise by 0.6 to 1.5 ps. At that slope its 5.8 fF of wire would give 3.4 to 8.7 ps, a little more than the 2.0 to 7.2 ps that the whole of the lane's wiring adds.
 
