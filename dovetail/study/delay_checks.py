@@ -166,11 +166,7 @@ def agree(first, second, bound=DELAY_AGREEMENT):
 
 
 def _skew_bench(extra=()):
-    lines = skew_fit.BENCH.read_text().splitlines()
-    at = [index for index, line in enumerate(lines) if line.startswith(".tran")]
-    if len(at) != 1:
-        raise ValueError("benches/skew.sp must have one .tran line")
-    return "\n".join(lines[:at[0]] + list(extra) + lines[at[0]:]) + "\n"
+    return skew_fit.before_analysis(skew_fit.BENCH.read_text(), extra)
 
 
 def _a_to_y(corner, folder, netlists):

@@ -35,13 +35,10 @@ def benches(text, ideal):
     found = [index for index, line in enumerate(lines) if line.strip() == WIRES_LINE]
     if len(found) != 1:
         raise ValueError(f"the bench has '{WIRES_LINE}' {len(found)} times, not once")
-    analyses = [index for index, line in enumerate(lines) if line.startswith(".tran")]
-    if len(analyses) != 1:
-        raise ValueError("the bench must have one .tran line")
     swapped = list(lines)
     swapped[found[0]] = f".include {Path(ideal).resolve()}"
-    bound = lines[:analyses[0]] + [f"Cbound {BOUND_NODE} vss {BOUND_FF:g}f"] + lines[analyses[0]:]
-    return {"routed": text, "ideal": "\n".join(swapped) + "\n", "bound": "\n".join(bound) + "\n"}
+    bound = skew_fit.before_analysis(text, [f"Cbound {BOUND_NODE} vss {BOUND_FF:g}f"])
+    return {"routed": text, "ideal": "\n".join(swapped) + "\n", "bound": bound}
 
 
 def table(runs):

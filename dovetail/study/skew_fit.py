@@ -70,6 +70,15 @@ def instance(lines, cell):
     return found[0], words
 
 
+def before_analysis(text, extra):
+    """The bench with extra lines just above its one .tran line."""
+    lines = text.splitlines()
+    at = [index for index, line in enumerate(lines) if line.startswith(".tran")]
+    if len(at) != 1:
+        raise ValueError("the bench must have one .tran line")
+    return "\n".join(lines[:at[0]] + list(extra) + lines[at[0]:]) + "\n"
+
+
 def simulate(corner, folder, netlists, bench=None):
     """benches/skew.sp (or another deck of the same measures) on the given netlists at one corner."""
     text = (bench or BENCH.read_text())
