@@ -22,7 +22,7 @@ BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/blo
 	build/block/dovetail_block.gds
 WIRES := build/lane/lane_wires.sp
 
-.PHONY: all venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit detectors signoff clean
+.PHONY: all venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit detectors fallbacks signoff clean
 
 all: views
 
@@ -102,6 +102,10 @@ pu-kit: $(EXTRACTED) $(WIRES) | venv
 detectors: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.detectors --check --jobs $(JOBS)
 	$(PY) -m dovetail.study.detector_skew --check --jobs $(JOBS)
+
+# what PDKMaster draws in place of each klayout.db fallback, and the rule that the kit's DRC finds
+fallbacks: | venv
+	$(PY) -m dovetail.pcells.fallbacks --out build/fallbacks
 
 test: pytest pu-kit lanes wires detectors signoff
 

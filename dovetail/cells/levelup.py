@@ -2,6 +2,7 @@
 
 from dovetail import slice as sl
 from dovetail.cells import schematic
+from dovetail.pcells import devices as pdk
 from dovetail.pcells import rules as r
 from dovetail.pcells.canvas import Canvas, LayoutError, Mos, Terminal, gap_to_gate, snap
 
@@ -140,17 +141,22 @@ def feed(canvas, devices, start, gate_x):
     if not gate_left + inset <= gate_x <= gate_right - inset:
         raise LayoutError(f"the feed's gate contact at x = {gate_x} leaves its gate")
 
-    # strips, turning back at alternate ends
+    # strips through PDKMaster, turning back at alternate ends
+    drawing = pdk.Drawing(canvas.cell.name)
+    gate_x0 = snap((gate_left + gate_right) / 2)
     contacts = {}
     for index, (first, last) in enumerate(ends):
         low = snap(bottom + index * pitch)
         middle = snap(low + w / 2)
-        canvas.box("activ", left - edge, low, right + edge, low + w)
         nets = (first, last) if index % 2 == 0 else (last, first)
+        drawing.transistor("hvp", pdk.Gate(gate_net, gate_x0, low, w, l), nets[0], nets[1], "VDDIO")
         for x, net in zip((left, right), nets):
             if index > 0 or x != left:
-                canvas.contact(x, middle)
+                drawing.diffusion_contact("hvp", pdk.Column(net, x, low, w, snap(w - 2 * r.ACTIV_CONT_ENCLOSURE)),
+                                          "VDDIO")
             contacts.setdefault((x, net), []).append(middle)
+    drawing.gate_contact(gate_net, gate_x, snap(bottom - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2))
+    drawing.finish(canvas.layout, canvas.cell, clip=(0, canvas.width))
 
     # links between strips
     half = r.CONT / 2 + r.M1_ENDCAP
@@ -165,7 +171,6 @@ def feed(canvas, devices, start, gate_x):
     # one gate over every strip, contacted below the bottom one like a gate bar
     poly_low = bottom - r.POLY_CONT_ACTIV_SPACE - r.CONT - r.POLY_CONT_ENCLOSURE
     canvas.box("gatpoly", gate_left, poly_low, gate_right, bottom + (len(ends) - 1) * pitch + w + r.POLY_ENDCAP)
-    canvas.contact(gate_x, snap(bottom - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2))
     metal_low, metal_high = bottom - r.POLY_CONT_ACTIV_SPACE - 0.34, bottom - r.POLY_CONT_ACTIV_SPACE
     canvas.box("metal1", gate_x - 0.15, metal_low, gate_x + 0.15, metal_high, gate_net)
     return Terminal(gate_net, gate_x, snap((metal_low + metal_high) / 2), "gate"), end

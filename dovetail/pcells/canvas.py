@@ -1,4 +1,4 @@
-"""Drawing on the slice with klayout.db: devices, supplies and net routing."""
+"""Drawing on the slice: devices through PDKMaster, supplies and net routing with klayout.db."""
 
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from dovetail import slice as sl
+from dovetail.pcells import devices as pdk
 from dovetail.pcells import rules as r
 
 SUPPLY_NETS = ("VDD", "VDDIO", "VSS")
@@ -79,6 +80,14 @@ class Mos:
         """Whether the diffusion at index lies between two gates of different widths."""
         return 0 < index < len(self.gates) and snap(self.widths[index - 1]) != snap(self.widths[index])
 
+    def step_clearance(self, index):
+        """Room between the narrower gate and the step of the Activ beside it: Gat.d from the
+        narrower gate's poly, and from its bar where an NMOS bar overhangs a short gate."""
+        clear = r.POLY_ACTIV_SPACE
+        if not self.pmos:
+            clear += max(self.l / 2, 0.15) - self.l / 2
+        return clear
+
     def column_width(self, index):
         """Height of a diffusion column: the narrower of its gates."""
         neighbours = self.widths[max(0, index - 1):index + 1]
@@ -102,7 +111,7 @@ class Mos:
                     xs.append(None)
                     width = series_space(self.l)
                     if self.stepped(index):
-                        width = max(width, r.ACTIV_STEP_SPACE + r.POLY_ACTIV_SPACE)
+                        width = max(width, r.ACTIV_STEP_SPACE + self.step_clearance(index))
                 if index == len(self.diffusions) - 1:
                     width = gap_to_gate(self.l) + r.CONT + r.ACTIV_CONT_ENCLOSURE
                 x += width
@@ -166,6 +175,12 @@ class Canvas:
             self.routes[layer][net].append(shape)
         return shape
 
+    def claim(self, layer, x1, y1, x2, y2, net):
+        """Books a shape that PDKMaster drew onto its net for the spacing check."""
+        dbu = self.layout.dbu
+        self.routes[layer][net].append(db.Box(round(min(x1, x2) / dbu), round(min(y1, y2) / dbu),
+                                              round(max(x1, x2) / dbu), round(max(y1, y2) / dbu)))
+
     def label(self, metal, net, x1, y1, x2, y2):
         pin, text = r.PIN_LAYERS[metal]
         self.box(pin, x1, y1, x2, y2)
@@ -226,54 +241,32 @@ class Canvas:
         if x0 < sl.EDGE_MARGIN - 1e-9 or x0 + activ_width > self.width - sl.EDGE_MARGIN + 1e-9:
             raise LayoutError(f"device at x = {x0} runs past the cell edge margin")
         bar_above = band in NMOS_BANDS
+        bulk = "VSS" if bar_above else ("VDD" if band == "lvp" else "VDDIO")
 
-        # Activ, stepped beside the narrower gate where two gates differ in width
-        dbu = self.layout.dbu
-        activ = db.Region()
-
-        def add(x1, x2, height):
-            activ.insert(db.DBox(x0 + x1, low, x0 + x2, low + height).to_itype(dbu))
-
-        for index in range(len(diffusions)):
-            left = 0.0 if index == 0 else gate_xs[index - 1] + l / 2
-            right = activ_width if index == len(gates) else gate_xs[index] - l / 2
-            add(left, right, device.column_width(index))
-            if device.stepped(index):
-                before, after = widths[index - 1], widths[index]
-                # keep the step off the narrower gate's poly and bar
-                clear = r.POLY_ACTIV_SPACE + (max(l / 2, 0.15) - l / 2 if bar_above else 0)
-                if before < after:
-                    add(left + clear, right, after)
-                else:
-                    add(left, right - clear, before)
-        for x, width in zip(gate_xs, widths):
-            add(x - l / 2, x + l / 2, width)
-        self.cell.shapes(self.layers["activ"]).insert(activ.merged())
-
-        # diffusion columns
-        pitch = r.CONT + r.CONT_SPACE
+        # transistors and diffusion contacts through PDKMaster; the layouter's least sd width
+        # reaches across every uncontacted gap and steps the Activ Act.c from a wider gate
+        drawing = pdk.Drawing(self.cell.name)
+        for index, (net, x, width) in enumerate(zip(gates, gate_xs, widths)):
+            drawing.transistor(band, pdk.Gate(net, x0 + x, low, width, l),
+                               diffusions[index] or f"$middle{index}", diffusions[index + 1] or f"$middle{index + 1}",
+                               bulk)
+        strips = []
         for index, (net, column) in enumerate(zip(diffusions, columns)):
             if net is None:
                 continue
             height = device.column_width(index)
             y1, y2 = low, snap(low + height)
-            count = max(1, int((height - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) // pitch + 1e-9))
-            first = (y1 + y2) / 2 - (count - 1) * pitch / 2
-            x = x0 + column
-            for k in range(count):
-                self.contact(x, snap(first + k * pitch))
-            half = r.CONT / 2 + r.M1_ENDCAP
             strip_low, strip_high = y1 + r.ACTIV_CONT_ENCLOSURE, y2 - r.ACTIV_CONT_ENCLOSURE
-            if strip_high - strip_low < r.M1_VIA_STRIP and net not in SUPPLY_NETS:
+            x = x0 + column
+            drawing.diffusion_contact(band, pdk.Column(net, x, low, height, snap(strip_high - strip_low)), bulk)
+            grown = strip_high - strip_low < r.M1_VIA_STRIP and net not in SUPPLY_NETS
+            if grown:
                 # a narrow device's strip grows away from its gate bar to hold the Via1
-                strip = r.M1_VIA_STRIP
                 if band in PMOS_BANDS:
-                    strip_high = strip_low + strip
+                    strip_high = strip_low + r.M1_VIA_STRIP
                 else:
-                    strip_low = strip_high - strip
-            self.box("metal1", x - half, strip_low, x + half, strip_high, net)
-            device.terminals.append(Terminal(net, snap(x), snap((strip_low + strip_high) / 2), "sd",
-                                             snap(strip_low), snap(strip_high)))
+                    strip_low = strip_high - r.M1_VIA_STRIP
+            strips.append((net, x, strip_low, strip_high, grown))
 
         # gates, grouped by net into bars on the side away from the rail
         groups = []
@@ -282,21 +275,39 @@ class Canvas:
                 groups[-1][1].append(x0 + x)
             else:
                 groups.append((net, [x0 + x], width))
+        bars = []
         for net, xs, width in groups:
             y1, y2 = low, snap(low + width)
             if bar_above:
                 poly = (y2 + r.POLY_ACTIV_SPACE, y2 + r.POLY_ACTIV_SPACE + 0.30)
                 cont_y = y2 + r.POLY_CONT_ACTIV_SPACE + r.CONT / 2
                 metal = (y2 + r.POLY_CONT_ACTIV_SPACE, y2 + r.POLY_CONT_ACTIV_SPACE + 0.34)
-                finger = (y1 - r.POLY_ENDCAP, poly[1])
             else:
                 poly = (y1 - r.POLY_ACTIV_SPACE - 0.30, y1 - r.POLY_ACTIV_SPACE)
                 cont_y = y1 - r.POLY_CONT_ACTIV_SPACE - r.CONT / 2
                 metal = (y1 - r.POLY_CONT_ACTIV_SPACE - 0.34, y1 - r.POLY_CONT_ACTIV_SPACE)
-                finger = (poly[0], y2 + r.POLY_ENDCAP)
             for x in xs:
-                self.box("gatpoly", x - l / 2, finger[0], x + l / 2, finger[1])
-                self.contact(x, snap(cont_y))
+                drawing.gate_contact(net, x, snap(cont_y))
+            bars.append((net, xs, width, poly, metal))
+        drawing.finish(self.layout, self.cell, clip=(0, self.width))
+
+        # Metal1 strips: the layouter's own on the contacts, grown where a Via1 needs room
+        half = r.CONT / 2 + r.M1_ENDCAP
+        for net, x, strip_low, strip_high, grown in strips:
+            if grown:
+                self.box("metal1", x - half, strip_low, x + half, strip_high, net)
+            else:
+                self.claim("metal1", x - half, strip_low, x + half, strip_high, net)
+            device.terminals.append(Terminal(net, snap(x), snap((strip_low + strip_high) / 2), "sd",
+                                             snap(strip_low), snap(strip_high)))
+
+        # each finger's poly carried on to its bar, the bar, and the bar's Metal1
+        for net, xs, width, poly, metal in bars:
+            for x in xs:
+                if bar_above:
+                    self.box("gatpoly", x - l / 2, low + width, x + l / 2, poly[1])
+                else:
+                    self.box("gatpoly", x - l / 2, poly[0], x + l / 2, low)
             left, right = xs[0] - 0.15, xs[-1] + 0.15
             self.box("gatpoly", min(left, xs[0] - l / 2), poly[0], max(right, xs[-1] + l / 2), poly[1])
             self.box("metal1", left, metal[0], right, metal[1], net)
@@ -424,18 +435,12 @@ class Canvas:
 
 
 def tie(canvas, band, x1, x2, net):
-    """A well or substrate tie filling one band between x1 and x2."""
+    """A well or substrate tie filling one band between x1 and x2, drawn by PDKMaster."""
     low, high = sl.BANDS[band]
-    ptype = band in NMOS_BANDS
-    canvas.box("activ", x1, low, x2, high)
-    if ptype:
-        canvas.box("psd", x1 - 0.20, low - 0.20, x2 + 0.20, high + 0.20)
+    drawing = pdk.Drawing(canvas.cell.name)
+    drawing.tie(band, net, x1, x2, low, high)
+    drawing.finish(canvas.layout, canvas.cell, clip=(0, canvas.width))
     x = snap((x1 + x2) / 2)
-    count = int((high - low - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) // (r.CONT + r.CONT_SPACE))
-    pitch = r.CONT + r.CONT_SPACE
-    first = (low + high) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        canvas.contact(x, snap(first + k * pitch))
     half = r.CONT / 2 + r.M1_ENDCAP
-    canvas.box("metal1", x - half, low + r.ACTIV_CONT_ENCLOSURE, x + half, high - r.ACTIV_CONT_ENCLOSURE, net)
+    canvas.claim("metal1", x - half, low + r.ACTIV_CONT_ENCLOSURE, x + half, high - r.ACTIV_CONT_ENCLOSURE, net)
     return x

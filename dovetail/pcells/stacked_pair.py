@@ -5,6 +5,7 @@ import math
 import klayout.db as db
 
 from dovetail import slice as sl
+from dovetail.pcells import devices as pdk
 from dovetail.pcells import rules as r
 from dovetail.pcells.canvas import Canvas, LayoutError, snap
 from dovetail.pcells.inverter import check_fingers, check_flavour, check_length, check_width
@@ -24,7 +25,10 @@ Y0 = 2.20
 GATE_SPACE = 0.25           # Gat.b1, uncontacted middle node
 STEP_SPACE = r.POLY_ACTIV_SPACE     # Activ step from the narrower gate (Gat.d)
 STEPPED_SPACE = 0.30        # the step is Act.c (0.23) from the wider gate
-MIXED_MIDDLE = 0.68         # TGO.c + TGO.d
+# The layouter's thick device carries ThickGateOx 0.27 um (TGO.a) around its least sd width of
+# 0.23 um, and that oxide must stay TGO.d from the thin gate.
+MIXED_MIDDLE = 0.84
+TGO_SPACE = 0.34            # TGO.d, from the thin gate
 TGO_MARGIN = 0.45           # TGO.a, TGO.c, and room for pSD inside it
 PSD_MARGIN = 0.40           # pSD.i1
 NWELL_MARGIN = {"lv": 0.31, "hv": 0.62}    # NW.c, NW.c1
@@ -99,6 +103,7 @@ def pair_plan(flavour1, flavour2, w1, w2, l1, l2, fingers, middle_contact):
     for index, diffusion in enumerate(diffusions):
         neighbours = gates[max(0, index - 1):index + 1]
         diffusion["w"] = min(gate["w"] for gate in neighbours)
+        diffusion["flavour"] = neighbours[0]["flavour"]
     return gates, diffusions
 
 
@@ -120,20 +125,17 @@ def draw_stacked_pair(layout, name, flavour1="hv", flavour2="hv", type="pmos", w
     def region(x1, y1, x2, y2):
         return db.Region(db.DBox(x1, y1, x2, y2).to_itype(dbu))
 
-    # Activ, stepped beside the narrower gate where the widths differ
-    activ = db.Region()
-    for gate in gates:
-        activ += region(gate["left"], Y0, gate["right"], Y0 + gate["w"])
-    for index, diffusion in enumerate(diffusions):
-        activ += region(diffusion["left"], Y0, diffusion["right"], Y0 + diffusion["w"])
-        neighbours = gates[max(0, index - 1):index + 1]
-        if len(neighbours) == 2 and snap(neighbours[0]["w"]) != snap(neighbours[1]["w"]):
-            if neighbours[0]["w"] < neighbours[1]["w"]:
-                x1, x2 = neighbours[0]["right"] + STEP_SPACE, neighbours[1]["left"]
-            else:
-                x1, x2 = neighbours[0]["right"], neighbours[1]["left"] - STEP_SPACE
-            activ += region(x1, Y0, x2, Y0 + max(w1, w2))
-    canvas.cell.shapes(canvas.layers["activ"]).insert(activ.merged())
+    mixed = len(flavours) > 1
+    band = {1: flavour1 + type[0], 2: flavour2 + type[0]}
+    bulk = "B"
+    drawing = pdk.Drawing(name)
+    for index, gate in enumerate(gates):
+        nets = [diffusions[k]["net"] or f"$middle{k}" for k in (index, index + 1)]
+        drawing.transistor(band[gate["device"]], pdk.Gate(f"G{gate['device']}", snap((gate["left"] + gate["right"]) / 2),
+                                                          Y0, gate["w"], gate["right"] - gate["left"]),
+                           *nets, bulk)
+    if mixed:
+        _bridges(canvas, gates, diffusions)
 
     # gates with their bars, G1 above and G2 below
     pad_x = snap(left - 0.18 - M1_PAD[0] / 2)
@@ -150,7 +152,7 @@ def draw_stacked_pair(layout, name, flavour1="hv", flavour2="hv", type="pmos", w
         end = max(gate["right"] for gate in gates if gate["device"] == device)
         canvas.box("gatpoly", pad_x - 0.15, low, end, high)
         y = snap((low + high) / 2)
-        canvas.contact(pad_x, y)
+        drawing.gate_contact(net, pad_x, y)
         canvas.box("metal1", pad_x - M1_PAD[0] / 2, y - M1_PAD[1] / 2,
                    pad_x + M1_PAD[0] / 2, y + M1_PAD[1] / 2, net)
         canvas.label("metal1", net, pad_x - M1_PAD[0] / 2, y - M1_PAD[1] / 2,
@@ -166,10 +168,10 @@ def draw_stacked_pair(layout, name, flavour1="hv", flavour2="hv", type="pmos", w
         net, x, w = diffusion["net"], diffusion["x"], diffusion["w"]
         if net is None:
             continue
-        count = max(1, int((w - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) / pitch + 1e-6))
-        first = Y0 + w / 2 - (count - 1) * pitch / 2
-        for k in range(count):
-            canvas.contact(x, snap(first + k * pitch))
+        # a contact between a thin and a thick gate takes no oxide of its own
+        flavour = "lv" if diffusion["kind"] == "middle" and mixed else diffusion["flavour"]
+        drawing.diffusion_contact(flavour + type[0], pdk.Column(net, x, Y0, w, snap(w - 2 * r.ACTIV_CONT_ENCLOSURE)),
+                                  bulk)
         low, high = Y0 + r.ACTIV_CONT_ENCLOSURE, Y0 + w - r.ACTIV_CONT_ENCLOSURE
         if net == "D":
             high = straps["D"][0]
@@ -197,15 +199,14 @@ def draw_stacked_pair(layout, name, flavour1="hv", flavour2="hv", type="pmos", w
             canvas.via("via1", x, y)
         canvas.box("metal2", middles[0][0] - 0.15, y - 0.12, middles[-1][0] + 0.15, y + 0.12, "M")
 
-    # body tie along the bottom
+    # body tie along the bottom, thin oxide whatever the devices' flavour
     tie_high = Y0 - TIE_TOP
     tie_low = tie_high - TIE_HEIGHT
-    canvas.box("activ", left, tie_low, right, tie_high)
+    drawing.tie("lv" + ("p" if pmos else "n"), "B", left, right, tie_low, tie_high)
+    drawing.finish(layout, canvas.cell)
     count = int((right - left - 2 * r.ACTIV_CONT_ENCLOSURE + r.CONT_SPACE) / pitch + 1e-6)
     first = (left + right) / 2 - (count - 1) * pitch / 2
     y = snap((tie_low + tie_high) / 2)
-    for k in range(count):
-        canvas.contact(snap(first + k * pitch), y)
     metal = (snap(first - half), y - half, snap(first + (count - 1) * pitch + half), y + half)
     canvas.box("metal1", *metal, "B")
     canvas.label("metal1", "B", *metal)
@@ -226,10 +227,23 @@ def draw_stacked_pair(layout, name, flavour1="hv", flavour2="hv", type="pmos", w
             if gate["flavour"] != "hv":
                 continue
             before, after = gate["before"], gate["after"]
-            x1 = before["left"] - TGO_MARGIN if before["kind"] == "outer" else before["x"]
-            x2 = after["right"] + TGO_MARGIN if after["kind"] == "outer" else after["x"]
+            # across the middle node, up to TGO.d from the thin gate, flush with the layouter's oxide
+            edges = {"outer": (before["left"] - TGO_MARGIN, after["right"] + TGO_MARGIN),
+                     "middle": (before["left"] + TGO_SPACE, after["right"] - TGO_SPACE)}
+            x1 = edges[before["kind"]][0] if before["kind"] in edges else before["x"]
+            x2 = edges[after["kind"]][1] if after["kind"] in edges else after["x"]
             oxide += region(x1, Y0 - TGO_MARGIN, x2, top + TGO_MARGIN)
         canvas.cell.shapes(canvas.layers["thickgateox"]).insert(oxide.merged())
 
     canvas.check()
     return canvas.cell
+
+
+def _bridges(canvas, gates, diffusions):
+    """Plain Activ across the middle node of a mixed pair, which is wider than the two devices'
+    least sd widths reach; PDKMaster's transistors_layout cannot join them (TGO.c, Gat.a3)."""
+    for index, diffusion in enumerate(diffusions):
+        if diffusion["kind"] != "middle":
+            continue
+        before, after = gates[index - 1], gates[index]
+        canvas.box("activ", before["right"], Y0, after["left"], Y0 + diffusion["w"])

@@ -1,0 +1,100 @@
+Routed block
+============
+
+flow/ places and routes dovetail_block, four pad lanes and an observation lane in one row of dovetail_site, 360 by 45.36 um with a routing margin of one row height above and below the row. Each pad lane is one 80 um slice over its pad. The pad's width and the span of its c2p pin (38.145 to 41.855 um) are read from the kit's I/O LEF. D enters on the top edge, and PU and PD leave on the bottom edge, which faces the pads, right above c2p. The observation lane, 40 um wide, takes OBSERVE_IN through dovetail_inv_lv and a converter into dovetail_inv_hv and out at OBSERVE_OUT, so both plain inverters have a real place. Every row cell has at least one instance.
+
+The cells of a pad lane sit at fixed sites, the same in every lane (x in um from the lane's left edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - x
+     - Orientation
+   * - tap_left
+     - dovetail_tap
+     - 0.0
+     - N
+   * - levelup
+     - dovetail_levelup
+     - 2.0
+     - mirrored, so Y faces the matching delay
+   * - tap_middle
+     - dovetail_tap
+     - 14.0
+     - N
+   * - delay
+     - dovetail_delay_fixed
+     - 16.0
+     - N
+   * - taper_lv
+     - dovetail_taper_lv
+     - 36.5
+     - N, abutting the delay with Y and A facing
+   * - taper_hv
+     - dovetail_taper_hv
+     - 40.5
+     - mirrored, so Y sits next to the 1.2 V taper's Y
+   * - tap_right
+     - dovetail_tap
+     - 52.0
+     - N
+
+The pins are D at 13.75 um, PD at 40.25 um and PU at 40.75 um. The lane's cells abut from 0 to 54 um, and dovetail_fill covers 54 to 80 um, so the wells and rails run unbroken along the row. dovetail_taper_hv and dovetail_delay_fixed have an odd number of sites, so a lane's cells take an even number and every gap is a whole number of two-site fill cells. The widened converter and matching delay pushed the lane's left part against the window's edge, because the two tapers stay over c2p.
+
+The supply grid has four layers. VDD and VSS are on Metal1 followpins over the cells' rails, and VDDIO is on a Metal3 stripe over the cells' track. Each pad lane has 2 um Metal4 straps for VDD, VSS and VDDIO at 60 to 70 um, over fill alone, because pdngen drops its Metal1 to Metal4 via stacks on the rails without looking at the cells' own Metal2 and Metal3. Metal5 stripes for all three nets run the length of the block and are its supply pins. Signals are routed on Metal2 to Metal4 with the detailed router's seed at 7 and one thread, and two runs wrote the same DEF. KLayout streams the GDS with every cell's own layout in place of its LEF abstract (flow/stream.py).
+
+The detailed router takes each lane its own way: in one run the converter's output came out at 4.07 to 5.79 fF across the four lanes, because only lane 0's Metal3 run passed next to the VDDIO stripe. So ``make block`` copies lane 0's wires into the other three lanes (``python -m dovetail.lanes step``, which shifts each lane-0 net's route by the lane pitch onto the net of the same name and pins), and OpenROAD reads the result back for the database, the Verilog and the extraction (flow/stepped.tcl). The routed DEF is build/block/routed.def and the stepped one build/block/dovetail_block.def.
+
+``make block lanes`` gave 157 instances (124 of them fill), 516 um of signal wire (346 um on Metal2 and 170 um on Metal3) and 14 vias, with no router violation (build/block/openroad.log). In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 49.7 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes on the stepped block (``signoff run signoff/dovetail.toml``, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches (210 devices in netgen's report).
+
+``make lanes`` runs our own check of the routed DEF (``python -m dovetail.lanes check``). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 26.0 um on the right in every lane now.
+
+Lane wires
+----------
+
+OpenROAD extracts the block's wires with the kit's OpenRCX rules (``extract_parasitics``, in flow/stepped.tcl) into build/block/dovetail_block.spef. ``python -m dovetail.lanewires spice`` turns lane 0's five nets into build/lane/lane_wires.sp, one subcircuit per net whose ports are the net's pins, and benches/skew.sp includes it between the cells. A bench run without that file fails. Coupling to other nets is grounded at its full value, as a delay calculation without crosstalk takes it. The largest coupling is 1.27 fF between the PU and PD wires, which run side by side to the pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Pins
+     - Wire (um)
+     - C (fF)
+     - R (ohm)
+   * - D[0]
+     - block pin, dovetail_levelup A
+     - 26.5 on Metal2
+     - 2.27
+     - 11.6
+   * - lane0/shifted
+     - dovetail_levelup Y, dovetail_delay_fixed A, dovetail_taper_hv A
+     - 9.8 on Metal2, 39.8 on Metal3
+     - 5.79
+     - 21.5 to the fork, 22.4 and 38.7 past it
+   * - lane0/matched
+     - dovetail_delay_fixed Y, dovetail_taper_lv A
+     - 0.5 on Metal2
+     - 0.04
+     - 0.2
+   * - PU[0]
+     - dovetail_taper_hv Y, block pin
+     - 19.3 on Metal2
+     - 2.98
+     - 8.5
+   * - PD[0]
+     - dovetail_taper_lv Y, block pin
+     - 19.3 on Metal2
+     - 2.98
+     - 8.5
+
+With the wires in benches/skew.sp, skew_rise moves by +2.0 to +7.2 ps (the pull-up comes later) and skew_fall by less than 0.6 ps, against the same bench with the wires shorted (``python -m dovetail.study.lane_skew``, run build/study/lane_skew/extracted/). Of the lane's 14.1 fF of wire, 5.8 fF is on the converter's output, whose branch to dovetail_taper_hv is the longer one (38.7 against 22.4 ohm past the fork), and 0.04 fF on the sensitive link from the matching delay to dovetail_taper_lv.
+
+``make wires`` checks the extraction two ways (``python -m dovetail.lanewires check``):
+
+* Each lane net's total capacitance must agree between the four lanes within 5% (greatest over least), so that lane 0 stands for all. After stepping, the widest spread is 0.32% on the converter's output. Without the step the same check fails at 42.2%, which the fault lanes_not_stepped plants.
+* D[0], one straight Metal2 run, is held to a formula in its length from the DEF and the kit's own figures: 18.18 aF/um2 of area and 34.80 aF/um of edge capacitance to substrate (the kit's Magic extraction rules, nominal variant) and 0.088 ohm/square at 0.20 um (the kit's layer stack). The formula gives 1.95 fF and 11.64 ohm, and OpenRCX gives 2.27 fF (+16.3%) and 11.64 ohm. The check fails past 30% on capacitance and 10% on resistance, so a factor of 2 or a unit slip cannot pass.
+
+OpenRCX works from the block's database, in which a cell is its LEF abstract (pins and obstructions) and not its drawn metal, so the coupling of a wire that crosses a cell to that cell's own shapes is at best approximated. The converter's output crosses the matching delay and both tapers on Metal3 for about 39 um. If all of that ran over the cells' Metal2, the kit's Magic rules would give it 112 aF/um in place of 65 aF/um to substrate, about 1.8 fF more. The D wire crosses 11.5 um of the converter on Metal2 and is driven by the bench's source, and the sensitive link is a 0.5 um jog at the abutment. The lane-skew study runs the bench a third time with 1.8 fF more on the converter's output. That moves skew_rise by +1.0 to +2.7 ps (slow_125C) and skew_fall by less than 0.3 ps, so the worst corner would read +32.4 ps (fs_125C) and typ_27C +11.6 ps. The converter's output is thus not as neutral as the design review's pre-layout runs found (8 fF moved the skew by 2 ps or less, R12): on the extracted cells each fF there moves skew_rise by 0.6 to 1.5 ps. At that slope its 5.8 fF of wire would give 3.4 to 8.7 ps, a little more than the 2.0 to 7.2 ps that the whole of the lane's wiring adds.
