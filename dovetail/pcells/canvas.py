@@ -188,10 +188,6 @@ class Canvas:
         trans = db.Trans(round((x1 + x2) / 2 / dbu), round((y1 + y2) / 2 / dbu))
         self.cell.shapes(self.layers[text]).insert(db.Text(net, trans))
 
-    def contact(self, x, y):
-        half = r.CONT / 2
-        self.box("cont", x - half, y - half, x + half, y + half)
-
     def via(self, layer, x, y):
         half = r.VIA / 2
         self.box(layer, x - half, y - half, x + half, y + half)

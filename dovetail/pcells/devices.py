@@ -123,13 +123,11 @@ class Drawing:
         """A substrate or well tie filling x1 to x2 and low to high, with contacts along its
         longer side under a Metal1 strip."""
         prims = _primitives()
-        params = {}
+        params = _diffusion_params(band, self.net(net))
         if band.endswith("n"):
             params["bottom_implant"] = (prims["pSD"],)      # p+ in the substrate
         else:
-            params.update(bottom_well=prims["NWell"], well_net=self.net(net))
-        if band.startswith("hv"):
-            params["bottom_oxide"] = prims["ThickGateOx"]
+            del params["bottom_implant"]                    # n+ in the well
         width, activ, end = _contact_sizes()
         strip = width + 2 * end
         if high - low >= x2 - x1:
@@ -142,9 +140,9 @@ class Drawing:
 
     def finish(self, layout, cell, clip=None):
         """Copies the drawing into cell; pSD, NWell and ThickGateOx are cut to clip (x1, x2) if given."""
+        from pdkmaster.io.klayout import export2db
         pdk = kit()
         scratch = layout.create_cell(f"{cell.name}$pdkmaster")
-        from pdkmaster.io.klayout import export2db
         export2db(self.layouter.layout, pya_layout=layout, pya_cell=scratch, gds_layers=pdk.gds_layers)
         dbu = layout.dbu
         bbox = scratch.bbox()

@@ -23,10 +23,9 @@ X0 = 0.70
 Y0 = 2.20
 
 GATE_SPACE = 0.25           # Gat.b1, uncontacted middle node
-STEP_SPACE = r.POLY_ACTIV_SPACE     # Activ step from the narrower gate (Gat.d)
 STEPPED_SPACE = 0.30        # the step is Act.c (0.23) from the wider gate
-# The layouter's thick device carries ThickGateOx 0.27 um (TGO.a) around its least sd width of
-# 0.23 um, and that oxide must stay TGO.d from the thin gate.
+# The layouter's thick device carries ThickGateOx 0.27 um around its least sd width of 0.23 um,
+# and that oxide must stay TGO.d from the thin gate.
 MIXED_MIDDLE = 0.84
 TGO_SPACE = 0.34            # TGO.d, from the thin gate
 TGO_MARGIN = 0.45           # TGO.a, TGO.c, and room for pSD inside it
