@@ -20,7 +20,7 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | 30.2 um2 |
 | dovetail_fill | carries rails, track and bands | both | 1.0 um | 15.1 um2 |
 
-Every cell has layout, schematic, LEF, Liberty at the seven corners and a Verilog model. The logic cells have one input A and one output Y, both on Metal2, and every cell has the three supply ports, because the rails and the track run through every cell:
+The areas are signoff's figures (`signoff run signoff/dovetail.toml`). Every cell has layout, schematic, LEF, Liberty at the seven corners and a Verilog model. The logic cells have one input A and one output Y, both on Metal2, and every cell has the three supply ports, because the rails and the track run through every cell:
 
 | Supply | Typical | Carried on |
 |---|---|---|
@@ -68,7 +68,7 @@ With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.81% of V
 
 dovetail_delay_fixed takes the converter's output through three 3.3 V inverters that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. Its output drives dovetail_taper_lv (n/p 2.88/5.76 um), which drives PD, the gate of a 40 um thin-oxide pull-down. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
 
-The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it. The routed column has lane 0's wires from the routed block between the cells and is signoff's own run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/). The ideal column shorts those wires. Both come from `python -m dovetail.study.lane_skew` (run build/study/lane_skew/extracted/), whose routed runs equal signoff's to the 0.01 ps printed. The last column is the routed skew's move since the cells were drawn through PDKMaster, against the same runs on main 43a2677 (`python -m dovetail.study.detector_skew`, whose "with" runs equal signoff's).
+The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it. The routed column has lane 0's wires from the routed block between the cells and is signoff's own run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/). The ideal column shorts those wires. Both come from `python -m dovetail.study.lane_skew` (run build/study/lane_skew/extracted/), whose routed runs equal signoff's to the 0.01 ps printed. The last column is how far the routed skew moved when the devices went onto PDKMaster, against main 43a2677, both read from the "with" runs of `python -m dovetail.study.detector_skew` (build/study/detector_skew/), which equal signoff's. It moved by 0.05 ps at most, because PDKMaster's strings sit where our own drawing put them and only the Activ beside a step in width and the pSD around a substrate tie got smaller.
 
 | Corner | skew_rise routed (ps) | skew_rise ideal (ps) | skew_fall routed (ps) | skew_fall ideal (ps) | Move since 43a2677, rise/fall (ps) |
 |---|---|---|---|---|---|
