@@ -49,37 +49,34 @@ class ReportError(RuntimeError):
 def draw_mixed_pair(layout, name):
     """The probe's mixed pair: transistors_layout with a contact on each outer side only."""
     from pdkmaster.design.layout import MOSFETInstSpec
-    kit = pdk.kit()
-    prims = kit.tech.primitives
-    circuit = kit.cktfab.new_circuit(name=name)
+    prims = pdk.kit().tech.primitives
+    drawing = pdk.Drawing(name)
     # wide enough for two contacts, so that each outer Metal1 pad meets M1.d
-    thin = circuit.instantiate(prims["sg13g2_lv_nmos"], name="thin", w=1.00, l=0.13)
-    thick = circuit.instantiate(prims["sg13g2_hv_nmos"], name="thick", w=1.00, l=0.45)
-    for net, ports in (("d", [thin.ports["sourcedrain1"]]), ("m", [thin.ports["sourcedrain2"], thick.ports["sourcedrain1"]]),
+    thin = drawing.circuit.instantiate(prims["sg13g2_lv_nmos"], name="thin", w=1.00, l=0.13)
+    thick = drawing.circuit.instantiate(prims["sg13g2_hv_nmos"], name="thick", w=1.00, l=0.45)
+    for net, ports in (("d", [thin.ports["sourcedrain1"]]),
+                       ("m", [thin.ports["sourcedrain2"], thick.ports["sourcedrain1"]]),
                        ("s", [thick.ports["sourcedrain2"]]), ("g1", [thin.ports["gate"]]),
                        ("g2", [thick.ports["gate"]]), ("b", [thin.ports["bulk"], thick.ports["bulk"]])):
-        circuit.new_net(name=net, external=True, childports=ports)
-    layouter = kit.layoutfab.new_circuitlayouter(circuit=circuit, boundary=None)
-    string = layouter.transistors_layout(trans_specs=(
+        for port in ports:
+            drawing.net(net).childports += port
+    string = drawing.layouter.transistors_layout(trans_specs=(
         MOSFETInstSpec(inst=thin, contact_left=prims["Cont"], contact_right=None),
         MOSFETInstSpec(inst=thick, contact_left=None, contact_right=prims["Cont"]),
     ))
-    layouter.place(string, x=0.0, y=0.0)
-    return _export(layout, name, layouter.layout)
+    drawing.layouter.place(string, x=0.0, y=0.0)
+    return _finished(layout, name, drawing)
 
 
 def draw_tie(layout, name, width, height):
     drawing = pdk.Drawing(name)
     drawing.tie("hvp", "VDDIO", 0.0, width, 0.0, height)
+    return _finished(layout, name, drawing)
+
+
+def _finished(layout, name, drawing):
     cell = layout.create_cell(name)
     drawing.finish(layout, cell)
-    return cell
-
-
-def _export(layout, name, pdk_layout):
-    from pdkmaster.io.klayout import export2db
-    cell = layout.create_cell(name)
-    export2db(pdk_layout, pya_layout=layout, pya_cell=cell, gds_layers=pdk.kit().gds_layers)
     return cell
 
 
