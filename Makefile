@@ -22,7 +22,7 @@ BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/blo
 	build/block/dovetail_block.gds
 WIRES := build/lane/lane_wires.sp
 
-.PHONY: all venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit detectors fallbacks signoff clean
+.PHONY: all venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage detectors fallbacks signoff clean
 
 all: views
 
@@ -98,6 +98,11 @@ signoff: views block $(WIRES)
 pu-kit: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.pu_kit --check --jobs $(JOBS)
 
+# the stand-in output stage: the cascode's width, the pad's edges at every corner, the crowbar's
+# displacement share (doc/output_stage.rst)
+stage: $(EXTRACTED) $(WIRES) | venv
+	$(PY) -m dovetail.study.stage --check --jobs $(JOBS)
+
 # the detectors' trip levels by transient and by DC sweep, and the skew they cost
 detectors: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.detectors --check --jobs $(JOBS)
@@ -107,7 +112,7 @@ detectors: $(EXTRACTED) $(WIRES) | venv
 fallbacks: | venv
 	$(PY) -m dovetail.pcells.fallbacks --out build/fallbacks
 
-test: pytest pu-kit lanes wires detectors signoff
+test: pytest pu-kit stage lanes wires detectors signoff
 
 clean:
 	rm -rf build

@@ -77,7 +77,7 @@ A second reading of the plan and the specification found three more cases. Each 
    * - 3
      - benches/skew.sp joins separately extracted cells with ideal wires, so the routed wires between cells, which differ between PU and PD and between lanes, never enter the skew rows. About 8 fF behind a 4 kohm driver moves PU by about 22 ps.
      - The lane's cells sit at fixed sites in flow/block.tcl. The router takes each lane its own way (4.07 to 5.79 fF on the converter's output across the four lanes), so make block copies lane 0's wires into the other lanes. OpenROAD extracts them with the kit's OpenRCX rules, and benches/skew.sp runs the cells with lane 0's wires between them. The wires move skew_rise by +2.0 to +7.2 ps and skew_fall by less than 0.6 ps, to +9.9 and -1.9 ps at typ_27C (``python -m dovetail.study.lane_skew``).
-     - The skew rows at every corner on the bench with lane 0's wires. ``make wires`` holds each lane net's wire capacitance equal across the lanes within 5% and holds D[0] to a formula in its length and the kit's layer figures. The fault lanes_not_stepped leaves the router's own wires in every lane and must fail ``make wires``.
+     - The skew rows at every corner on the bench with lane 0's wires. ``make wires`` holds each lane net's wire capacitance equal across the lanes within 1% and holds D[0] to a formula in its length and the kit's layer figures. The fault lanes_not_stepped leaves the router's own wires in every lane and must fail ``make wires``.
 
 Review of the changed pull-down path
 ------------------------------------
@@ -136,8 +136,8 @@ The built matching delay was then read by a reviewer who had no part in it, work
      - The review's sweep (build/study/review/skewgrid/); the pending row review:skew_outside_corners.
    * - M3
      - With the kit's mismatch models, skew_rise at typ_27C has a 5.6 ps sigma about its 7.9 ps mean, and 2 of 25 seeds pass the 15 ps design point. No sample passes 50 ps at typ_27C, slow_125C or fs_125C.
-     - Listed on the pending list with the review's figures.
-     - The review's runs (build/study/review/mc/); the pending row review:skew_mismatch.
+     - Rows over 30 mismatch samples in signoff, and the fit reports the mismatch of its point and its neighbours.
+     - Rows skew_rise_mc and skew_fall_mc, 30 samples at typ_27C each within 50 ps, with stretch rows on 3 sigma within 25 ps; the mismatch of the fit's point and its neighbours in doc/matching_delay_study.rst.
    * - M4
      - The study page called the Liberty load slope the skew per fF, which it is not. Nothing held the committed schematic to the fit's choice. The fit and the cross-checks judged a run by its exit code and measures only. A layout error behind the preset's placement search was hidden.
      - The page now works the skew per fF out from the Liberty tables of both cells, as a timing tool would, and sets it beside the simulated figure. A test holds the schematic to the fit's choice. Every run's log is checked for ngspice's error lines. The placement search reports every distinct reason.
@@ -145,10 +145,10 @@ The built matching delay was then read by a reviewer who had no part in it, work
 
 Checked and found sound by the same review: the skew at the seven corners (within 0.5 ps of the fit), the vddio_return case and the older power-up rows, VDDIO lost and back with D held at 0 or 1, VDD lost and back with VDDIO up, 100 us VDDIO ramps with D rising at VDDIO = 0.8 V, the static current at 125 C over five processes and both supply extremes (at most 51 nA from VDD and 1.3 nA from VDDIO), the planted fault delay_fixed_short (skew_rise +238 ps at typ_27C against +3.7 ps for the clean schematic), and narrow D pulses of 150 to 700 ps.
 
-Review of the supply sequences
-------------------------------
+Review of the output stage, supply detection and the supply box
+---------------------------------------------------------------
 
-A third reading of the plan, with the stand-in output stage in its benches, found that the overlap rows could not tell a stale latch from an ordinary edge.
+Three runs outside the project on the extracted cells came first: the pre-driver into a stand-in output stage beside the kit's, a mismatch draw with seeds the project never used, and an OpenROAD probe of the committed LEFs. The plan then gained the stand-in stage in the skew bench, the supply detectors and rows over the supply box and mismatch, and a third reading of it found six cases, R14 to R19. R16 was taken first, with the detectors.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,27 @@ A third reading of the plan, with the stand-in output stage in its benches, foun
      - What fails
      - What we did
      - Covered by
+   * - R14
+     - The matching delay was fitted to loads that no pad has. With the pull-up's drain on a 10 pF pad and the pull-down under a cascode gated on VDD, the same extracted cells went from +6.2 to -11.8 ps of skew_rise at typ_27C and from -24.0 to -48.1 ps at slow_125C, negative at five corners, so the pull-up turned on before the pull-down was off.
+     - benches/skew.sp drives the stand-in stage: the kit's 16 mA pull-up onto a 10 pF pad, a 40 um thin-oxide pull-down under a 960 um cascode on VDD, the width at which the pad falls within 10% of its rise at typ_27C (doc/output_stage.rst). The matching delay was refitted on this bench with the detectors and lane 0's wires in place, over the seven corners and the supply box together, and gained XUP_Y, a 3.3 V NMOS from VDD onto the latch node. The kept point has 0.5/-8.6 ps at typ_27C and a worst of 32.7 ps at the seven corners (slow_125C, falling D).
+     - The locked skew rows on the new bench at every corner; ``make stage``, which fails if the bench's cascode is not the least that matches the pad's edges or the pad misses half of VDDIO at any corner; doc/matching_delay_study.rst (``python -m dovetail.study.delay_fit``).
+   * - R15
+     - Crowbar read at the pad grows with the cascode and not with the overlap: 0.32 to 3.31 pC at typ_27C for 80 to 960 um of cascode, while 0.05 pC passed the thin-oxide device.
+     - The bench reads the current at the sources of the two driven devices and integrates the smaller of the two, zero where either is negative, from each edge of D to the next. Rows crowbar_rise and crowbar_fall hold it to 0.10 pC at every corner, with stretch rows at 0.02 pC. The same integral over the model's channel currents is set beside it at every corner, because the displacement current of the device that turns off runs against its channel current (at typ_27C 0.0010 pC at the sources against 0.0099 pC in the channels on a rising D).
+     - Rows crowbar_rise and crowbar_fall; tests/test_stage.py, which runs the bench's own crowbar lines on made-up currents against the charges those currents give (1 mA for 1 ns is 1 pC), in either order of the two currents and with one negative; doc/output_stage.rst (``python -m dovetail.study.stage``).
    * - R16
      - The overlap rows took the highest PD while PU was below 90% of VDDIO. PU passes 90% some 0.3 to 0.7 ns before PD falls below 10% of VDD on any rising D, so a dip to 1.6 V that the latch rides through read 100% at every corner with a 0.1 ns step, and the verdict hung on the step.
      - The rows now take how long the pull-up is on while the pull-down still is, with the whole pre-driver into the stand-in stage. On the cells before the detectors a stale latch at a 0.8 V dip reads 2808 ns at typ_27C and an ordinary edge at a 1.6 V dip reads 0 ns, and the stale figure moves by 3% when the step limit is halved. An ordinary edge at a 1.6 V dip reads 0 to 1.14 ns on the cells as now drawn depending on the step, far from the 10 ns limit either way. It stands on the pending list.
      - Rows vddio_dip_overlap and vddio_return_overlap (benches/vddio_dip.sp); tests/test_overlap_row.py, which holds the row to both cases on the earlier cells; the faults vdd_missing_detector_stuck and vddio_low_detector_stuck.
+   * - R17
+     - The supply box leaves almost no room: on the stand-in stage skew_rise ran from -65.6 ps (slow_125C, 1.08/3.6 V) to +31.8 ps (sf_m40C, 1.32/3.0 V) over the 28 box points, because VDD moves only the 1.2 V part of the pull-down path (50 to 64 ps of skew_rise from 1.08 to 1.32 V).
+     - The fit runs every point at 31 supply points (the seven corners and each corner's box). XUP_Y pulls Y up from VDD with its gate on a2, which swings to VDDIO, so Y's rise no longer rests on the 1.2 V latch PMOS alone. The latch with it reaches 33.4 ps at worst over all 31 points, against 43.0 ps for the best point of the same grid without it. What is left of VDD in the rising-D edge sits in dovetail_taper_lv, a 1.2 V inverter that no change inside the matching delay reaches.
+     - Rows skew_rise_box and skew_fall_box at every corner; the comparison of both grids in doc/matching_delay_study.rst.
+   * - R18
+     - The plan quoted the pull-up's load sensitivity as moves of -51 to +188 ps; the shifts from the bench value are -105.9 to +207.9 ps.
+     - The plan quotes the shifts.
+     - None needed.
+   * - R19
+     - The skew study's 5% path gate between extractors cannot hold: KLayout-PEX put 23 to 34% less wiring capacitance on the signal nets, and all 18 path delays came out 7 to 11% shorter than on Magic's netlists.
+     - The skew rows' limits are to hold on the KLayout-PEX netlists, path and net ratios are reported as figures, and a field-solver run or a hand calculation on one net says which extraction it supports.
+     - The skew study on KLayout-PEX netlists, not built yet (plan:study:skew on the pending list).

@@ -1,7 +1,7 @@
 Project rows and planted faults
 ===============================
 
-Besides the locked rows of the specification, ``signoff/dovetail.toml`` holds rows of the project's own. Each runs at the seven corners on the extracted cells.
+Besides the locked rows of the specification, ``signoff/dovetail.toml`` holds rows of the project's own. Each runs at the seven corners on the extracted cells unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -9,6 +9,15 @@ Besides the locked rows of the specification, ``signoff/dovetail.toml`` holds ro
    * - Row
      - Bench
      - Holds
+   * - crowbar_rise, crowbar_fall
+     - benches/skew.sp
+     - the charge that passes the pull-up and the thin-oxide pull-down at once on each edge of D, read at their sources: at most 0.10 pC, with stretch rows at 0.02 pC
+   * - skew_rise_box, skew_fall_box
+     - benches/skew.sp
+     - the skew rows' 50 ps with VDD at 1.08 and 1.32 V and VDDIO at 3.0 and 3.6 V, four points at each corner
+   * - skew_rise_mc, skew_fall_mc
+     - benches/skew.sp
+     - the skew of every one of 30 mismatch samples at typ_27C within 50 ps, with stretch rows on 3 sigma about the mean within 25 ps
    * - brownout_y, brownout_y_before
      - benches/levelup_brownout.sp
      - VDD is lost while Y of dovetail_levelup is high, and VDDIO dips to 1 V and comes back: Y must then stay at most 10% of VDDIO
@@ -28,6 +37,8 @@ Besides the locked rows of the specification, ``signoff/dovetail.toml`` holds ro
      - benches/static.sp
      - one lane's current from VDDIO with both supplies up and D at 0 or at 1: at most 1 uA
 
+The skew bench runs once per corner for the locked skew rows, the crowbar rows and pu_high and pu_low, which share those seven runs; 28 more times for the supply box and 30 times for the mismatch samples, 65 runs in all. One run takes 11 to 15 s on one thread, so the box rows cost about 6 and the mismatch rows about 7 minutes of one core, under a minute each on 8 cores. In the signoff run of this revision the skew bench's 65 runs spanned 168 s and the whole spec check 216 s on 8 cores (build/signoff/dovetail/spec/).
+
 The planted faults live in ``tests/faults`` as patches that signoff applies to a copy of the project.
 
 .. list-table::
@@ -46,7 +57,7 @@ The planted faults live in ``tests/faults`` as patches that signoff applies to a
      - the VDD-missing detector's hold device opened in layout and schematic alike
      - spec:brownout_y
    * - delay_fixed_short
-     - the matching delay's first 3.3 V stage dropped and the latch's other output taken, so Y = A still holds, in layout and schematic alike
+     - the matching delay's first 3.3 V stage and its boost XUP_Y dropped and the latch's other output taken, so Y = A still holds, in layout and schematic alike
      - spec:skew_rise_typ
    * - lane_cell_outside
      - the last pad lane's right tap placed at 79.0 um in flow/block.tcl, 1.0 um into the observation lane's window, with the placement still legal

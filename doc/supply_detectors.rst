@@ -104,9 +104,9 @@ What the detectors do in the sequences that failed before, in signoff's runs of 
      - 0.163 uA (fs_125C) to 0.864 uA (sf_m40C) from VDDIO per lane
      - at most 1 uA
 
-The overlap rows measure how long the pull-up is on (PU below 90% of VDDIO) while the pull-down still is (PD above 10% of VDD), in benches/vddio_dip.sp with the whole pre-driver into the plan's stand-in output stage. As first written they took the highest PD while PU was below 90%, which counted every rising D. On the cells before the detectors (tests/cases/detectors/before), a stale latch at a 0.8 V dip reads 2808 ns at typ_27C and an ordinary edge at a 1.6 V dip reads 0 ns, and tests/test_overlap_row.py holds the row to both. The stale figure moves by 3% when the step limit is halved from 10 to 5 ns. An ordinary edge at a 1.6 V dip does not hold that well: it reads 0 to 2.1 ns depending on the corner and the step, far below the limit either way, and stands on the pending list.
+The overlap rows measure how long the pull-up is on (PU below 90% of VDDIO) while the pull-down still is (PD above 10% of VDD), in benches/vddio_dip.sp with the whole pre-driver into the plan's stand-in output stage. As first written they took the highest PD while PU was below 90%, which counted every rising D. On the cells before the detectors (tests/cases/detectors/before), a stale latch at a 0.8 V dip reads 2808 ns at typ_27C and an ordinary edge at a 1.6 V dip reads 0 ns, and tests/test_overlap_row.py holds the row to both. The stale figure moves by 3% when the step limit is halved from 10 to 5 ns. On the cells before the matching delay gained XUP_Y, an ordinary edge at a 1.6 V dip did not hold that well: it read 0 to 2.1 ns depending on the corner and the step. On the refitted cells it reads 0 ns at every corner with either step limit, extracted or not (signoff's run, build/signoff/dovetail/spec/vddio/, and tests/test_overlap_row.py at fast_m40C).
 
-Taking the two hold devices out of the extracted netlists moves the skew by at most 2.1 ps (slow_125C, rising D), under the 3 ps the detectors may cost. ``make detectors`` runs this too and fails on a cost past 3 ps (run build/study/detector_skew/):
+Taking the two hold devices out of the extracted netlists moves the skew by at most 1.2 ps (slow_125C, rising D) on the refitted matching delay and the stand-in output stage, under the 3 ps the detectors may cost. ``make detectors`` runs this too and fails on a cost past 3 ps (run build/study/detector_skew/):
 
 .. list-table::
    :header-rows: 1
@@ -115,25 +115,25 @@ Taking the two hold devices out of the extracted netlists moves the skew by at m
      - skew_rise with / without (ps)
      - skew_fall with / without (ps)
    * - typ_27C
-     - 9.94 / 11.15
-     - -1.89 / -1.54
+     - 0.44 / 1.11
+     - -8.69 / -8.31
    * - typ_m40C
-     - 0.52 / 1.68
-     - -1.36 / -1.07
+     - -5.88 / -5.25
+     - -8.00 / -7.64
    * - typ_125C
-     - 26.23 / 27.47
-     - -0.99 / -0.54
+     - 10.49 / 11.21
+     - -7.78 / -7.31
    * - slow_125C
-     - -18.11 / -15.98
-     - -20.68 / -20.10
+     - -30.59 / -29.35
+     - -32.77 / -32.12
    * - fast_m40C
-     - 25.66 / 26.35
-     - 3.57 / 3.81
+     - 16.28 / 16.66
+     - -1.87 / -1.55
    * - sf_m40C
-     - -14.88 / -13.55
-     - -13.51 / -13.21
+     - -9.09 / -8.49
+     - -23.65 / -23.35
    * - fs_125C
-     - 29.89 / 31.05
-     - 6.57 / 7.08
+     - 5.53 / 6.30
+     - 2.04 / 2.56
 
 Both runs hold lane 0's wires and the wiring that the detectors added, and the "with" figures equal signoff's own run of benches/skew.sp to the printed digits.

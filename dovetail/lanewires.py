@@ -13,7 +13,9 @@ from dovetail.defread import DefError, read_def
 GENERATOR = "python -m dovetail.lanewires spice"
 IDEAL_GENERATOR = "python -m dovetail.lanewires ideal"
 LANES = (0, 1, 2, 3)
-AGREEMENT = 0.05            # greatest over least total capacitance of a lane net, less one
+# Greatest over least total capacitance of a lane net, less one. Stepped lanes differ only by
+# their neighbours' coupling (0.27% at most), while the router's own wires differed by 2 to 42%.
+AGREEMENT = 0.01
 FORMULA_NET = "d"
 FORMULA_CAPACITANCE = 0.30     # extracted against the formula, relative to the formula's figure
 FORMULA_RESISTANCE = 0.10

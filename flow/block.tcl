@@ -33,9 +33,9 @@ set lane_cells {
     levelup      2.0 MY
     tap_middle  14.0 R0
     delay       16.0 R0
-    taper_lv    36.5 R0
-    taper_hv    40.5 MY
-    tap_right   52.0 R0
+    taper_lv    37.5 R0
+    taper_hv    41.5 MY
+    tap_right   53.0 R0
 }
 set observe_cells {
     tap_left    10.0 R0

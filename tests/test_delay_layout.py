@@ -50,9 +50,36 @@ def test_schematic_without_the_detector_is_refused(tmp_path):
         delay.sizes(path)
 
 
-def test_hold_on_the_other_latch_node_is_refused(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("XHOLD_Y Y ok", "XHOLD_Y yb ok", "XHOLD_Y must have drain Y"),
+    ("XUP_Y VDD a2 Y", "XUP_Y VDD a2 yb", "XUP_Y must have drain VDD, gate a2 and source Y"),
+])
+def test_a_device_on_the_other_latch_node_is_refused(tmp_path, old, new, message):
     text = (schematic.ROOT / "cells" / f"{delay.NAME}.spice").read_text()
     path = tmp_path / "cell.spice"
-    path.write_text(text.replace("XHOLD_Y Y ok", "XHOLD_Y yb ok"))
-    with pytest.raises(LayoutError, match="XHOLD_Y must have drain Y"):
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LayoutError, match=message):
         delay.sizes(path)
+
+
+def test_boost_of_two_fingers_is_refused(tmp_path):
+    text = (schematic.ROOT / "cells" / f"{delay.NAME}.spice").read_text()
+    path = tmp_path / "cell.spice"
+    lines = [line + " m=2" if line.startswith("XUP_Y") else line for line in text.splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(LayoutError, match="XUP_Y has one finger"):
+        delay.sizes(path)
+
+
+
+@pytest.mark.parametrize("apart, crowded", [(0.19, False), (0.20, True), (0.40, True), (0.41, False)])
+def test_drops_of_one_net_merge_or_keep_a_pitch(apart, crowded):
+    assert delay._crowded([("Y", 5.0)], [("Y", 5.0 + apart)]) is crowded
+    assert delay._crowded([("Y", 5.0 + apart)], [("Y", 5.0)]) is crowded
+
+
+def test_drops_of_two_nets_clash_only_where_their_tracks_bring_them_together():
+    # a leg's drop up to Y (11.5 um) passes the PMOS's drop down to yb (10.0 um); up to yb it does not
+    assert delay._crowded([("Y", 5.0)], [("yb", 5.3)])
+    assert not delay._crowded([("yb", 5.0)], [("Y", 5.3)])
+    assert not delay._crowded([("Y", 5.0)], [("yb", 5.41)])

@@ -92,8 +92,8 @@ def test_equal_lanes_agree():
     assert all(spread.share == 0 and spread.passed() for spread in lanewires.spreads(spef(), (0, 1)))
 
 
-@pytest.mark.parametrize("factor, passed", [(1.0501, False), (1.0499, True), (1 / 1.0501, False), (1 / 1.0499, True)])
-def test_a_lane_just_past_five_percent_fails(factor, passed):
+@pytest.mark.parametrize("factor, passed", [(1.0101, False), (1.0099, True), (1 / 1.0101, False), (1 / 1.0099, True)])
+def test_a_lane_just_past_one_percent_fails(factor, passed):
     found = {spread.role: spread for spread in lanewires.spreads(spef(scaled(TEXT, "PU[1]", factor)), (0, 1))}
     assert found["pu"].passed() is passed
     assert found["pd"].passed()

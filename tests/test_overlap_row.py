@@ -74,10 +74,9 @@ def test_halving_the_step_limit_moves_the_figure_by_less_than_ten_percent(before
         assert abs(fine - coarse) <= 0.10 * max(abs(coarse), abs(fine)), (dip, coarse, fine)
 
 
-# Listed miss (signoff/pending, review:overlap_step): on an ordinary edge at a 1.6 V dip the
-# overlap lasts about a nanosecond or not at all depending on the step limit, so it moves by more
-# than 10 % when the limit is halved. The verdict against the row's 10 ns holds either way.
-@pytest.mark.xfail(strict=True, reason="listed miss review:overlap_step")
+# On the cells before the matching delay gained XUP_Y this case lasted about a nanosecond or not
+# at all depending on the step limit, and stood as a listed miss; the refitted cells read 0 ns at
+# both steps.
 def test_an_ordinary_edge_at_a_shallow_dip_holds_within_ten_percent(tmp_path):
     corner = next(corner for corner in load_corners() if corner.name == "fast_m40C")
     cells = _netlists(REPO / "cells")

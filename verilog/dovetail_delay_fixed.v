@@ -9,7 +9,7 @@ module dovetail_delay_fixed (A, Y);
 
   // typ_27C at the middle table point: slew 0.17 ns, load 0.02 pF
   specify
-    (A => Y) = (0.522, 0.330);
+    (A => Y) = (0.513, 0.327);
   endspecify
 endmodule
 `endcelldefine

@@ -6,6 +6,7 @@ from dovetail import slice as sl
 from dovetail.cells import schematic
 from dovetail.pcells import inverter
 from dovetail.pcells import rules as r
+from dovetail.pcells.canvas import SUPPLY_NETS as SUPPLIES
 from dovetail.pcells.canvas import Canvas, LayoutError, Mos, snap, tie
 
 NAME = "dovetail_delay_fixed"
@@ -15,6 +16,8 @@ STAGES = (("XN1", "XP1", "A", "a1"), ("XN2", "XP2", "a1", "a2"), ("XN3", "XP3", 
 LATCH_N = ("XLN_YB", "XLN_Y")
 LATCH_P = ("XLP_Y", "XLP_YB")
 SET = "XSET"
+# a 3.3 V NMOS from VDD onto Y, gated by a2, so Y rises on gate drive from VDDIO
+BOOST = "XUP_Y"
 HOLD = "XHOLD_Y"
 SENSE = "XSENSE"
 PULLDOWN = "XSENSE_PD"
@@ -40,6 +43,8 @@ GATE_BAR = 0.30             # poly of a gate bar, as Canvas.mos draws it
 TIE_WIDTH = 0.40
 PSD_TO_TIE = 0.03           # pSD.d1
 M2_PITCH = r.M2_WIDTH + r.M2_SPACE
+SLIDE = 0.05
+DROP_END = 0.145            # Metal2 of a drop past its Via1 and Via2, as Canvas.route draws it
 
 
 def _check(device, model, drain, gate, source):
@@ -64,6 +69,10 @@ def sizes(path=None, name=NAME):
             raise LayoutError(f"{NAME}: {nmos} and {pmos} need the same fingers and length")
     for key, (model, drain, gate, source) in DEVICES.items():
         _check(devices[key], model, drain, gate, source)
+    if BOOST in devices:
+        _check(devices[BOOST], "sg13_hv_nmos", "VDD", "a2", "Y")
+        if devices[BOOST].m != 1:
+            raise LayoutError(f"{NAME}: {BOOST} has one finger")
     for nmos, pmos, gate, out in BUFFER:
         _check(devices[nmos], "sg13_lv_nmos", out, gate, "VSS")
         _check(devices[pmos], "sg13_lv_pmos", out, gate, "VDD")
@@ -99,10 +108,17 @@ def draw(layout, path=None, name=NAME):
     last, _, gate, out = stages[-1]
     legs = _legs(devices)
     legs_x = [snap(stage_xs[-1] + _width("hvn", last, gate, "VSS", out) + r.ACTIV_SPACE)]
-    for leg in legs:
-        legs_x.append(snap(legs_x[-1] + Mos("hvn", *leg).width + r.ACTIV_SPACE))
     pulls = _pulls(devices)
     pull_x = legs_x[0]
+    pull_drops = _drops(Mos("lvp", *pulls), pull_x)
+    for index, leg in enumerate(legs):
+        # A leg slides right until none of its Metal2 drops lands beside one from the latch PMOS
+        # above, where the two would short or leave a notch and two Via2 too close. The boost
+        # stays under the PMOS's VDD column.
+        fixed = index == 0 and BOOST in devices
+        while not fixed and _crowded(_drops(Mos("hvn", *leg), legs_x[-1]), pull_drops):
+            legs_x[-1] = snap(legs_x[-1] + SLIDE)
+        legs_x.append(snap(legs_x[-1] + Mos("hvn", *leg).width + r.ACTIV_SPACE))
 
     # the detector right of the legs, the buffer one Metal2 pitch past the sense's VDD riser
     sense_x = legs_x.pop()
@@ -136,10 +152,17 @@ def draw(layout, path=None, name=NAME):
     # devices
     for x0, (nmos, pmos, gate, out) in zip(stage_xs, stages):
         inverter.stage(canvas, "hv", x0, nmos.w, pmos.w, nmos.l, nmos.m, gate, out)
+    boosts = []
     for x0, (widths, length, gates, diffusions) in zip(legs_x, legs):
         leg = canvas.mos("hvn", x0, widths, length, gates, diffusions)
-        canvas.tie_to_supply(leg)
-    canvas.tie_to_supply(canvas.mos("lvp", pull_x, *pulls))
+        for terminal in _terminal(leg, "VSS", "sd"):
+            canvas.strap("VSS", terminal.x, terminal.low, terminal.high)
+        boosts += _terminal(leg, "VDD", "sd")
+    pull = canvas.mos("lvp", pull_x, *pulls)
+    canvas.tie_to_supply(pull)
+    for low in boosts:
+        high = [terminal for terminal in _terminal(pull, "VDD", "sd") if abs(terminal.x - low.x) < 1e-6][0]
+        canvas.riser("VDD", low.x, low.y, high.y, via1=(low.y, high.y))
     pulldown_row = canvas.mos("hvn", sense_x, pulldown.w, pulldown.l, [pulldown.nodes[1]], pulldown_nets)
     canvas.tie_to_supply(pulldown_row)
     # the sense over the pull-down's gate bar
@@ -175,7 +198,9 @@ def draw(layout, path=None, name=NAME):
 
 
 def _legs(devices):
-    """(widths, length, gates, diffusions) of each latch leg; XSET shares the yb leg's Activ."""
+    """(widths, length, gates, diffusions) of each latch leg; XSET shares the yb leg's Activ. The
+    boost comes first in an Activ of its own, so that its VDD column lies under the latch PMOS's
+    first VDD column, which starts at the same x."""
     legs = []
     for key in LATCH_N:
         device = devices[key]
@@ -188,7 +213,34 @@ def _legs(devices):
         raise LayoutError(f"{NAME}: {SET} needs the length of {LATCH_N[0]}")
     legs[0] = (widths + [setter.w], length, gates + [setter.nodes[1]],
                diffusions + ["VSS" if diffusions[-1] == setter.nodes[0] else setter.nodes[0]])
+    if BOOST in devices:
+        boost = devices[BOOST]
+        legs.insert(0, ([boost.w], boost.l, ["a2"], ["VDD", "Y"]))
     return legs
+
+
+def _drops(device, x0):
+    """(net, x) of each signal drop that Canvas.route will draw for a device at x0."""
+    columns, gate_xs, _ = device.columns()
+    drops = [(net, snap(x0 + x)) for net, x in zip(device.diffusions, columns)
+             if net is not None and net not in SUPPLIES]
+    for index, (net, x) in enumerate(zip(device.gates, gate_xs)):
+        if index == 0 or device.gates[index - 1] != net:
+            drops.append((net, snap(x0 + x)))
+    return drops
+
+
+def _crowded(drops, others):
+    """Whether a drop from a leg up to its track comes within a Metal2 space of a drop from the
+    latch PMOS down to its track; two of one net that merge into one are fine."""
+    for net, x in drops:
+        for other, x_other in others:
+            apart = abs(x - x_other)
+            if apart >= M2_PITCH - 1e-6 or (net == other and apart < r.M2_WIDTH):
+                continue
+            if net == other or TRACKS[net] + 2 * DROP_END + r.M2_SPACE > TRACKS[other] - 1e-6:
+                return True
+    return False
 
 
 def _pulls(devices):

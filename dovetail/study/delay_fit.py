@@ -2,17 +2,20 @@
 
 Every grid point is drawn by the cell's own generator, abutted to dovetail_taper_lv with the
 short Metal2 link between the facing pins, and extracted with `signoff extract` as one pair. The
-pair then runs in benches/skew.sp behind the extracted converter and 3.3 V taper at every
-corner, and the point with the smallest worst skew is kept (dovetail.study.skew_fit.choose).
+pair then runs in benches/skew.sp behind the extracted converter and 3.3 V taper, at every
+corner and at every point of the supply box at each corner, and the point with the smallest
+worst skew is kept (dovetail.study.skew_fit.choose). The point kept and its neighbours then run
+mismatch samples at typ_27C.
 
     python -m dovetail.study.delay_fit [--jobs N]
 
-writes build/study/delay_fit/figures.csv and chosen.csv, and the figures of every point to
-doc/matching_delay_fit.csv; the grid and the corners are fixed, and only the worker count follows
-the cores found.
+writes build/study/delay_fit/figures.csv, chosen.csv and mismatch.csv, and the figures of every
+point to doc/matching_delay_fit.csv and doc/matching_delay_mismatch.csv; the grid, the supply
+points and the seeds are fixed, and only the worker count follows the cores found.
 """
 
 import argparse
+import dataclasses
 import itertools
 import math
 import os
@@ -35,6 +38,7 @@ from dovetail.study.levelup import load_corners
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "delay_fit"
 FIGURES = REPO / "doc" / "matching_delay_fit.csv"
+MISMATCH = REPO / "doc" / "matching_delay_mismatch.csv"
 EXTRACTED = REPO / "build" / "extracted"
 NEIGHBOURS = ("dovetail_levelup.spice", "dovetail_taper_hv.spice")
 TYPICAL_BOUND = 15.0
@@ -43,23 +47,40 @@ SKEW_BOUND = 50.0
 # largest finger of each band
 LARGEST = {"hvn": 2.50, "hvp": 2.50, "lvp": 2.20, "lvn": 1.90}
 
-# Total widths in um; L is 0.45 um for the 3.3 V devices and 0.13 um for the 1.2 V ones.
-# The centre came from a search on the schematic behind the extracted converter and taper.
-# preset is the 3.3 V PMOS that the committed figures were run with; the VDDIO-low detector has
-# taken its place and it is no longer written.
+# Total widths in um; L is 0.45 um for the 3.3 V devices and 0.13 um for the 1.2 V ones. up is
+# the boost XUP_Y, 0 where the cell has none. The centre came from a search on the schematic
+# behind the extracted converter and taper, over the corners and the supply box, and from a first
+# run of this fit whose best points sat on the edges of its grids.
 CENTRE = {
-    "n1": 0.45, "p1": 0.89, "n2": 1.94, "p2": 1.37, "n3": 3.70, "p3": 5.92,
-    "lnyb": 6.00, "lny": 9.00, "lpy": 3.00, "lpyb": 2.46, "preset": 0.30, "set": 0.30,
+    "n1": 0.45, "p1": 1.35, "n2": 1.94, "p2": 1.43, "n3": 3.70, "p3": 5.92,
+    "lnyb": 7.20, "lny": 7.50, "lpy": 4.32, "lpyb": 2.46, "set": 0.30, "up": 2.25,
 }
 
-# The grid: each parameter takes every value listed, the others stay at the centre. lpy sets
-# how much of the rising-D edge the 1.2 V latch PMOS takes, and so its spread over the corners;
-# lnyb and p1 then move the rising-D and falling-D skews.
+# The grid: each parameter takes every value listed, the others stay at the centre. up sets how
+# much of Y's rise comes from VDDIO rather than VDD, and so the skew's spread over the supply
+# box; p2 then moves the rising-D skew and p1 the falling-D skew.
 GRID = {
-    "lpy": (3.00, 3.60, 4.32),
-    "lnyb": (6.00, 7.20, 8.64),
-    "p1": (0.89, 1.07, 1.28),
+    "up": (2.00, 2.25, 2.50),
+    "p2": (1.38, 1.43, 1.48),
+    "p1": (1.25, 1.35, 1.45),
 }
+
+# The same latch without the boost, fitted on its own grid for comparison; lpy then carries Y's
+# rise alone. lny is 7.5 um with the boost, three fingers, so that the cell stays 43 sites wide
+# and both of the lane's outputs stay over the pad's c2p.
+PLAIN = {"up": 0.0, "p1": 1.07, "lny": 9.00}
+PLAIN_GRID = {
+    "lpy": (3.60, 4.32, 5.20),
+    "p2": (1.27, 1.32, 1.37),
+}
+FAMILIES = (("p", {}, GRID), ("q", PLAIN, PLAIN_GRID))
+
+# the supply box of the skew_rise_box and skew_fall_box rows, at every corner
+BOX_VDD = (1.08, 1.32)
+BOX_VDDIO = (3.0, 3.6)
+
+# mismatch samples at typ_27C of the point kept and its neighbours
+SEEDS = tuple(range(1, 31))
 
 # the VDDIO-low detector and its hold on Y, outside the fit
 DETECTOR = (
@@ -117,29 +138,68 @@ def schematic(sizes, name=delay.NAME):
         lines.append(_device(f"XLP_{'Y' if key == 'lpy' else 'YB'}", drain, gate, "VDD", "VDD",
                              "sg13_lv_pmos", finger, 0.13, count))
     lines.append(_device("XSET", "yb", "Y", "VSS", "VSS", "sg13_hv_nmos", snap(sizes["set"]), 0.45, 1))
+    if sizes["up"] > 0:
+        lines.append(_device("XUP_Y", "VDD", "a2", "Y", "VSS", "sg13_hv_nmos", snap(sizes["up"]), 0.45, 1))
     lines += DETECTOR
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
 def points():
-    """Every grid point, labelled p00, p01, ... in a fixed order."""
+    """Every point of both grids, labelled p00, p01, ... and q00, q01, ... in a fixed order."""
     found = []
-    keys = list(GRID)
-    for index, values in enumerate(itertools.product(*(GRID[key] for key in keys))):
-        sizes = dict(CENTRE)
-        sizes.update(zip(keys, values))
-        found.append(skew_fit.Point(f"p{index:02d}", sizes))
+    for prefix, base, grid in FAMILIES:
+        keys = list(grid)
+        for index, values in enumerate(itertools.product(*(grid[key] for key in keys))):
+            sizes = dict(CENTRE)
+            sizes.update(base)
+            sizes.update(zip(keys, values))
+            found.append(skew_fit.Point(f"{prefix}{index:02d}", sizes))
     return found
 
 
+def family(point):
+    """The grid that a point belongs to."""
+    for prefix, _, grid in FAMILIES:
+        if point.label.startswith(prefix):
+            return grid
+    raise ValueError(f"{point.label} is in no grid")
+
+
 def neighbours(point, grid_points):
-    """The points one grid step away from point in one parameter."""
-    keys = list(GRID)
-    place = {p.label: tuple(GRID[key].index(p.sizes[key]) for key in keys) for p in grid_points}
+    """The points of the same grid one step away from point in one parameter."""
+    grid = family(point)
+    keys = list(grid)
+    place = {p.label: tuple(grid[key].index(p.sizes[key]) for key in keys)
+             for p in grid_points if p.label[0] == point.label[0]}
     here = place[point.label]
-    return [p for p in grid_points
-            if sum(abs(a - b) for a, b in zip(place[p.label], here)) == 1]
+    return [p for p in grid_points if p.label in place
+            and sum(abs(a - b) for a, b in zip(place[p.label], here)) == 1]
+
+
+def keep(grid_points, supplies):
+    """The best point of each grid by skew_fit.choose, and the better of them."""
+    kept = {}
+    for prefix, _, _ in FAMILIES:
+        members = [point for point in grid_points if point.label.startswith(prefix)]
+        kept[prefix] = skew_fit.choose(members, supplies, TYPICAL_BOUND)
+    return kept, min(kept.values(), key=lambda point: skew_fit.worst(point.runs)[0])
+
+
+def supply_points(corners):
+    """Each corner at its own supplies, then at every point of the supply box that differs."""
+    found = []
+    for corner in corners:
+        found.append(corner)
+        for vdd, vddio in itertools.product(BOX_VDD, BOX_VDDIO):
+            if (vdd, vddio) != (corner.vdd, corner.vddio):
+                found.append(dataclasses.replace(corner, name=box_name(corner.name, vdd, vddio),
+                                                 vdd=vdd, vddio=vddio))
+    return found
+
+
+def box_name(corner, vdd, vddio):
+    return f"{corner}@{vdd:.2f}_{vddio:.1f}"
 
 
 # layout and extraction
@@ -270,6 +330,59 @@ def run_points(grid_points, corners, folder, jobs):
     return grid_points
 
 
+def run_mismatch(grid_points, typical, folder, jobs):
+    """(label, seed, skew_rise_ps, skew_fall_ps) of each point at typ_27C with the kit's mismatch
+    models, one run for each seed; a failed run raises."""
+    netlists = folder / "extracted"
+    corner = dataclasses.replace(typical, process=f"{typical.process}_mismatch")
+
+    def job(args):
+        point, seed = args
+        pair = cell_names(point.label)[1]
+        includes = [EXTRACTED / name for name in NEIGHBOURS] + [netlists / f"{pair}.spice"]
+        bench = skew_fit.before_analysis(pair_bench(pair), [f".option seed={seed}"])
+        run = skew_fit.simulate(corner, folder / "mismatch" / point.label / f"seed{seed}", includes, bench)
+        return point.label, seed, run.skew("rise"), run.skew("fall")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(job, [(p, seed) for p in grid_points for seed in SEEDS]))
+
+
+MISMATCH_FIELDS = ("label", "seed", "skew_rise_ps", "skew_fall_ps")
+
+
+def write_mismatch(rows, path):
+    skew_fit.write_rows(path, MISMATCH_FIELDS,
+                        [[label, seed, f"{rise:.2f}", f"{fall:.2f}"] for label, seed, rise, fall in rows],
+                        f"generated by python -m dovetail.study.delay_fit (runs in "
+                        f"{BUILD.relative_to(REPO)}/mismatch/)")
+
+
+def read_mismatch(path):
+    """{label: {edge: [skew, ...]}} from a mismatch.csv; a missing file or a garbled row raises."""
+    found = {}
+    for row in skew_fit.read_rows(path, MISMATCH_FIELDS, "mismatch results"):
+        try:
+            values = {"rise": float(row["skew_rise_ps"]), "fall": float(row["skew_fall_ps"])}
+            int(row["seed"])
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: garbled row {row}") from None
+        for edge, value in values.items():
+            found.setdefault(row["label"], {"rise": [], "fall": []})[edge].append(value)
+    if not found:
+        raise ValueError(f"{path} holds no sample")
+    return found
+
+
+def spread(values):
+    """(mean, sigma, least, greatest) of samples; sigma with n - 1, and two samples at least."""
+    if len(values) < 2:
+        raise ValueError(f"{len(values)} samples, at least two are needed")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, min(values), max(values)
+
+
 FIELDS = ("label",) + tuple(CENTRE) + ("corner",) + tuple(f"{name}_ps" for name in skew_fit.DELAYS) \
     + skew_fit.SKEWS
 
@@ -306,25 +419,38 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corners = load_corners()
+    supplies = supply_points(corners)
     grid_points = points()
     folder = BUILD
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    run_points(grid_points, corners, folder, args.jobs)
+    run_points(grid_points, supplies, folder, args.jobs)
     write_csv(grid_points, folder / "figures.csv")
     write_csv(grid_points, FIGURES)
 
-    chosen = skew_fit.choose(grid_points, corners, TYPICAL_BOUND)
+    kept, chosen = keep(grid_points, supplies)
     write_csv([chosen], folder / "chosen.csv")
-    size, corner, edge = skew_fit.worst(chosen.runs)
-    print(f"chosen {chosen.label}: " + ", ".join(f"{key} {chosen.sizes[key]:g}" for key in GRID))
-    print(f"worst skew {size:.1f} ps ({corner}, {edge}), typical {skew_fit.typical(chosen.runs):.1f} ps")
+    for point in kept.values():
+        size, corner, edge = skew_fit.worst(point.runs)
+        grid = family(point)
+        print(f"best of its grid {point.label}: " + ", ".join(f"{key} {point.sizes[key]:g}" for key in grid)
+              + f"; worst skew {size:.1f} ps ({corner}, {edge}), typical {skew_fit.typical(point.runs):.1f} ps")
+    print(f"chosen {chosen.label}")
     for point in neighbours(chosen, grid_points):
         size, corner, edge = skew_fit.worst(point.runs)
         print(f"  neighbour {point.label}: worst {size:.1f} ps ({corner}, {edge})")
     for corner, edge, value in skew_fit.misses(chosen.runs, SKEW_BOUND):
         print(f"  miss: skew_{edge} {value:.1f} ps at {corner}")
+
+    typical = next(corner for corner in corners if corner.name == skew_fit.TYPICAL)
+    rows = run_mismatch([chosen] + neighbours(chosen, grid_points), typical, folder, args.jobs)
+    write_mismatch(rows, folder / "mismatch.csv")
+    write_mismatch(rows, MISMATCH)
+    for label, samples in read_mismatch(MISMATCH).items():
+        print(f"  mismatch {label}: " + ", ".join(
+            "skew_{} mean {:.1f} sigma {:.1f} from {:.1f} to {:.1f} ps".format(edge, *spread(values))
+            for edge, values in samples.items()))
     return 0
 
 

@@ -3,12 +3,15 @@
 signoff cannot take the kit's I/O cells into a bench, so the rows pu_vs_kit_rise and
 pu_vs_kit_fall are run here: benches/skew.sp with the netlists that signoff extract wrote for
 our four path cells, and benches/skew_kit.sp with the kit's I/O netlist, each
-with the corner's models, supplies and temperature in front, as signoff puts them.
+with the corner's models, supplies and temperature in front, as signoff puts them. Both decks
+drive the same pull-up and pad, so each run also gives the delay from D to the pad and the
+crowbar charge of its output stage on each edge.
 
     python -m dovetail.study.pu_kit [--run NAME] [--jobs N] [--check]
 
 writes build/study/pu_kit/NAME/figures.csv and prints the table and the corners that miss;
-with --check, as `make test` runs it in place of the two rows, a miss exits 1.
+with --check, as `make test` runs it in place of the two rows, a miss exits 1. Only the
+ratios are judged; the pad delays and crowbar charges are reported.
 """
 
 import argparse
@@ -19,6 +22,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from dovetail import spice
 from dovetail.kit import KIT
@@ -31,9 +35,12 @@ OURS_DECK = BENCHES / "skew.sp"
 KIT_DECK = BENCHES / "skew_kit.sp"
 OUR_CELLS = ("dovetail_levelup", "dovetail_taper_hv", "dovetail_delay_fixed", "dovetail_taper_lv")
 ROWS = {"rise": "pu_vs_kit_rise", "fall": "pu_vs_kit_fall"}
-MEASURES = ("t_pu_rise", "t_pu_fall")
+DELAYS = ("t_pu_rise", "t_pu_fall", "t_out_rise", "t_out_fall")
+CROWBARS = ("crowbar_rise_pc", "crowbar_fall_pc")
 FIELDS = ("corner", "ours_rise_ps", "ours_fall_ps", "kit_rise_ps", "kit_fall_ps",
-          "ratio_rise", "ratio_fall")
+          "ratio_rise", "ratio_fall",
+          "ours_out_rise_ps", "ours_out_fall_ps", "kit_out_rise_ps", "kit_out_fall_ps",
+          "ours_crowbar_rise_pc", "ours_crowbar_fall_pc", "kit_crowbar_rise_pc", "kit_crowbar_fall_pc")
 
 
 def limits(path=LIMITS):
@@ -73,23 +80,49 @@ def deck(body, corner, includes, folder=BENCHES):
     return "\n".join(lines[:1] + header + lines[1:]) + "\n"
 
 
-def run_deck(text, folder):
-    values = spice.parse_measures(spice.run(text, folder), MEASURES)
-    missing = [name for name, value in values.items() if value is None or value <= 0]
+class Figures(NamedTuple):
+    """One deck's run: delays from D in s, crowbar charge in C."""
+    pu_rise: float
+    pu_fall: float
+    out_rise: float
+    out_fall: float
+    crowbar_rise: float
+    crowbar_fall: float
+
+
+def read_figures(log, where):
+    """The figures in a deck's log; a delay must be above zero, a crowbar charge at least zero.
+
+    A crowbar charge of exactly zero is a real result, an edge on which the two devices never
+    conduct together, so only an absent or garbled value voids the run.
+    """
+    try:
+        values = spice.parse_measures(log, DELAYS + CROWBARS)
+    except spice.MeasureError as error:
+        raise spice.MeasureError(f"{where}: {error}") from None
+    missing = [name for name in DELAYS if values[name] is None or values[name] <= 0]
     if missing:
-        raise spice.MeasureError(f"{folder}: no delay for {', '.join(missing)}")
-    return values
+        raise spice.MeasureError(f"{where}: no delay for {', '.join(missing)}")
+    void = [name for name in CROWBARS if values[name] is None or values[name] < 0]
+    if void:
+        raise spice.MeasureError(f"{where}: no crowbar charge for {', '.join(void)}")
+    return Figures(*(values[name] for name in DELAYS), *(values[name] * 1e-12 for name in CROWBARS))
+
+
+def run_deck(text, folder):
+    return read_figures(spice.run(text, folder), folder)
 
 
 @dataclass(frozen=True)
 class Row:
     corner: str
-    ours: tuple               # rise, fall in s
-    kit: tuple
+    ours: Figures
+    kit: Figures
 
     @property
     def ratios(self):
-        return {"rise": self.ours[0] / self.kit[0], "fall": self.ours[1] / self.kit[1]}
+        return {"rise": self.ours.pu_rise / self.kit.pu_rise,
+                "fall": self.ours.pu_fall / self.kit.pu_fall}
 
 
 def worst(rows, edge):
@@ -106,16 +139,14 @@ def misses(rows, bounds):
 
 
 def our_delays(corner, folder, netlists):
-    """(rise, fall) in s of benches/skew.sp on our netlists."""
-    values = run_deck(deck(OURS_DECK.read_text(), corner, netlists), folder)
-    return values["t_pu_rise"], values["t_pu_fall"]
+    """Figures of benches/skew.sp on our netlists."""
+    return run_deck(deck(OURS_DECK.read_text(), corner, netlists), folder)
 
 
 def kit_delays(corner, folder, kit_netlist=None):
-    """(rise, fall) in s of benches/skew_kit.sp on the kit's I/O netlist."""
+    """Figures of benches/skew_kit.sp on the kit's I/O netlist."""
     kit_netlist = kit_netlist or spice.pdk_root() / KIT / KIT_IO_NETLIST
-    values = run_deck(deck(KIT_DECK.read_text(), corner, [kit_netlist]), folder)
-    return values["t_pu_rise"], values["t_pu_fall"]
+    return run_deck(deck(KIT_DECK.read_text(), corner, [kit_netlist]), folder)
 
 
 def measure(corner, folder, netlists):
@@ -131,8 +162,15 @@ def write_csv(rows, path):
         writer.writerow(FIELDS)
         for row in rows:
             ratios = row.ratios
-            writer.writerow([row.corner] + [f"{value * 1e12:.1f}" for value in row.ours + row.kit]
-                            + [f"{ratios['rise']:.3f}", f"{ratios['fall']:.3f}"])
+            ours, kit = row.ours, row.kit
+            delays = (ours.pu_rise, ours.pu_fall, kit.pu_rise, kit.pu_fall)
+            pads = (ours.out_rise, ours.out_fall, kit.out_rise, kit.out_fall)
+            crowbars = (ours.crowbar_rise, ours.crowbar_fall, kit.crowbar_rise, kit.crowbar_fall)
+            # crowbar charge to 4 significant figures, so that a small charge does not read as 0
+            writer.writerow([row.corner] + [f"{value * 1e12:.1f}" for value in delays]
+                            + [f"{ratios['rise']:.3f}", f"{ratios['fall']:.3f}"]
+                            + [f"{value * 1e12:.1f}" for value in pads]
+                            + [f"{value * 1e12:.4g}" for value in crowbars])
 
 
 def main(argv=None):
@@ -160,12 +198,16 @@ def main(argv=None):
             print(f"pu_kit: {error}", file=sys.stderr)
             return 1
     write_csv(rows, out / "figures.csv")
-    print(f"{'corner':10} {'ours rise/fall (ps)':>20} {'kit rise/fall (ps)':>20} {'ratio rise/fall':>16}")
+    print(f"{'corner':10} {'ours rise/fall (ps)':>20} {'kit rise/fall (ps)':>20} {'ratio rise/fall':>16}"
+          f" {'ours crowbar (pC)':>20} {'kit crowbar (pC)':>20}")
     for row in rows:
         ratios = row.ratios
-        print(f"{row.corner:10} {row.ours[0] * 1e12:9.0f}/{row.ours[1] * 1e12:<9.0f} "
-              f"{row.kit[0] * 1e12:9.0f}/{row.kit[1] * 1e12:<9.0f} "
-              f"{ratios['rise']:7.3f}/{ratios['fall']:<7.3f}")
+        ours, kit = row.ours, row.kit
+        print(f"{row.corner:10} {ours.pu_rise * 1e12:9.0f}/{ours.pu_fall * 1e12:<9.0f} "
+              f"{kit.pu_rise * 1e12:9.0f}/{kit.pu_fall * 1e12:<9.0f} "
+              f"{ratios['rise']:7.3f}/{ratios['fall']:<7.3f} "
+              f"{ours.crowbar_rise * 1e12:9.3g}/{ours.crowbar_fall * 1e12:<9.3g} "
+              f"{kit.crowbar_rise * 1e12:9.3g}/{kit.crowbar_fall * 1e12:<9.3g}")
     for edge in ("rise", "fall"):
         row = worst(rows, edge)
         print(f"worst {edge}: {row.ratios[edge]:.3f} at {row.corner} (at most {bounds[edge]:g})")

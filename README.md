@@ -14,7 +14,7 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 | dovetail_levelup | Y = A, 0 to VDD in, 0 to VDDIO out | both | 12.0 um | 181.4 um2 |
 | dovetail_taper_hv | Y = !A, three inverters into the PU load, 0 to VDDIO in and out | 3.3 V | 11.5 um | 173.9 um2 |
 | dovetail_taper_lv | Y = !A, one inverter into the PD load | 1.2 V | 4.0 um | 60.5 um2 |
-| dovetail_delay_fixed | Y = A, the matching delay, 0 to VDDIO in, 0 to VDD out | both | 20.5 um | 310.0 um2 |
+| dovetail_delay_fixed | Y = A, the matching delay, 0 to VDDIO in, 0 to VDD out | both | 21.5 um | 325.1 um2 |
 | dovetail_inv_lv | Y = !A, the inverter PCell at its default size | 1.2 V | 2.0 um | 30.2 um2 |
 | dovetail_inv_hv | Y = !A, the inverter PCell at its default size, 0 to VDDIO in and out | 3.3 V | 2.0 um | 30.2 um2 |
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | 30.2 um2 |
@@ -48,41 +48,41 @@ The energy is all that both supplies deliver over one full input cycle, the 109 
 
 ## Pull-up path
 
-dovetail_taper_hv is three 3.3 V inverters (L 0.45 um, n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um) into the PU load, the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA. Its sizing is in [doc/taper_study.rst](doc/taper_study.rst). D through dovetail_levelup and dovetail_taper_hv to PU, with every cell as signoff extracts it and lane 0's routed wires between them, takes this fraction of the time of the kit's sg13g2_GateLevelUpInv on the same load (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/):
+dovetail_taper_hv is three 3.3 V inverters (L 0.45 um, n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um) into PU, the gate of the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA, whose drain drives a 10 pF pad. Its sizing is in [doc/taper_study.rst](doc/taper_study.rst). D through dovetail_levelup and dovetail_taper_hv to PU, with every cell as signoff extracts it and lane 0's routed wires between them, takes this fraction of the time of the kit's sg13g2_GateLevelUpInv on the same pull-up and pad, with the kit's own 3.3 V pull-down on its ngate (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/). The last column is the crowbar charge on a falling D, read at the output devices' sources:
 
-| Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall |
-|---|---|---|---|
-| typ_27C | 850/751 | 1104/1205 | 0.769/0.623 |
-| typ_m40C | 740/662 | 939/1036 | 0.788/0.639 |
-| typ_125C | 1029/892 | 1393/1429 | 0.739/0.624 |
-| slow_125C | 1352/1176 | 1921/2318 | 0.704/0.507 |
-| fast_m40C | 607/522 | 789/749 | 0.769/0.698 |
-| sf_m40C | 876/650 | 1881/1954 | 0.466/0.333 |
-| fs_125C | 1050/968 | 1423/1273 | 0.738/0.761 |
+| Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall | Crowbar ours/kit, falling D (pC) |
+|---|---|---|---|---|
+| typ_27C | 823/746 | 1037/1283 | 0.793/0.582 | 0.005/1.15 |
+| typ_m40C | 717/658 | 881/1106 | 0.813/0.595 | 0.011/1.21 |
+| typ_125C | 995/886 | 1308/1517 | 0.761/0.584 | 0.000/1.12 |
+| slow_125C | 1313/1168 | 1831/2422 | 0.717/0.482 | 0.000/0.91 |
+| fast_m40C | 586/519 | 732/808 | 0.801/0.642 | 0.073/1.44 |
+| sf_m40C | 852/646 | 1816/2009 | 0.469/0.321 | 0.017/1.24 |
+| fs_125C | 1015/962 | 1342/1380 | 0.756/0.697 | 0.000/1.07 |
 
-The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall). signoff cannot take the kit's I/O cells into a bench, so both rows stay pending with a 'tool:' reason, and `make test` runs `python -m dovetail.study.pu_kit --check` in their place. It gives the same delays for our path as signoff's own run of benches/skew.sp, and the kit's figures of the first design review's R1 at typ_27C, as tests hold. The kit's cell runs from its netlist with no wiring, which favours the kit.
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall). signoff cannot take the kit's I/O cells into a bench, so both rows stay pending with a 'tool:' reason, and `make test` runs `python -m dovetail.study.pu_kit --check` in their place. It gives the same delays for our path as signoff's own run of benches/skew.sp, and with the pull-up's drain held at VDDIO the kit's figures of the first design review's R1 at typ_27C, as tests hold. The kit's cell runs from its netlist with no wiring, which favours the kit. Its pull-down turns on while its pull-up is still on, so on a falling D it passes 0.9 to 1.4 pC through both devices against at most 0.073 pC for ours.
 
 With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.81% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). With D = 1, VDD lost and VDDIO dipping to 1 V and back (the second review's case 1), PU ends at 100.0% of VDDIO (row brownout_pu), and with VDD lost while VDDIO waits at 1.0 to 2.5 V it stays at 99.70% or more (row late_vdd_pu). These are signoff's runs, build/signoff/dovetail/spec/.
 
 ## Pull-down path and skew
 
-dovetail_delay_fixed takes the converter's output through three 3.3 V inverters that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. Its output drives dovetail_taper_lv (n/p 2.88/5.76 um), which drives PD, the gate of a 40 um thin-oxide pull-down. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
+dovetail_delay_fixed takes the converter's output through three 3.3 V inverters that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. A 3.3 V NMOS from VDD, gated from VDDIO, helps the latch node rise, so that VDD hardly moves the rising-D edge. Its output drives dovetail_taper_lv (n/p 2.88/5.76 um), which drives PD. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners and the supply box ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
 
-The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, in benches/skew.sp with every cell as signoff extracts it. The routed column has lane 0's wires from the routed block between the cells and is signoff's own run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/). The ideal column shorts those wires. Both come from `python -m dovetail.study.lane_skew` (run build/study/lane_skew/extracted/), whose routed runs equal signoff's to the 0.01 ps printed. The last column is how far the routed skew moved when the devices went onto PDKMaster, against main 43a2677, both read from the "with" runs of `python -m dovetail.study.detector_skew` (build/study/detector_skew/), which equal signoff's. It moved by 0.05 ps at most, because PDKMaster's strings sit where our own drawing put them and only the Activ beside a step in width and the pSD around a substrate tie got smaller.
+PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull-up onto a 10 pF pad, and a 40 um thin-oxide pull-down under a 960 um 3.3 V cascode gated on VDD ([doc/output_stage.rst](doc/output_stage.rst)). The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, with every cell as signoff extracts it and lane 0's routed wires between them. The box columns hold VDD at 1.08 and 1.32 V and VDDIO at 3.0 and 3.6 V at each corner, and the crowbar is the charge through both output devices at once, read at their sources. All are signoff's run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/).
 
-| Corner | skew_rise routed (ps) | skew_rise ideal (ps) | skew_fall routed (ps) | skew_fall ideal (ps) | Move since 43a2677, rise/fall (ps) |
+| Corner | skew_rise (ps) | skew_fall (ps) | skew_rise over the box (ps) | skew_fall over the box (ps) | Crowbar rise/fall (pC) |
 |---|---|---|---|---|---|
-| typ_27C | +9.94 | +5.83 | -1.89 | -1.76 | +0.00/-0.02 |
-| typ_m40C | +0.52 | -2.76 | -1.36 | -1.27 | +0.00/-0.04 |
-| typ_125C | +26.23 | +20.68 | -0.99 | -0.80 | +0.02/+0.02 |
-| slow_125C | -18.11 | -24.73 | -20.68 | -20.11 | +0.02/-0.05 |
-| fast_m40C | +25.66 | +22.86 | +3.57 | +3.43 | +0.00/+0.00 |
-| sf_m40C | -14.88 | -16.88 | -13.51 | -12.99 | +0.01/-0.04 |
-| fs_125C | +29.89 | +22.70 | +6.57 | +6.31 | +0.04/+0.02 |
+| typ_27C | +0.44 | -8.69 | -21.1 to +18.6 | -23.6 to +0.8 | 0.0010/0.0053 |
+| typ_m40C | -5.88 | -8.00 | -30.2 to +11.6 | -23.7 to +2.6 | 0.0011/0.0109 |
+| typ_125C | +10.49 | -7.78 | -11.3 to +29.7 | -19.9 to -1.6 | 0.0007/0.0000 |
+| slow_125C | -30.59 | -32.77 | -33.2 to +18.5 | -32.8 to -3.8 | 0.0002/0.0000 |
+| fast_m40C | +16.28 | -1.87 | -12.8 to +19.0 | -16.0 to +2.8 | 0.0042/0.0728 |
+| sf_m40C | -9.09 | -23.65 | -9.8 to +33.3 | -23.7 to -3.4 | 0.0006/0.0167 |
+| fs_125C | +5.53 | +2.04 | -32.9 to +5.5 | -21.2 to +2.0 | 0.0012/0.0001 |
 
-Every corner holds the 50 ps limit on both edges (rows skew_rise and skew_fall), and typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ). The 20 ps stretch target is missed on a rising D at three corners and on a falling D at slow_125C, and break-before-make is missed at four corners. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
+Every corner and box point holds the 50 ps limit on both edges (rows skew_rise, skew_fall, skew_rise_box, skew_fall_box), typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ), and the crowbar stays under 0.10 pC (crowbar_rise, crowbar_fall). Over 30 mismatch samples at typ_27C skew_rise runs from -9.1 to +10.7 ps and skew_fall from -12.8 to -2.8 ps (skew_rise_mc, skew_fall_mc). The 20 ps stretch target is missed at slow_125C and sf_m40C, break-before-make at four corners, and the 0.02 pC crowbar stretch at fast_m40C on a falling D. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
 
-Each fF on the matching delay's output moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The load slopes of the cells' Liberty tables give -1.5 and -2.4 ps.
+Each fF on the matching delay's output moves skew_rise by -0.88 ps at typ_27C and -1.48 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The load slopes of the cells' Liberty tables give -0.69 and -1.17 ps, 21% less, just past the 20% at which that cross-check fails (signoff/pending).
 
 ## Routed block
 
@@ -90,15 +90,13 @@ flow/ places and routes dovetail_block with OpenROAD: four 80 um pad lanes and a
 
 ## Layout generation
 
-The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Every transistor of a row cell is drawn by PDKMaster's layouter in c4m-pdk-ihpsg13g2's technology and placed into the cell with pdkmaster.io.klayout (`dovetail/pcells/devices.py`). Each gate is the technology's MOSFET at the layouter's least sd width, which also bridges every uncontacted node and steps the Activ Act.c from the wider of two gates. Each contacted diffusion, each gate contact and each substrate or well tie is a Cont wire. Our klayout.db code keeps the slice itself (boundary, rails, the VDDIO track and the well, implant and oxide bands from edge to edge), the gate bars and the poly from each finger to its bar, the supply straps, risers, tracks and pins. The layouter checks no rules, so that code also sizes and spaces every pad it adds, for example a gate's Metal1 (the layouter's own is under M1.d) and a narrow drain's Metal1 grown to hold its Via1. The implant, well and oxide that PDKMaster draws around a device are cut at the cell's edges, where the slice's bands carry them on.
-
-c4m-flexcell is not used, because its SG13G2 canvases are 5.31 um (1.2 V) and 5.53 um (3.3 V) tall with one oxide each, while the slice is 15.12 um with thin and thick devices in one row. The row cells are assembled on our own canvas from the same PDKMaster device strings.
+The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Every transistor, contact and tie of a row cell is drawn by PDKMaster's layouter in c4m-pdk-ihpsg13g2's technology and placed with pdkmaster.io.klayout (`dovetail/pcells/devices.py`). Our klayout.db code draws the slice (rails, VDDIO track, bands), gate bars, straps, risers, tracks and pins, and sizes and spaces every pad it adds, since the layouter checks no rules. c4m-flexcell's canvases (5.31 and 5.53 um tall, one oxide each) cannot hold the 15.12 um slice, so the row cells are assembled on our own canvas.
 
 klayout.db draws part of a device only where PDKMaster's drawing fails the kit's DRC. `make fallbacks` draws each such part through PDKMaster alone and as the project draws it, runs the kit's run_drc.py on each and fails unless exactly the listed rules fire (run build/fallbacks/):
 
 | Part | Drawn by | Kit DRC |
 |---|---|---|
-| stacked_pair PCell with one 1.2 V and one 3.3 V device | PDKMaster for each device and its contacts, with the middle node widened to 0.84 um so that the thick device's oxide stays 0.34 um (TGO.d) from the thin gate; klayout.db for the plain Activ bridge across that node and the oxide over the thick device | through `transistors_layout`, TGO.c 1 and Gat.a3 1 (part mixed_pair), because it draws the thick device's oxide 0.27 um around its own Activ with no parameter to move it, so the thin gate lands under it; as drawn, clean (part mixed_pair_bridged) |
+| stacked_pair PCell with one 1.2 V and one 3.3 V device | PDKMaster for each device, the middle node widened to 0.84 um so the thick oxide stays 0.34 um (TGO.d) from the thin gate; klayout.db for the Activ bridge and that oxide | through `transistors_layout`, TGO.c 1 and Gat.a3 1 (part mixed_pair); as drawn, clean (part mixed_pair_bridged) |
 | 3.3 V NWell tie under ThickGateOx, in dovetail_tap, dovetail_delay_fixed and the tap PCell | PDKMaster | clean at the slice's 0.40 by 2.50 um (part hv_nwell_tie_slice); only a tie of one least contact fails, TGO.f 2 with the oxide 0.84 um tall against 0.86 um (part hv_nwell_tie_least), so it is no fallback |
 
 The primitive PCells (`stacked_pair`, `inverter`, `tap`) are registered as the KLayout library `dovetail` and draw with the same code. In the KLayout application, whose Python 3.13 cannot import the venv's packages, the library loads but a PCell stops with an ImportError that says so. A Python 3.13 venv for the application is on the pending list (plan:pcells:application).
@@ -112,7 +110,7 @@ On a fresh machine:
     make            # every cell and view into build/
     make block      # the routed block into build/block/
     make wires      # lane 0's extracted wires for the skew bench, and the lanes compared
-    make test       # what CI runs: pytest, the kit-ratio check, the lane and wire checks, the detector checks, then the whole sign-off
+    make test       # what CI runs: pytest, the kit-ratio and output-stage checks, the lane and wire checks, the detector checks, then the whole sign-off
     make fallbacks  # PDKMaster's drawing of each klayout.db part, with the kit's DRC on it
 
 `make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
