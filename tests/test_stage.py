@@ -123,3 +123,42 @@ def test_least_matched_without_a_match_fails():
 def test_read_fails_on_a_missing_figure():
     with pytest.raises(spice.MeasureError, match="crowbar_fall_pc"):
         stage.read("crowbar_rise_pc = 1.0\n", ("crowbar_rise_pc", "crowbar_fall_pc"), "run")
+
+
+def test_channel_current_is_the_source_current_when_the_gates_stand_still(tmp_path):
+    # With both gates held, no displacement current flows, so the model's ids of each output
+    # device must equal the current read at its source, sense and finger count included.
+    from dovetail.study import pu_kit
+    from dovetail.study.levelup import load_corners
+    typical = next(corner for corner in load_corners() if corner.name == "typ_27C")
+    body = "\n".join([
+        "* output devices with their gates held",
+        "Vvss vss 0 0",
+        "Vvdd vdd 0 {vdd}",
+        "Vvddio vddio 0 {vddio}",
+        "Vpu pu 0 0",
+        "Vpd pd 0 {vdd}",
+        "Vpu_source vddio pu_source 0",
+        "Xpull_up out pu pu_source vddio sg13_hv_pmos w=6.66u l=0.60u m=16",
+        "Rpad out vss 200",
+        "Rmid vddio mid 200",
+        "Xpull_down mid pd pd_source vss sg13_lv_nmos w=4u l=0.13u m=10",
+        "Vpd_source pd_source vss 0",
+        ".tran 10p 1n",
+        ".control",
+        stage.SAVES,
+        "run",
+        "let c_pu = @n.xpull_up.nsg13_hv_pmos[ids]",
+        "let c_pd = @n.xpull_down.nsg13_lv_nmos[ids]",
+        "meas tran channel_pu FIND c_pu AT=0.9n",
+        "meas tran source_pu FIND i(vpu_source) AT=0.9n",
+        "meas tran channel_pd FIND c_pd AT=0.9n",
+        "meas tran source_pd FIND i(vpd_source) AT=0.9n",
+        "quit",
+        ".endc",
+        ".end"])
+    log = spice.run(pu_kit.deck(body, typical, []), tmp_path / "run")
+    values = spice.parse_measures(log, ("channel_pu", "source_pu", "channel_pd", "source_pd"))
+    assert values["source_pu"] > 1e-3 and values["source_pd"] > 1e-3
+    assert values["channel_pu"] == pytest.approx(values["source_pu"], rel=0.01)
+    assert values["channel_pd"] == pytest.approx(values["source_pd"], rel=0.01)
