@@ -16,7 +16,7 @@ The first plan was read by a design review that worked its cases through pre-lay
      - A fixed 1.0 ns limit from D to PU cannot be met at slow_125C: the best of 96 sizings gave 935/1360 ps there, and the kit's own pre-driver takes 1921/2318 ps.
      - high
      - The absolute limit is dropped. Our D-to-PU delay must be at most 0.85 of the kit pre-driver's (sg13g2_GateLevelUpInv) in the same bench, on each edge, at every corner.
-     - Spec rows pu_vs_kit_rise and pu_vs_kit_fall. signoff cannot take the kit's I/O cells into a bench, so both rows are pending with a 'tool:' reason, and ``python -m dovetail.study.pu_kit`` runs benches/skew.sp beside benches/skew_kit.sp at every corner: 0.333 to 0.761 of the kit's time after extraction on a falling D and 0.466 to 0.788 on a rising D, with lane 0's routed wires in the bench.
+     - Spec rows pu_vs_kit_rise and pu_vs_kit_fall. signoff cannot take the kit's I/O cells into a bench, so both rows are pending with a 'tool:' reason, and ``python -m dovetail.study.pu_kit`` runs benches/skew.sp beside benches/skew_kit.sp at every corner: 0.321 to 0.697 of the kit's time after extraction on a falling D and 0.469 to 0.813 on a rising D, with lane 0's routed wires in the bench and both pre-drivers on the same pull-up and 10 pF pad.
    * - R2
      - The corners left out converter contention, and the cascoded leg of the paper is slower than a plain 3.3 V input device. At sf, -40 C, VDD 1.08 V and VDDIO 3.6 V a small converter never switched.
      - high
@@ -26,12 +26,12 @@ The first plan was read by a design review that worked its cases through pre-lay
      - No fixed symmetric delay holds 50 ps of skew at every corner: a delay tuned at typ_27C reached -340 ps at slow_125C.
      - high
      - The matching delay gets separate rise and fall delays and a mix of stage types fitted over all seven corners on the extracted netlists. The corners that miss are listed with their figures, and a 15 ps design-point row holds typ_27C.
-     - Spec rows skew_rise, skew_fall, skew_rise_typ and skew_fall_typ on dovetail_delay_fixed in benches/skew.sp. They hold at every corner, with the worst skew at -24.0 ps (slow_125C, rising D) and 6.2 ps at typ_27C (build/signoff/dovetail/spec/skew/). The fit and its cross-checks (delay_fit.py, chain_fit.py, skew_fit.py and delay_checks.py in dovetail/study) have their own tests. The 20 ps stretch target is still missed on a rising D at four corners and break-before-make at five. Those stretch rows stand on the pending list with their figures, as does the refit of the matching delay on the plan's stand-in output stage.
+     - Spec rows skew_rise, skew_fall, skew_rise_typ and skew_fall_typ on dovetail_delay_fixed in benches/skew.sp. They hold at every corner on the stand-in output stage, with the worst skew at -32.8 ps (slow_125C, falling D) and +0.4/-8.7 ps at typ_27C (build/signoff/dovetail/spec/skew/). The fit and its cross-checks (delay_fit.py, chain_fit.py, skew_fit.py and delay_checks.py in dovetail/study) have their own tests. The 20 ps stretch target is still missed at two corners and break-before-make at four. Those stretch rows stand on the pending list with their figures.
    * - R4
      - The planted faults pointed at rows that fail on a clean build or cannot be measured. With a converter leg open, PU sticks, both PU measures fail and the run is void, which catches nothing.
      - high
      - levelup_leg_open opens one leg in the layout only and is caught by lvs. levelup_leg_open_schematic opens it in layout and schematic alike and is caught by logic. delay_fixed_short is caught by spec:skew_rise_typ, which has margin on a clean build.
-     - The faults check of every signoff run, for all three faults. delay_fixed_short (tests/faults/delay_fixed_short.patch) is caught by spec:skew_rise_typ, at 239.1 ps against the 15 ps limit at typ_27C, where the clean build gives 6.2 ps (signoff run, build/signoff/dovetail/).
+     - The faults check of every signoff run, for all three faults. delay_fixed_short (tests/faults/delay_fixed_short.patch) is caught by spec:skew_rise_typ, at 210.7 ps against the 15 ps limit at typ_27C, where the clean build gives 0.4 ps (signoff run, build/signoff/dovetail/).
    * - R5
      - Locking the limits might leave an empty locked pending list.
      - high, not confirmed
@@ -98,7 +98,7 @@ The plan's pull-down path now branches off the converter's output. Its review wo
      - The rows pu_vs_kit_rise and pu_vs_kit_fall at every corner, pending with a 'tool:' reason while signoff cannot take the kit's cell into a bench; meanwhile ``python -m dovetail.study.pu_kit`` on the extracted cells, with the kit's figures at typ_27C held to R1's by a test. The converter study's falling-edge stage (doc/levelup_study.rst) and the taper study.
    * - R9
      - No pull-down path that starts at D holds 50 ps at every corner, because 1.2 V devices cannot follow the 3.3 V taper where VDD and VDDIO move apart. Before layout a 1.2 V chain reached 221 ps and a replica converter 112 ps.
-     - The pull-down path branches off the converter's output (dovetail_delay_fixed). The fit keeps a worst skew of 23.4 ps (fs_125C, rising D) on the extracted cells. A chain of 1.2 V inverters from D, fitted by the same rule on the same bench, reaches 160.4 ps (fs_125C, falling D).
+     - The pull-down path branches off the converter's output (dovetail_delay_fixed). On the stand-in output stage the refit keeps a worst skew of 32.7 ps at the seven corners (slow_125C, falling D) and 33.4 ps over the supply box. A chain of 1.2 V inverters from D, fitted by the same rule on the same bench at the seven corners, reaches 172.0 ps (fs_125C, falling D).
      - The skew rows at every corner; the chain's fit in doc/matching_delay_study.rst (``python -m dovetail.study.chain_fit``).
    * - R11
      - With VDD up, a stale latch held PD high while VDDIO came back and the pull-up was already on, for about 1 us.
@@ -106,11 +106,11 @@ The plan's pull-down path now branches off the converter's output. Its review wo
      - Row vddio_return_overlap (benches/vddio_dip.sp) at every corner, with vddio_return_pu_after and vddio_return_pd_after showing that each run ends as it should; the detectors' skew cost in ``make detectors``.
    * - R12
      - The latch output is the sensitive net: before layout each fF on it moved skew_rise by 2.3 ps at typ_27C and 3.9 ps at slow_125C.
-     - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -1.6 ps at typ_27C and -2.6 ps at slow_125C.
+     - dovetail_taper_lv abuts dovetail_delay_fixed with the two pins facing (Y at the right edge, A at the left), and the fit extracts the two as one pair with the link between the pins. On the extracted cell each fF moves skew_rise by -0.9 ps at typ_27C and -1.5 ps at slow_125C, with XUP_Y helping Y rise.
      - The fit's pairs; the skew per fF in doc/matching_delay_study.rst and the load slope of the cell's Liberty tables. The skew rows on the bench with lane 0's routed wires, where the link is a 0.5 um Metal2 jog of 0.04 fF. On the extracted cells the converter's output is less neutral than before layout: each fF there moves skew_rise by 0.6 to 1.5 ps (``python -m dovetail.study.lane_skew``, its run with 1.8 fF added), so the 5.8 fF of its routed wire counts, and the lanes are stepped from lane 0 to keep it equal in every lane.
    * - R13
      - A grid that follows the core count breaks the rebuilt check.
-     - The fit's grid (27 points) and corners are fixed counts, and only its worker count follows the cores, as in the characteriser.
+     - The fit's grids (27 points with XUP_Y and 9 without), its 31 supply points and its 30 mismatch seeds are fixed counts, and only its worker count follows the cores, as in the characteriser.
      - The rebuilt check of every signoff run; tests/test_delay_fit.py holds the grid's size.
 
 Review of the matching delay
@@ -160,7 +160,7 @@ Three runs outside the project on the extracted cells came first: the pre-driver
      - Covered by
    * - R14
      - The matching delay was fitted to loads that no pad has. With the pull-up's drain on a 10 pF pad and the pull-down under a cascode gated on VDD, the same extracted cells went from +6.2 to -11.8 ps of skew_rise at typ_27C and from -24.0 to -48.1 ps at slow_125C, negative at five corners, so the pull-up turned on before the pull-down was off.
-     - benches/skew.sp drives the stand-in stage: the kit's 16 mA pull-up onto a 10 pF pad, a 40 um thin-oxide pull-down under a 960 um cascode on VDD, the width at which the pad falls within 10% of its rise at typ_27C (doc/output_stage.rst). The matching delay was refitted on this bench with the detectors and lane 0's wires in place, over the seven corners and the supply box together, and gained XUP_Y, a 3.3 V NMOS from VDD onto the latch node. The kept point has 0.5/-8.6 ps at typ_27C and a worst of 32.7 ps at the seven corners (slow_125C, falling D).
+     - benches/skew.sp drives the stand-in stage: the kit's 16 mA pull-up onto a 10 pF pad, a 40 um thin-oxide pull-down under a 960 um cascode on VDD, the width at which the pad falls within 10% of its rise at typ_27C (doc/output_stage.rst). The matching delay was refitted on this bench with the detectors and lane 0's wires in place, over the seven corners and the supply box together, and gained XUP_Y, a 3.3 V NMOS from VDD onto the latch node. In signoff's run the kept point has +0.4/-8.7 ps at typ_27C and a worst of -32.8 ps at the seven corners (slow_125C, falling D).
      - The locked skew rows on the new bench at every corner; ``make stage``, which fails if the bench's cascode is not the least that matches the pad's edges or the pad misses half of VDDIO at any corner; doc/matching_delay_study.rst (``python -m dovetail.study.delay_fit``).
    * - R15
      - Crowbar read at the pad grows with the cascode and not with the overlap: 0.32 to 3.31 pC at typ_27C for 80 to 960 um of cascode, while 0.05 pC passed the thin-oxide device.
