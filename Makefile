@@ -3,6 +3,8 @@
 PYTHON311 ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
+# KLayout-PEX installs on Python 3.12 alone, which pyenv keeps off PATH (tools/find_python.sh)
+KPEX_VENV := .venv-kpex
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -22,7 +24,7 @@ BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/blo
 	build/block/dovetail_block.gds
 WIRES := build/lane/lane_wires.sp
 
-.PHONY: all venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage detectors fallbacks signoff clean
+.PHONY: all venv kpex-venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage skew-study detectors fallbacks signoff clean
 
 all: views
 
@@ -30,6 +32,12 @@ venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
 	$(PYTHON311) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+kpex-venv: $(KPEX_VENV)/.done
+$(KPEX_VENV)/.done: requirements-kpex.txt tools/find_python.sh
+	python=$$(tools/find_python.sh 3.12) && $$python -m venv --clear $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements-kpex.txt
 	touch $@
 
 # layout
@@ -88,7 +96,7 @@ update: views
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
 
-pytest: venv
+pytest: venv kpex-venv
 	$(PY) -m pytest -q tests
 
 signoff: views block $(WIRES)
@@ -103,6 +111,11 @@ pu-kit: $(EXTRACTED) $(WIRES) | venv
 stage: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.stage --check --jobs $(JOBS)
 
+# the skew on KLayout-PEX netlists, beside Magic's, the kit's pre-driver and its delay gates
+# (doc/skew_study.rst)
+skew-study: $(EXTRACTED) $(WIRES) $(BUILT_LEF) | venv kpex-venv
+	$(PY) -m dovetail.study.skew_study --check --jobs $(JOBS)
+
 # the detectors' trip levels by transient and by DC sweep, and the skew they cost
 detectors: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.detectors --check --jobs $(JOBS)
@@ -112,7 +125,7 @@ detectors: $(EXTRACTED) $(WIRES) | venv
 fallbacks: | venv
 	$(PY) -m dovetail.pcells.fallbacks --out build/fallbacks
 
-test: pytest pu-kit stage lanes wires detectors signoff
+test: pytest pu-kit stage skew-study lanes wires detectors signoff
 
 clean:
 	rm -rf build

@@ -36,6 +36,14 @@ let half_vddio = v(vddio)[0] / 2
 meas tran t_pu_rise TRIG v(d) VAL=$&half_vdd RISE=1 TARG v(pu) VAL=$&half_vddio FALL=1
 meas tran t_pu_fall TRIG v(d) VAL=$&half_vdd FALL=1 TARG v(pu) VAL=$&half_vddio RISE=1
 
+* D at VDD/2 to ngate at VDDIO/2, ngate being the pull-down's 3.3 V gate and the complement of D;
+* t(pgate) - t(ngate) is the kit's skew, in the sense of skew.sp
+meas tran t_pd_rise TRIG v(d) VAL=$&half_vdd RISE=1 TARG v(ngate) VAL=$&half_vddio FALL=1
+meas tran t_pd_fall TRIG v(d) VAL=$&half_vdd FALL=1 TARG v(ngate) VAL=$&half_vddio RISE=1
+let skew_rise_ps = (t_pu_rise - t_pd_rise) * 1e12
+let skew_fall_ps = (t_pu_fall - t_pd_fall) * 1e12
+print skew_rise_ps skew_fall_ps
+
 * D to the pad at VDDIO/2; a pad that does not cross within the run voids it
 meas tran t_out_rise TRIG v(d) VAL=$&half_vdd RISE=1 TARG v(out) VAL=$&half_vddio RISE=1
 meas tran t_out_fall TRIG v(d) VAL=$&half_vdd FALL=1 TARG v(out) VAL=$&half_vddio FALL=1

@@ -51,7 +51,7 @@ The first plan was read by a design review that worked its cases through pre-lay
      - Holding KLayout-PEX to 10 ps of the Magic skew is tighter than extractors agree: 5% on the PU path alone moves skew_fall by 42 ps.
      - medium
      - Path delays are compared within 5%, the difference in skew is reported as a figure, and all tuning is done on the Magic netlist.
-     - The skew study's extraction table and its test just past 5% (pending with the study).
+     - The skew study's extraction ratios in doc/skew_study.rst, all tuning on the Magic netlists. The 5% test gave way to R19 below: the ratios are figures, not gates.
 
 Second review
 -------------
@@ -181,4 +181,4 @@ Three runs outside the project on the extracted cells came first: the pre-driver
    * - R19
      - The skew study's 5% path gate between extractors cannot hold: KLayout-PEX put 23 to 34% less wiring capacitance on the signal nets, and all 18 path delays came out 7 to 11% shorter than on Magic's netlists.
      - The skew rows' limits are to hold on the KLayout-PEX netlists, path and net ratios are reported as figures, and a field-solver run or a hand calculation on one net says which extraction it supports.
-     - The skew study on KLayout-PEX netlists, not built yet (plan:study:skew on the pending list).
+     - doc/skew_study.rst, from `python -m dovetail.study.skew_study --check` in `make test` (run build/study/skew/). Every skew row holds on the KLayout-PEX netlists at every corner. The path ratios run from 0.891 to 0.934 and the net ratios from 0.568 to 1.118. A hand calculation on the matching delay's Y, with a two-dimensional field solution for the coupling of facing wires, supports Magic's figure.

@@ -20,7 +20,7 @@ Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so 
 | dovetail_tap | ties the substrate and both NWells | both | 2.0 um | 30.2 um2 |
 | dovetail_fill | carries rails, track and bands | both | 1.0 um | 15.1 um2 |
 
-The areas are signoff's figures (`signoff run signoff/dovetail.toml`). Every cell has layout, schematic, LEF, Liberty at the seven corners and a Verilog model. The logic cells have one input A and one output Y, both on Metal2, and every cell has the three supply ports, because the rails and the track run through every cell:
+The areas are signoff's. Every cell has layout, schematic, LEF, Liberty at the seven corners and a Verilog model. The logic cells have one input A and one output Y, both on Metal2, and every cell has the three supply ports, because the rails and the track run through every cell:
 
 | Supply | Typical | Carried on |
 |---|---|---|
@@ -28,11 +28,11 @@ The areas are signoff's figures (`signoff run signoff/dovetail.toml`). Every cel
 | VSS | 0 V | Metal1 rail at the bottom edge |
 | VDDIO | 3.3 V | Metal3 track at mid-height |
 
-Each lane also carries two supply detectors, one inside dovetail_levelup that pulls the converter's output low (pull-up off) while VDD is missing, and one inside dovetail_delay_fixed that holds PD low while VDDIO is too low to write its latch. They are described in [doc/supply_detectors.rst](doc/supply_detectors.rst).
+Two supply detectors keep the output stage off: one in dovetail_levelup while VDD is missing, one in dovetail_delay_fixed while VDDIO is too low to write its latch ([doc/supply_detectors.rst](doc/supply_detectors.rst)).
 
 ## Converter
 
-dovetail_levelup drives two 3.3 V legs from A and its complement into a cross-coupled 3.3 V PMOS pair, each PMOS under a series PMOS that weakens the side being pulled down. Its sizing is in [doc/levelup_study.rst](doc/levelup_study.rst). In Liberty it is a low-to-high level shifter. It takes 1.91 times the area of the kit's sg13g2_LevelUp (4.75 by 20.04 um), which has no detector. Into 10 fF with a 50 ps input ramp, after extraction, against the kit's cell from its own netlist (`python -m dovetail.study.levelup_kit`, run build/study/levelup/extracted/):
+dovetail_levelup is a cross-coupled 3.3 V converter; its design and sizing are in [doc/levelup_study.rst](doc/levelup_study.rst). In Liberty it is a low-to-high level shifter. It takes 1.91 times the area of the kit's sg13g2_LevelUp (4.75 by 20.04 um), which has no detector. Into 10 fF with a 50 ps input ramp, after extraction, against the kit's cell from its own netlist (`python -m dovetail.study.levelup_kit`, run build/study/levelup/extracted/):
 
 | Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ours energy per cycle (fJ) | Kit energy per cycle (fJ) | Ours VDDIO static (nA) | Kit VDDIO static (nA) |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The energy is all that both supplies deliver over one full input cycle, the 109 
 
 ## Pull-up path
 
-dovetail_taper_hv is three 3.3 V inverters (L 0.45 um, n/p 0.30/2.40, 2.50/3.60 and 7.50/18.00 um) into PU, the gate of the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA, whose drain drives a 10 pF pad. Its sizing is in [doc/taper_study.rst](doc/taper_study.rst). D through dovetail_levelup and dovetail_taper_hv to PU, with every cell as signoff extracts it and lane 0's routed wires between them, takes this fraction of the time of the kit's sg13g2_GateLevelUpInv on the same pull-up and pad, with the kit's own 3.3 V pull-down on its ngate (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/). The last column is the crowbar charge on a falling D, read at the output devices' sources:
+dovetail_taper_hv is three 3.3 V inverters into PU, the gate of the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA, whose drain drives a 10 pF pad. Its sizing is in [doc/taper_study.rst](doc/taper_study.rst). D through dovetail_levelup and dovetail_taper_hv to PU, with every cell as signoff extracts it and lane 0's routed wires between them, takes this fraction of the time of the kit's sg13g2_GateLevelUpInv on the same pull-up and pad, with the kit's own 3.3 V pull-down on its ngate (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/). The last column is the crowbar charge on a falling D, read at the output devices' sources:
 
 | Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall | Crowbar ours/kit, falling D (pC) |
 |---|---|---|---|---|
@@ -60,13 +60,13 @@ dovetail_taper_hv is three 3.3 V inverters (L 0.45 um, n/p 0.30/2.40, 2.50/3.60 
 | sf_m40C | 852/646 | 1816/2009 | 0.469/0.321 | 0.017/1.24 |
 | fs_125C | 1015/962 | 1342/1380 | 0.756/0.697 | 0.000/1.07 |
 
-The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall). signoff cannot take the kit's I/O cells into a bench, so both rows stay pending with a 'tool:' reason, and `make test` runs `python -m dovetail.study.pu_kit --check` in their place. It gives the same delays for our path as signoff's own run of benches/skew.sp, and with the pull-up's drain held at VDDIO the kit's figures of the first design review's R1 at typ_27C, as tests hold. The kit's cell runs from its netlist with no wiring, which favours the kit. Its pull-down turns on while its pull-up is still on, so on a falling D it passes 0.9 to 1.4 pC through both devices against at most 0.073 pC for ours.
+The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall, pending with a 'tool:' reason, since signoff cannot take the kit's I/O cells into a bench; `make test` runs `python -m dovetail.study.pu_kit --check` in their place). The kit's cell runs from its netlist with no wiring, which favours the kit. Its pull-down turns on while its pull-up is still on, so on a falling D it passes 0.9 to 1.4 pC through both devices against at most 0.073 pC for ours.
 
-With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.81% of VDDIO or more at every corner once VDDIO is above 1.5 V (row powerup_pu). With D = 1, VDD lost and VDDIO dipping to 1 V and back (the second review's case 1), PU ends at 100.0% of VDDIO (row brownout_pu), and with VDD lost while VDDIO waits at 1.0 to 2.5 V it stays at 99.70% or more (row late_vdd_pu). These are signoff's runs, build/signoff/dovetail/spec/.
+With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.81% of VDDIO or more at every corner above 1.5 V of VDDIO (row powerup_pu). With D = 1, VDD lost and VDDIO dipping to 1 V and back (the second review's case 1), PU ends at 100.0% of VDDIO (row brownout_pu), and with VDD lost while VDDIO waits at 1.0 to 2.5 V it stays at 99.70% or more (row late_vdd_pu). These are signoff's runs, build/signoff/dovetail/spec/.
 
 ## Pull-down path and skew
 
-dovetail_delay_fixed takes the converter's output through three 3.3 V inverters that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. A 3.3 V NMOS from VDD, gated from VDDIO, helps the latch node rise, so that VDD hardly moves the rising-D edge. Its output drives dovetail_taper_lv (n/p 2.88/5.76 um), which drives PD. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners and the supply box ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
+dovetail_delay_fixed takes the converter's output through three 3.3 V inverters that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. A 3.3 V NMOS from VDD, gated from VDDIO, helps the latch node rise, so that VDD hardly moves the rising-D edge. Its output drives dovetail_taper_lv, which drives PD. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners and the supply box ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
 
 PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull-up onto a 10 pF pad, and a 40 um thin-oxide pull-down under a 960 um 3.3 V cascode gated on VDD ([doc/output_stage.rst](doc/output_stage.rst)). The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, with every cell as signoff extracts it and lane 0's routed wires between them. The box columns hold VDD at 1.08 and 1.32 V and VDDIO at 3.0 and 3.6 V at each corner, and the crowbar is the charge through both output devices at once, read at their sources. All are signoff's run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/).
 
@@ -82,15 +82,17 @@ PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull
 
 Every corner and box point holds the 50 ps limit on both edges (rows skew_rise, skew_fall, skew_rise_box, skew_fall_box), typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ), and the crowbar stays under 0.10 pC (crowbar_rise, crowbar_fall). Over 30 mismatch samples at typ_27C skew_rise runs from -9.1 to +10.7 ps and skew_fall from -12.8 to -2.8 ps (skew_rise_mc, skew_fall_mc). The 20 ps stretch target is missed at slow_125C and sf_m40C, break-before-make at four corners, and the 0.02 pC crowbar stretch at fast_m40C on a falling D. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
 
+On netlists that KLayout-PEX extracts every skew row holds too: skew_rise from -22.8 to +18.0 ps and skew_fall from -11.5 to +21.6 ps, +4.2 and +5.9 ps at typ_27C. On the same bench the kit's pre-driver skews +122 to +223 ps on a rising D and +406 to +810 ps on a falling one, and a pull-down path of the kit's delay gates tuned at typ_27C spans 296 and 451 ps over the corners against our 47 and 35 ([doc/skew_study.rst](doc/skew_study.rst), run build/study/skew/).
+
 Each fF on the matching delay's output moves skew_rise by -0.88 ps at typ_27C and -1.48 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The load slopes of the cells' Liberty tables give -0.69 and -1.17 ps, 21% less, just past the 20% at which that cross-check fails (signoff/pending).
 
 ## Routed block
 
-flow/ places and routes dovetail_block with OpenROAD: four 80 um pad lanes and a 40 um observation lane in one row, 360 by 45.36 um, with every row cell used. Each pad lane's cells sit at fixed sites with PU and PD over the pad's c2p pin, and lane 0's wires are copied into the other lanes so that all four carry the same. signoff's routed check passes on the streamed block: the kit's DRC finds no violation and LVS matches its 210 devices. The block, its lane check and the extraction of lane 0's wires for the skew bench are described in [doc/routed_block.rst](doc/routed_block.rst).
+flow/ places and routes dovetail_block with OpenROAD: four 80 um pad lanes and a 40 um observation lane in one row, 360 by 45.36 um, with every row cell used. Each pad lane's cells sit at fixed sites with PU and PD over the pad's c2p pin, and lane 0's wires are copied into the other lanes so that all four carry the same. signoff's routed check passes on the streamed block: the kit's DRC finds no violation and LVS matches its 210 devices. [doc/routed_block.rst](doc/routed_block.rst) has the lane check and lane 0's wires.
 
 ## Layout generation
 
-The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Every transistor, contact and tie of a row cell is drawn by PDKMaster's layouter in c4m-pdk-ihpsg13g2's technology and placed with pdkmaster.io.klayout (`dovetail/pcells/devices.py`). Our klayout.db code draws the slice (rails, VDDIO track, bands), gate bars, straps, risers, tracks and pins, and sizes and spaces every pad it adds, since the layouter checks no rules. c4m-flexcell's canvases (5.31 and 5.53 um tall, one oxide each) cannot hold the 15.12 um slice, so the row cells are assembled on our own canvas.
+The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Every transistor, contact and tie of a row cell is drawn by PDKMaster's layouter in c4m-pdk-ihpsg13g2's technology and placed with pdkmaster.io.klayout (`dovetail/pcells/devices.py`). Our klayout.db code draws the slice (rails, VDDIO track, bands), gate bars, straps, risers, tracks and pins, and sizes and spaces every pad it adds, since the layouter checks no rules. c4m-flexcell's canvases (one oxide each, about 5.5 um tall) cannot hold the slice, so the row cells use our own.
 
 klayout.db draws part of a device only where PDKMaster's drawing fails the kit's DRC. `make fallbacks` draws each such part through PDKMaster alone and as the project draws it, runs the kit's run_drc.py on each and fails unless exactly the listed rules fire (run build/fallbacks/):
 
@@ -99,7 +101,7 @@ klayout.db draws part of a device only where PDKMaster's drawing fails the kit's
 | stacked_pair PCell with one 1.2 V and one 3.3 V device | PDKMaster for each device, the middle node widened to 0.84 um so the thick oxide stays 0.34 um (TGO.d) from the thin gate; klayout.db for the Activ bridge and that oxide | through `transistors_layout`, TGO.c 1 and Gat.a3 1 (part mixed_pair); as drawn, clean (part mixed_pair_bridged) |
 | 3.3 V NWell tie under ThickGateOx, in dovetail_tap, dovetail_delay_fixed and the tap PCell | PDKMaster | clean at the slice's 0.40 by 2.50 um (part hv_nwell_tie_slice); only a tie of one least contact fails, TGO.f 2 with the oxide 0.84 um tall against 0.86 um (part hv_nwell_tie_least), so it is no fallback |
 
-The primitive PCells (`stacked_pair`, `inverter`, `tap`) are registered as the KLayout library `dovetail` and draw with the same code. In the KLayout application, whose Python 3.13 cannot import the venv's packages, the library loads but a PCell stops with an ImportError that says so. A Python 3.13 venv for the application is on the pending list (plan:pcells:application).
+The primitive PCells (`stacked_pair`, `inverter`, `tap`) are registered as the KLayout library `dovetail` and draw with the same code; in the KLayout application, whose Python 3.13 cannot import the venv's packages, they stop with an ImportError (plan:pcells:application).
 
 PDKMaster's technology is also the second source of the kit's rules: `tests/test_pdkmaster.py` holds the values in `dovetail/pcells/rules.py`, each named by its rule in the kit's layout rules, to it.
 
@@ -110,12 +112,12 @@ On a fresh machine:
     make            # every cell and view into build/
     make block      # the routed block into build/block/
     make wires      # lane 0's extracted wires for the skew bench, and the lanes compared
-    make test       # what CI runs: pytest, the kit-ratio and output-stage checks, the lane and wire checks, the detector checks, then the whole sign-off
+    make test       # what CI runs: pytest, the kit-ratio, output-stage and skew-study checks, the lane, wire and detector checks, then the whole sign-off
     make fallbacks  # PDKMaster's drawing of each klayout.db part, with the kit's DRC on it
 
-`make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
+`make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`, and `make kpex-venv` a Python 3.12 venv for KLayout-PEX in `.venv-kpex` from `requirements-kpex.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
-The project needs these tools on the machine: Python 3.11, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenROAD, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
+The project needs these tools on the machine: Python 3.11, Python 3.12 (on PATH or under pyenv's root, `tools/find_python.sh`), ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenROAD, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -131,5 +133,6 @@ The project needs these tools on the machine: Python 3.11, ngspice 45 with the k
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
 | benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
+| tools/ | find_python.sh, which finds the Python of a given version for a venv |
 | flow/ | the routed block: its structural Verilog, the OpenROAD Tcl (place and route, then the stepped block read back and extracted) and the KLayout stream-out |
-| doc/ | slice, supply detectors, routed block, sign-off rows and faults, converter and taper sizing studies, the matching delay study, design review |
+| doc/ | slice, supply detectors, routed block, sign-off rows and faults, converter and taper sizing studies, the matching delay and skew studies, design review |
