@@ -337,8 +337,8 @@ def delay_gate_section(results, run):
             values = [figures[edge] for figures in results.runs[source].values()]
             spread[(source, edge)] = max(values) - min(values)
     out += [f"Over the seven corners our skew_rise spans {spread[('magic', 'skew_rise_ps')]:.1f} ps and skew_fall "
-            f"{spread[('magic', 'skew_fall_ps')]:.1f} ps; the delay-gate path's span "
-            f"{spread[('gates', 'skew_rise_ps')]:.1f} and {spread[('gates', 'skew_fall_ps')]:.1f} ps. Its 1.2 V "
+            f"{spread[('magic', 'skew_fall_ps')]:.1f} ps, and with the delay gates "
+            f"{spread[('gates', 'skew_rise_ps')]:.1f} and {spread[('gates', 'skew_fall_ps')]:.1f} ps. Their 1.2 V "
             "gates follow the thin-oxide devices, the converter and the 3.3 V taper follow the thick-oxide "
             "ones, so the two paths part at the skewed corners (sf, fs).", ""]
     return out

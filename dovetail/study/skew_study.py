@@ -23,6 +23,7 @@ import itertools
 import os
 import re
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -379,6 +380,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     from dovetail.study import skew_report
+    start = time.monotonic()
     try:
         limits = skew_limits()
         results = run_study(options.jobs)
@@ -397,6 +399,7 @@ def main(argv=None):
     for miss in missing:
         print(f"skew_study: {miss.row} at {miss.corner} ({miss.value:+.1f} ps) is not in signoff/pending "
               f"under {PENDING_ROW.format(row=miss.row)}", file=sys.stderr)
+    print(f"skew study: {time.monotonic() - start:.0f} s with {options.jobs} workers")
     return 1 if options.check and missing else 0
 
 
