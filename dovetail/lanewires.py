@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dovetail import kit
+from dovetail import kit, parasitics
 from dovetail.defread import DefError, read_def
 
 GENERATOR = "python -m dovetail.lanewires spice"
@@ -19,8 +19,8 @@ AGREEMENT = 0.01
 FORMULA_NET = "d"
 FORMULA_CAPACITANCE = 0.30     # extracted against the formula, relative to the formula's figure
 FORMULA_RESISTANCE = 0.10
-MAGIC_RULES = "libs.tech/magic/ihp-sg13g2-extract.tech"
-LAYER_STACK = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+MAGIC_RULES = parasitics.MAGIC_RULES.relative_to(kit.KIT)
+LAYER_STACK = parasitics.LAYER_STACK.relative_to(kit.KIT)
 
 # Each lane net, its name in the block and its pins in the fragment's port order, the
 # driving pin first
@@ -322,29 +322,27 @@ class Layer:
 
 def kit_layer(name, magic_rules, layer_stack):
     """A metal's capacitance from the kit's Magic rules (nominal variant) and its width and sheet
-    resistance from the kit's layer stack."""
+    resistance from the kit's layer stack, both read by dovetail.parasitics."""
     match = re.fullmatch(r"Metal(\d)", name)
     if not match:
         raise WireError(f"{name} is not a metal layer of the kit")
-    magic = kit.read_text(magic_rules, "Magic extraction rules", WireError)
-    nominal = re.search(r"(?ms)^\s*variants \(\)\s*$(.*?)^\s*variants ", magic)
-    if not nominal:
-        raise WireError(f"{magic_rules}: no nominal variant")
-    values = {}
-    for kind in ("areacap", "perimeter"):
-        found = re.search(rf"(?m)^\s*default{kind}\s+allm{match[1]}\s+metal{match[1]}\s+(\S+)\s*$", nominal[1])
-        if not found:
-            raise WireError(f"{magic_rules}: no default{kind} for metal{match[1]} in the nominal variant")
-        values[kind] = _number(found[1], f"default{kind}", magic_rules)
-    stack = kit.read_text(layer_stack, "layer stack", WireError)
-    conductor = re.search(rf"(?m)^\s*CONDUCTOR\s+{name}\s+{{([^}}]*)}}", stack)
-    if not conductor:
+    kind = f"allm{match[1]}"
+    try:
+        table = parasitics.read_table(kit.read_text(magic_rules, "Magic extraction rules", WireError))
+    except parasitics.ParasiticsError as error:
+        raise WireError(f"{magic_rules}: {error}") from None
+    for values, what in ((table.area, "areacap"), (table.perimeter, "perimeter")):
+        if kind not in values:
+            raise WireError(f"{magic_rules}: no default{what} for metal{match[1]} in the nominal variant")
+    try:
+        stack = parasitics.read_stack(kit.read_text(layer_stack, "layer stack", WireError))
+    except parasitics.ParasiticsError as error:
+        raise WireError(f"{layer_stack}: {error}") from None
+    if name not in stack.conductors:
         raise WireError(f"{layer_stack}: no CONDUCTOR {name}")
-    fields = dict(re.findall(r"(\w+)=(\S+)", conductor[1]))
-    if "WMIN" not in fields or "RPSQ" not in fields:
+    if name not in stack.widths or name not in stack.sheets:
         raise WireError(f"{layer_stack}: CONDUCTOR {name} lacks WMIN or RPSQ")
-    return Layer(name, _number(fields["WMIN"], "WMIN", layer_stack), values["areacap"],
-                 values["perimeter"], _number(fields["RPSQ"], "RPSQ", layer_stack))
+    return Layer(name, stack.widths[name], table.area[kind], table.perimeter[kind], stack.sheets[name])
 
 
 @dataclass

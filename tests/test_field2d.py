@@ -2,21 +2,22 @@
 
 import pytest
 
-from dovetail import spice
+from dovetail import parasitics, spice
 from dovetail.study import field2d, hand_cap
 
-ITF = (spice.pdk_root() / field2d.ITF).read_text()
+ITF = (spice.pdk_root() / parasitics.LAYER_STACK).read_text()
 
 
 @pytest.fixture(scope="module")
 def stack():
-    return field2d.read_stack(ITF)
+    return parasitics.read_stack(ITF)
 
 
 def test_the_kit_stack_reads(stack):
     assert stack.conductors["Metal1"] == pytest.approx((1.08, 1.50))
     assert stack.conductors["Metal2"] == pytest.approx((2.00, 2.49))
     assert stack.widths["Metal2"] == pytest.approx(0.2)
+    assert stack.sheets["Metal2"] == pytest.approx(0.088)
     assert stack.permittivity(0.2) == pytest.approx(3.95)
     assert stack.permittivity(1.5) == pytest.approx(4.1)
 
@@ -30,7 +31,7 @@ def test_plate_per_area_is_the_series_stack_under_metal1(stack):
     by_hand = field2d.EPSILON_0 / (0.4 / 3.95 + 0.04 / 6.5 + 0.64 / 4.1)
     assert by_hand == pytest.approx(33.6, abs=0.05)
     assert (wide - narrow) / 10.0 == pytest.approx(by_hand, rel=0.03)
-    table = hand_cap.read_table((spice.pdk_root() / hand_cap.TECH).read_text())
+    table = hand_cap.read_table((spice.pdk_root() / parasitics.MAGIC_RULES).read_text())
     assert table.area["allm1"] == pytest.approx(by_hand, rel=0.05)
 
 
@@ -50,8 +51,8 @@ def test_the_matrix_is_symmetric_and_coupling_falls_with_spacing(stack):
     "CONDUCTOR Metal1 {THICKNESS=0.4 WMIN=x}\nDIELECTRIC ox {THICKNESS=1 ER=4}\n",
 ])
 def test_a_garbled_stack_fails(garbled):
-    with pytest.raises(field2d.FieldError):
-        field2d.read_stack(garbled)
+    with pytest.raises(parasitics.ParasiticsError):
+        parasitics.read_stack(garbled)
 
 
 def test_solve_refuses_what_it_cannot_grid(stack):

@@ -5,10 +5,10 @@ import math
 import klayout.db as db
 import pytest
 
-from dovetail import spice
+from dovetail import parasitics, spice
 from dovetail.study import hand_cap
 
-TEXT = (spice.pdk_root() / hand_cap.TECH).read_text()
+TEXT = (spice.pdk_root() / parasitics.MAGIC_RULES).read_text()
 DBU = 0.001
 
 
@@ -32,16 +32,16 @@ def test_the_kit_table_reads(table):
     assert table.sidewall["allm1"] == pytest.approx((28.735, -0.057))
 
 
-@pytest.mark.parametrize("garbled, message", [
+@pytest.mark.parametrize("garbled, error, message", [
     (TEXT.replace("defaultareacap     allm1 metal1 35.015", "defaultareacap     allm1 metal1 3x.015", 1),
-     "not a number"),
-    (TEXT.replace("defaultsidewall    allm2 metal2 40.981 -0.033", "", 1), "sidewall allm2"),
-    (TEXT.replace("\nvariants ()\n", "\nvariants (x)\n", 1), "nominal block"),
+     parasitics.ParasiticsError, "not a number"),
+    (TEXT.replace("defaultsidewall    allm2 metal2 40.981 -0.033", "", 1), hand_cap.HandError, "sidewall allm2"),
+    (TEXT.replace("\nvariants ()\n", "\nvariants (x)\n", 1), parasitics.ParasiticsError, "no nominal variant"),
     (TEXT.replace("defaultoverlap     allm2 metal2 allm1 metal1 67.225", "defaultoverlap     allm2 metal2 67.225", 1),
-     "fields"),
+     parasitics.ParasiticsError, "fields"),
 ])
-def test_a_garbled_table_fails(garbled, message):
-    with pytest.raises(hand_cap.HandError, match=message):
+def test_a_garbled_table_fails(garbled, error, message):
+    with pytest.raises(error, match=message):
         hand_cap.read_table(garbled)
 
 

@@ -1,7 +1,7 @@
 """A two-dimensional field solution of parallel wires in the kit's layer stack.
 
 The cross-section runs across wires that are long beside their width: the substrate is a
-grounded plane at z = 0, each dielectric of the kit's stack (libs.tech/parasitics/itf) is a
+grounded plane at z = 0, each dielectric of the kit's stack (dovetail.parasitics) is a
 horizontal band of its own permittivity, and each wire is a rectangle held at its potential.
 Laplace's equation is solved by finite volumes on a square grid, with no flux through the sides
 and the top, which lie far from the wires; the charge that each conductor carries gives the
@@ -11,85 +11,15 @@ The study uses it for one number the kit's table cannot give by itself: how much
 sidewall capacitance, Cs / (s + offset), one pair of facing edges carries.
 """
 
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from dovetail.kit import KIT
-
-ITF = Path(KIT, "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 EPSILON_0 = 8.8541878128        # aF/um
-BELOW_SURFACE = ("Trench",)     # the ITF's bands under the silicon surface
-
-_LINE = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\S+)\s*\{([^}]*)\}")
 
 
 class FieldError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Stack:
-    dielectrics: tuple     # (name, bottom, top, relative permittivity), bottom to top, in um
-    conductors: dict       # name -> (bottom, top) in um
-    widths: dict           # name -> least width in um (WMIN)
-
-    def permittivity(self, z):
-        for _, bottom, top, er in self.dielectrics:
-            if bottom <= z < top:
-                return er
-        return self.dielectrics[-1][3]
-
-
-def read_stack(text):
-    """The kit's stack from its ITF file.
-
-    The file lists its layers from the top down. Each dielectric's thickness stacks from the
-    silicon surface up; a conductor's bottom sits on the top of the dielectric listed just below
-    it, and the conductor lies inside the dielectric listed just above it. Bands that lie under
-    the surface (the trench) and the diffusion are left out.
-    """
-    layers, widths = [], {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = _LINE.match(line)
-        if not match:
-            continue
-        fields = dict(re.findall(r"(\w+)\s*=\s*([^\s}]+)", match.group(3)))
-        try:
-            thickness = float(fields["THICKNESS"])
-            er = float(fields["ER"]) if match.group(1) == "DIELECTRIC" else None
-        except (KeyError, ValueError):
-            raise FieldError(f"line {number}: no thickness or permittivity in {line.strip()!r}") from None
-        if thickness <= 0 or (er is not None and er < 1):
-            raise FieldError(f"line {number}: thickness {thickness} or permittivity {er} out of range")
-        layers.append((match.group(1), match.group(2), thickness, er, fields.get("LAYER_TYPE")))
-        if match.group(1) == "CONDUCTOR" and "WMIN" in fields:
-            try:
-                widths[match.group(2)] = float(fields["WMIN"])
-            except ValueError:
-                raise FieldError(f"line {number}: WMIN is not a number in {line.strip()!r}") from None
-    if not layers:
-        raise FieldError("no DIELECTRIC or CONDUCTOR line")
-    layers.reverse()                                   # bottom up
-    dielectrics, conductors = [], {}
-    height = 0.0
-    seen = set()
-    for kind, name, thickness, er, layer_type in layers:
-        if kind == "DIELECTRIC":
-            if name in BELOW_SURFACE:
-                continue
-            if name in seen:
-                continue                               # the ITF repeats one band
-            seen.add(name)
-            dielectrics.append((name, height, height + thickness, er))
-            height += thickness
-        elif layer_type != "DIFFUSION":
-            conductors[name] = (height, height + thickness)
-    if not dielectrics:
-        raise FieldError("no dielectric above the surface")
-    return Stack(tuple(dielectrics), conductors, widths)
 
 
 @dataclass(frozen=True)

@@ -30,13 +30,10 @@ it is no field solution, and it stands or falls with the table.
 """
 
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
-from dovetail.kit import KIT
+from dovetail import parasitics
 
-TECH = Path(KIT, "libs.tech", "magic", "ihp-sg13g2-extract.tech")
 HALO = 8.0                 # um, KLayout-PEX's side halo for the kit
 FRINGE_ALPHA = 0.02        # per um per aF/um2 of area capacitance (Magic's fringe scale)
 
@@ -46,66 +43,23 @@ LAYERS = (("poly", "poly_con", "allpoly"), ("metal1", "metal1_con", "allm1"),
 DIFFUSION = (("nsd_fet", "psd_fet"), "alldifflvnonfet")
 ACTIV = (1, 0)             # the kit's Activ drawing layer, for the channels under the poly
 
-_COEFFICIENT = re.compile(r"^\s*(defaultareacap|defaultperimeter|defaultoverlap|defaultsidewall)\s+(.*)$")
-
-
 class HandError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Table:
-    area: dict          # type -> aF/um2 to the substrate
-    perimeter: dict     # type -> aF/um to the substrate
-    overlap: dict       # (upper type, lower type) -> aF/um2
-    sidewall: dict      # type -> (aF/um, offset in um)
-
-
 def read_table(text):
-    """The nominal layer capacitances of a Magic technology file: the block that starts with
-    'variants ()' and ends at the next 'variants' line, where the other corners begin."""
-    area, perimeter, overlap, sidewall = {}, {}, {}, {}
-    inside = False
-    for number, line in enumerate(text.splitlines(), 1):
-        if re.match(r"^\s*variants\s", line):
-            if inside:
-                break
-            inside = re.match(r"^\s*variants\s+\(\)\s*$", line) is not None
-            continue
-        if not inside:
-            continue
-        match = _COEFFICIENT.match(line)
-        if not match:
-            continue
-        kind, words = match.group(1), match.group(2).split()
-        try:
-            if kind == "defaultareacap" and len(words) == 3:
-                area.setdefault(words[0], float(words[2]))
-            elif kind == "defaultperimeter" and len(words) == 3:
-                perimeter.setdefault(words[0], float(words[2]))
-            elif kind == "defaultoverlap" and len(words) == 5:
-                overlap.setdefault((words[0], words[2]), float(words[4]))
-            elif kind == "defaultsidewall" and len(words) in (3, 4):
-                offset = float(words[3]) if len(words) == 4 else 0.0
-                sidewall.setdefault(words[0], (float(words[2]), offset))
-            else:
-                raise HandError(f"line {number}: {kind} with {len(words)} fields: {line.strip()!r}")
-        except ValueError as error:
-            if isinstance(error, HandError):
-                raise
-            raise HandError(f"line {number}: not a number in {line.strip()!r}") from None
-    if not inside:
-        raise HandError("the technology file has no nominal block ('variants ()')")
-    table = Table(area, perimeter, overlap, sidewall)
+    """The kit's nominal layer capacitances (dovetail.parasitics), with every entry the
+    calculation takes."""
+    table = parasitics.read_table(text)
     needed = [kind for _, _, kind in LAYERS]
-    missing = [f"area {kind}" for kind in needed if kind not in area]
-    missing += [f"perimeter {kind}" for kind in needed if kind not in perimeter]
-    missing += [f"sidewall {kind}" for kind in needed if kind not in sidewall]
+    missing = [f"area {kind}" for kind in needed if kind not in table.area]
+    missing += [f"perimeter {kind}" for kind in needed if kind not in table.perimeter]
+    missing += [f"sidewall {kind}" for kind in needed if kind not in table.sidewall]
     for index, (_, _, upper) in enumerate(LAYERS):
         for _, _, lower in LAYERS[:index]:
-            if (upper, lower) not in overlap:
+            if (upper, lower) not in table.overlap:
                 missing.append(f"overlap {upper} over {lower}")
-        if index and (upper, DIFFUSION[1]) not in overlap:
+        if index and (upper, DIFFUSION[1]) not in table.overlap:
             missing.append(f"overlap {upper} over {DIFFUSION[1]}")
     if missing:
         raise HandError(f"the table lacks {', '.join(missing)}")

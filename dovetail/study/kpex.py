@@ -29,7 +29,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from dovetail.kit import KIT, parse_lef
+from dovetail.kit import KIT, read_lef
 
 REPO = Path(__file__).resolve().parents[2]
 KPEX = REPO / ".venv-kpex" / "bin" / "kpex"
@@ -76,7 +76,7 @@ def logical_lines(text):
 # the unit that KLayout-PEX extracts
 
 def cell_width(lef_path, cell):
-    library = parse_lef(Path(lef_path).read_text(), lef_path)
+    library = read_lef(lef_path)
     if cell not in library.macros:
         raise ExtractionError(f"{lef_path} has no MACRO {cell}")
     return library.macros[cell].width

@@ -127,7 +127,7 @@ The project needs these tools on the machine: Python 3.11, Python 3.12 (on PATH 
 
 | Path | Holds |
 |---|---|
-| dovetail/ | the Python package: slice, PCells and PDKMaster device strings (pcells/), cell generators, view writers, characteriser, studies, the ngspice runner that the last two share (spice.py), the routed block's DEF reader, lane check and lane stepping (defread.py, lanes.py), and the lane wires from the block's SPEF (lanewires.py) |
+| dovetail/ | the Python package: slice, PCells and PDKMaster device strings (pcells/), cell generators, view writers, characteriser, studies, the ngspice runner that the last two share (spice.py), the routed block's DEF reader, lane check and lane stepping (defread.py, lanes.py), the lane wires from the block's SPEF (lanewires.py), and the kit's layer capacitances and stack (parasitics.py) |
 | cells/ | schematics, one SPICE file per cell, written as source; the layout reads its device sizes from them |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
