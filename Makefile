@@ -5,6 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # KLayout-PEX installs on Python 3.12 alone, which pyenv keeps off PATH (tools/find_python.sh)
 KPEX_VENV := .venv-kpex
+# The KLayout application embeds a Python of its own (3.13 in 0.30.8), which cannot import the
+# packages above; this venv holds the same pins for it, less the klayout module it brings itself
+KLAYOUT_VENV := .venv-klayout
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -24,7 +27,7 @@ BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/blo
 	build/block/dovetail_block.gds
 WIRES := build/lane/lane_wires.sp
 
-.PHONY: all venv kpex-venv gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage skew-study detectors fallbacks signoff clean
+.PHONY: all venv kpex-venv klayout-venv klayout gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage skew-study detectors fallbacks signoff clean
 
 all: views
 
@@ -39,6 +42,19 @@ $(KPEX_VENV)/.done: requirements-kpex.txt tools/find_python.sh
 	python=$$(tools/find_python.sh 3.12) && $$python -m venv --clear $(KPEX_VENV)
 	$(KPEX_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements-kpex.txt
 	touch $@
+
+klayout-venv: $(KLAYOUT_VENV)/.done
+$(KLAYOUT_VENV)/.done: requirements.txt tools/find_python.sh tools/klayout_python.py
+	@command -v klayout >/dev/null || { echo "no klayout on PATH: this venv is built for the Python that the KLayout application embeds" >&2; exit 1; }
+	version=$$(klayout -b -r tools/klayout_python.py) && python=$$(tools/find_python.sh "$$version") \
+		&& $$python -m venv --clear $(KLAYOUT_VENV)
+	grep -v '^klayout==' requirements.txt > $(KLAYOUT_VENV)/requirements.txt
+	$(KLAYOUT_VENV)/bin/pip install --quiet --disable-pip-version-check -r $(KLAYOUT_VENV)/requirements.txt
+	touch $@
+
+# the KLayout application with the dovetail PCell library loaded
+klayout: klayout-venv
+	tools/klayout.sh -e
 
 # layout
 gds: $(GDS)
@@ -96,7 +112,7 @@ update: views
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
 
-pytest: venv kpex-venv
+pytest: venv kpex-venv klayout-venv
 	$(PY) -m pytest -q tests
 
 signoff: views block $(WIRES)

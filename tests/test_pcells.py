@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from dovetail.pcells import inverter as inverter_module
 from dovetail.pcells import library, rules
 from dovetail.pcells.canvas import LayoutError
 from dovetail.pcells.inverter import draw_inverter
@@ -131,3 +132,60 @@ def test_nearest_and_next_track():
     assert sl.nearest_track(14.76) == 14.75 and sl.nearest_track(14.49) == 14.25
     assert sl.next_track(10.08) == 10.25 and sl.next_track(10.25) == 10.25
     assert sl.on_route_grid(10.25) and not sl.on_route_grid(10.26)
+
+
+# a flavour chosen in the parameter editor
+@pytest.mark.parametrize("flavour, given, expected", [
+    ("hv", (0.74, 1.12, 0.13), (0.74, 1.12, 0.45)),
+    ("lv", (2.50, 2.50, 0.45), (1.90, 2.20, 0.45)),
+    ("lv", (1.905, 2.205, 0.13), (1.90, 2.20, 0.13)),
+    ("lv", (1.90, 2.20, 0.13), (1.90, 2.20, 0.13)),
+    ("lv", (2.30, 1.00, 0.13), (1.90, 1.00, 0.13)),
+    ("lv", (1.00, 2.30, 0.13), (1.00, 2.20, 0.13)),
+    ("hv", (0.295, 0.20, 0.445), (0.30, 0.30, 0.45)),
+    ("hv", (2.50, 2.505, 2.00), (2.50, 2.50, 2.00)),
+    ("mv", (0.10, 0.10, 0.10), (0.10, 0.10, 0.10)),
+])
+def test_inverter_fits_a_new_flavour(flavour, given, expected):
+    assert inverter_module.fit_flavour(flavour, *given) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("flavour, given, expected", [
+    ("hv", 0.13, 0.45), ("hv", 0.445, 0.45), ("lv", 0.45, 0.45), ("lv", 0.125, 0.13), ("mv", 0.10, 0.10),
+])
+def test_length_fits_a_new_flavour(flavour, given, expected):
+    assert inverter_module.fit_length(flavour, given) == pytest.approx(expected)
+
+
+def coerce(layout, pcell, given, chosen):
+    declaration = library.register().layout().pcell_declaration(pcell)
+    names = [parameter.name for parameter in declaration.get_parameters()]
+    values = {parameter.name: parameter.default for parameter in declaration.get_parameters()}
+    values.update(given)
+    values.update(chosen)
+    return dict(zip(names, declaration.coerce_parameters(layout, [values[name] for name in names])))
+
+
+def test_library_moves_an_inverter_to_its_new_flavour(layout):
+    to_hv = coerce(layout, "inverter", {}, {"flavour": "hv"})
+    assert (to_hv["l"], to_hv["wn"], to_hv["wp"], to_hv["fitted_flavour"]) == (0.45, 0.74, 1.12, "hv")
+    back = coerce(layout, "inverter", {**to_hv, "wn": 2.5, "wp": 2.5}, {"flavour": "lv"})
+    assert (back["l"], back["wn"], back["wp"]) == pytest.approx((0.45, 1.90, 2.20))
+    assert layout.create_cell("inverter", "dovetail", to_hv).bbox().width() > 0
+
+
+def test_library_moves_each_device_of_a_pair(layout):
+    given = {"flavour1": "lv", "flavour2": "lv", "fitted_flavour1": "lv", "fitted_flavour2": "lv",
+             "l1": 0.13, "l2": 0.13}
+    assert [coerce(layout, "stacked_pair", given, {"flavour2": "hv"})[key] for key in ("l1", "l2")] == [0.13, 0.45]
+    assert [coerce(layout, "stacked_pair", given, {"flavour1": "hv"})[key] for key in ("l1", "l2")] == [0.45, 0.13]
+
+
+@pytest.mark.parametrize("pcell, parameters", [
+    ("inverter", {"wn": 0.295}),
+    ("inverter", {"flavour": "hv", "fitted_flavour": "hv", "l": 0.445, "wn": 1.0, "wp": 2.0}),
+    ("stacked_pair", {"flavour1": "lv", "fitted_flavour1": "lv", "l1": 0.125}),
+])
+def test_library_leaves_a_bad_size_of_the_same_flavour(layout, pcell, parameters):
+    assert coerce(layout, pcell, parameters, {}) == {**coerce(layout, pcell, {}, {}), **parameters}
+    assert layout.create_cell(pcell, "dovetail", parameters).bbox().area() == 0

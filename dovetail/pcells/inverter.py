@@ -54,14 +54,32 @@ def check_fingers(name, value):
         raise LayoutError(f"{name} = {value} is more than {r.MAX_FINGERS}")
 
 
+def widest(flavour):
+    """The widest wn and wp that the flavour's bands hold."""
+    return tuple(snap(sl.BANDS[band][1] - sl.BANDS[band][0]) for band in BANDS[flavour])
+
+
 def check_inverter(flavour, wn, wp, l, fingers):
     check_flavour("flavour", flavour)
-    nmos, pmos = BANDS[flavour]
-    for name, value, band in (("wn", wn, nmos), ("wp", wp, pmos)):
-        low, high = sl.BANDS[band]
-        check_width(name, value, high - low)
+    for name, value, largest in zip(("wn", "wp"), (wn, wp), widest(flavour)):
+        check_width(name, value, largest)
     check_length("l", l, flavour)
     check_fingers("fingers", fingers)
+
+
+# A flavour that has just been chosen moves l up to its least length and each width into its
+# band. An unknown flavour moves nothing, so the drawing still fails with its own message.
+def fit_length(flavour, l):
+    if flavour not in r.FLAVOURS:
+        return l
+    return max(l, r.MIN_LENGTH[flavour])
+
+
+def fit_flavour(flavour, wn, wp, l):
+    if flavour not in r.FLAVOURS:
+        return wn, wp, l
+    widths = [min(max(value, r.MIN_WIDTH), largest) for value, largest in zip((wn, wp), widest(flavour))]
+    return widths[0], widths[1], fit_length(flavour, l)
 
 
 def chain_size(stages):

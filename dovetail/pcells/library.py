@@ -1,7 +1,7 @@
 """KLayout library dovetail with the inverter, stacked_pair and tap PCells.
 
-Load it in KLayout with `klayout -rm dovetail/pcells/library.py` from the project root,
-or import dovetail.pcells.library and call register() from a macro on KLAYOUT_PATH.
+tools/klayout.sh starts the KLayout application with it loaded; in Python, import
+dovetail.pcells.library and call register().
 """
 
 import pathlib
@@ -29,6 +29,15 @@ class Inverter(db.PCellDeclarationHelper):
         self.param("wp", self.TypeDouble, "PMOS width per finger", default=defaults["wp"], unit="um")
         self.param("l", self.TypeDouble, "Length", default=defaults["l"], unit="um")
         self.param("fingers", self.TypeInt, "Fingers", default=defaults["fingers"])
+        self.param("fitted_flavour", self.TypeString, "Flavour the sizes were fitted to",
+                   default="lv", hidden=True)
+
+    def coerce_parameters_impl(self):
+        # The hidden flavour tells a new flavour from a size that is simply wrong, which must
+        # still fail with its LayoutError.
+        if self.flavour != self.fitted_flavour:
+            self.wn, self.wp, self.l = inverter.fit_flavour(self.flavour, self.wn, self.wp, self.l)
+            self.fitted_flavour = self.flavour
 
     def display_text_impl(self):
         return f"inverter {self.flavour} wn={self.wn} wp={self.wp} l={self.l} x{self.fingers}"
@@ -58,6 +67,16 @@ class StackedPair(db.PCellDeclarationHelper):
         self.param("fingers", self.TypeInt, "Pairs in parallel", default=defaults["fingers"])
         self.param("middle_contact", self.TypeBoolean, "Contact on the middle node",
                    default=defaults["middle_contact"])
+        for index in (1, 2):
+            self.param(f"fitted_flavour{index}", self.TypeString, f"Flavour l{index} was fitted to",
+                       default=defaults[f"flavour{index}"], hidden=True)
+
+    def coerce_parameters_impl(self):
+        for index in (1, 2):
+            flavour = getattr(self, f"flavour{index}")
+            if flavour != getattr(self, f"fitted_flavour{index}"):
+                setattr(self, f"l{index}", inverter.fit_length(flavour, getattr(self, f"l{index}")))
+                setattr(self, f"fitted_flavour{index}", flavour)
 
     def display_text_impl(self):
         return (f"stacked_pair {self.type} {self.flavour1}/{self.flavour2} "

@@ -92,18 +92,23 @@ flow/ places and routes dovetail_block with OpenROAD: four 80 um pad lanes and a
 
 ## Layout generation
 
-The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Every transistor, contact and tie of a row cell is drawn by PDKMaster's layouter in c4m-pdk-ihpsg13g2's technology and placed with pdkmaster.io.klayout (`dovetail/pcells/devices.py`). Our klayout.db code draws the slice (rails, VDDIO track, bands), gate bars, straps, risers, tracks and pins, and sizes and spaces every pad it adds, since the layouter checks no rules. c4m-flexcell's canvases (one oxide each, about 5.5 um tall) cannot hold the slice, so the row cells use our own.
+The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Every transistor, contact and tie is drawn by PDKMaster's layouter in c4m-pdk-ihpsg13g2's technology, and our klayout.db code draws the slice, the wiring and pins, and the Activ bridge and oxide of a mixed stacked pair, which PDKMaster cannot draw cleanly ([doc/pcells.rst](doc/pcells.rst), with `make fallbacks`).
 
-klayout.db draws part of a device only where PDKMaster's drawing fails the kit's DRC. `make fallbacks` draws each such part through PDKMaster alone and as the project draws it, runs the kit's run_drc.py on each and fails unless exactly the listed rules fire (run build/fallbacks/):
+## PCells in KLayout
 
-| Part | Drawn by | Kit DRC |
+The primitive PCells form the KLayout library `dovetail`, which these commands load into the application:
+
+    make klayout-venv        # once: the pinned packages for the application's own Python
+    make klayout             # KLayout in edit mode with the library loaded
+    tools/klayout.sh -e X.gds  # the same, opening a layout
+
+| PCell | Parameters | Least values (lv / hv) |
 |---|---|---|
-| stacked_pair PCell with one 1.2 V and one 3.3 V device | PDKMaster for each device, the middle node widened to 0.84 um so the thick oxide stays 0.34 um (TGO.d) from the thin gate; klayout.db for the Activ bridge and that oxide | through `transistors_layout`, TGO.c 1 and Gat.a3 1 (part mixed_pair); as drawn, clean (part mixed_pair_bridged) |
-| 3.3 V NWell tie under ThickGateOx, in dovetail_tap, dovetail_delay_fixed and the tap PCell | PDKMaster | clean at the slice's 0.40 by 2.50 um (part hv_nwell_tie_slice); only a tie of one least contact fails, TGO.f 2 with the oxide 0.84 um tall against 0.86 um (part hv_nwell_tie_least), so it is no fallback |
+| inverter | flavour, wn, wp, l, fingers | wn = wp = 0.30 um, l = 0.13 / 0.45 um, 1 finger |
+| stacked_pair | flavour1, flavour2, type, w1, w2, l1, l2, fingers, middle_contact | w = 0.30 um, l = 0.13 / 0.45 um, 1 pair |
+| tap | substrate, lv_nwell, hv_nwell, width | width 2.0 um, one band |
 
-The primitive PCells (`stacked_pair`, `inverter`, `tap`) are registered as the KLayout library `dovetail` and draw with the same code; in the KLayout application, whose Python 3.13 cannot import the venv's packages, they stop with an ImportError (plan:pcells:application).
-
-PDKMaster's technology is also the second source of the kit's rules: `tests/test_pdkmaster.py` holds the values in `dovetail/pcells/rules.py`, each named by its rule in the kit's layout rules, to it.
+Changing a flavour moves l up to that flavour's least length and wn and wp into its bands. The largest sizes are in [doc/pcells.rst](doc/pcells.rst).
 
 ## Building and testing
 
@@ -115,9 +120,9 @@ On a fresh machine:
     make test       # what CI runs: pytest, the kit-ratio, output-stage and skew-study checks, the lane, wire and detector checks, then the whole sign-off
     make fallbacks  # PDKMaster's drawing of each klayout.db part, with the kit's DRC on it
 
-`make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`, and `make kpex-venv` a Python 3.12 venv for KLayout-PEX in `.venv-kpex` from `requirements-kpex.txt`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
+`make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`, `make kpex-venv` a Python 3.12 venv for KLayout-PEX in `.venv-kpex` from `requirements-kpex.txt`, and `make klayout-venv` one for the KLayout application's Python in `.venv-klayout`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
-The project needs these tools on the machine: Python 3.11, Python 3.12 (on PATH or under pyenv's root, `tools/find_python.sh`), ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenROAD, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
+The project needs these tools on the machine: Python 3.11, 3.12 and the version that KLayout embeds (3.13), each on PATH or under pyenv's root (`tools/find_python.sh`), ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenROAD, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -133,6 +138,6 @@ The project needs these tools on the machine: Python 3.11, Python 3.12 (on PATH 
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
 | benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
-| tools/ | find_python.sh, which finds the Python of a given version for a venv |
+| tools/ | find_python.sh, which finds the Python of a given version for a venv, and klayout.sh, which starts KLayout with the PCell library |
 | flow/ | the routed block: its structural Verilog, the OpenROAD Tcl (place and route, then the stepped block read back and extracted) and the KLayout stream-out |
-| doc/ | slice, supply detectors, routed block, sign-off rows and faults, converter and taper sizing studies, the matching delay and skew studies, design review |
+| doc/ | slice, layout generation and PCells, supply detectors, routed block, sign-off rows and faults, converter and taper sizing studies, the matching delay and skew studies, design review |
