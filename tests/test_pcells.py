@@ -158,12 +158,14 @@ def test_length_fits_a_new_flavour(flavour, given, expected):
 
 
 def coerce(layout, pcell, given, chosen):
-    declaration = library.register().layout().pcell_declaration(pcell)
-    names = [parameter.name for parameter in declaration.get_parameters()]
-    values = {parameter.name: parameter.default for parameter in declaration.get_parameters()}
-    values.update(given)
-    values.update(chosen)
-    return dict(zip(names, declaration.coerce_parameters(layout, [values[name] for name in names])))
+    library.register()
+    return library.coerced(layout, pcell, {**given, **chosen})
+
+
+def test_coercion_of_an_unknown_pcell_fails(layout):
+    library.register()
+    with pytest.raises(KeyError, match="no PCell no_such_cell"):
+        library.coerced(layout, "no_such_cell", {})
 
 
 def test_library_moves_an_inverter_to_its_new_flavour(layout):

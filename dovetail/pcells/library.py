@@ -116,6 +116,18 @@ class Library(db.Library):
         self.register(NAME)
 
 
+def coerced(layout, pcell, parameters):
+    """Every parameter of a registered PCell, the given ones after its coercion as the parameter
+    editor applies it and the rest at their defaults."""
+    library = db.Library.library_by_name(NAME)
+    declaration = library.layout().pcell_declaration(pcell) if library is not None else None
+    if declaration is None:
+        raise KeyError(f"{NAME} has no PCell {pcell}")
+    values = {parameter.name: parameter.default for parameter in declaration.get_parameters()}
+    values.update(parameters)
+    return dict(zip(values, declaration.coerce_parameters(layout, list(values.values()))))
+
+
 def register():
     """Registers the library once and returns it."""
     existing = db.Library.library_by_name(NAME)

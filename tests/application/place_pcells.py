@@ -5,7 +5,9 @@ import pathlib
 
 import klayout.db as db
 
-LIBRARY = "dovetail"
+from dovetail.pcells import library as pcell_library
+
+LIBRARY = pcell_library.NAME
 
 # cases and out come from the command line (-rd)
 cases = json.loads(pathlib.Path(cases).read_text())
@@ -23,18 +25,13 @@ coerced = {}
 y = 0.0
 
 for name, case in cases.items():
-    declaration = library.layout().pcell_declaration(case["pcell"])
-    if declaration is None:
+    if library.layout().pcell_declaration(case["pcell"]) is None:
         raise RuntimeError(f"{LIBRARY} has no PCell {case['pcell']}")
     parameters = dict(case["parameters"])
 
     # a flavour change as the parameter editor makes it, through the PCell's own coercion
     if case.get("coerce"):
-        names = [parameter.name for parameter in declaration.get_parameters()]
-        values = {parameter.name: parameter.default for parameter in declaration.get_parameters()}
-        values.update(parameters)
-        values.update(case["coerce"])
-        parameters = dict(zip(names, declaration.coerce_parameters(layout, [values[n] for n in names])))
+        parameters = pcell_library.coerced(layout, case["pcell"], {**parameters, **case["coerce"]})
         coerced[name] = parameters
 
     # each case in a cell of its own name, which stays empty where the PCell fails; the failed
