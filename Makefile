@@ -84,13 +84,13 @@ views: gds lef lib verilog
 
 # the routed block: four pad lanes and an observation lane, placed, routed and streamed
 block: $(BLOCK)
-build/block/lane.tcl: dovetail/kit.py dovetail/slice.py dovetail/lanes.py | venv
-	$(PY) -m dovetail.lanes tcl --out $@
+build/block/lane.tcl: dovetail/kit.py dovetail/slice.py dovetail/block/lanes.py | venv
+	$(PY) -m dovetail.block.lanes tcl --out $@
 $(BLOCK) &: flow/dovetail_block.v flow/block.tcl flow/libraries.tcl flow/stepped.tcl flow/stream.py \
-		build/block/lane.tcl dovetail/lanes.py dovetail/defread.py $(BUILT_LEF) $(GDS) | venv
+		build/block/lane.tcl dovetail/block/lanes.py dovetail/block/defread.py $(BUILT_LEF) $(GDS) | venv
 	openroad -no_init -no_splash -threads 1 -exit flow/block.tcl > build/block/openroad.log 2>&1 \
 		|| { tail -n 30 build/block/openroad.log; exit 1; }
-	$(PY) -m dovetail.lanes step --def build/block/routed.def --out build/block/dovetail_block.def
+	$(PY) -m dovetail.block.lanes step --def build/block/routed.def --out build/block/dovetail_block.def
 	openroad -no_init -no_splash -threads 1 -exit flow/stepped.tcl > build/block/stepped.log 2>&1 \
 		|| { tail -n 30 build/block/stepped.log; exit 1; }
 	$(PY) flow/stream.py --def build/block/dovetail_block.def --lef $(BUILT_LEF) --gds $(GDS) \
@@ -98,13 +98,13 @@ $(BLOCK) &: flow/dovetail_block.v flow/block.tcl flow/libraries.tcl flow/stepped
 
 # each pad lane inside its 80 um window, PU and PD over the pad's c2p
 lanes: $(BLOCK) | venv
-	$(PY) -m dovetail.lanes check --def build/block/dovetail_block.def --lef $(BUILT_LEF)
+	$(PY) -m dovetail.block.lanes check --def build/block/dovetail_block.def --lef $(BUILT_LEF)
 
 # lane 0's wires for the skew bench; every lane must carry the same, and D[0] must meet a formula
-$(WIRES): build/block/dovetail_block.spef dovetail/lanewires.py | venv
-	$(PY) -m dovetail.lanewires spice --spef $< --lane 0 --out $@
+$(WIRES): build/block/dovetail_block.spef dovetail/block/lanewires.py | venv
+	$(PY) -m dovetail.block.lanewires spice --spef $< --lane 0 --out $@
 wires: $(WIRES) | venv
-	$(PY) -m dovetail.lanewires check --spef build/block/dovetail_block.spef --def build/block/dovetail_block.def
+	$(PY) -m dovetail.block.lanewires check --spef build/block/dovetail_block.spef --def build/block/dovetail_block.def
 
 # copy the rebuilt views over the committed ones
 update: views

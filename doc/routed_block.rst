@@ -45,16 +45,16 @@ The pins are D at 13.75 um, PD at 41.25 um and PU at 41.75 um. The lane's cells 
 
 The supply grid has four layers. VDD and VSS are on Metal1 followpins over the cells' rails, and VDDIO is on a Metal3 stripe over the cells' track. Each pad lane has 2 um Metal4 straps for VDD, VSS and VDDIO at 60 to 70 um, over fill alone, because pdngen drops its Metal1 to Metal4 via stacks on the rails without looking at the cells' own Metal2 and Metal3. Metal5 stripes for all three nets run the length of the block and are its supply pins. Signals are routed on Metal2 to Metal4 with the detailed router's seed at 7 and one thread, and two runs wrote the same DEF. KLayout streams the GDS with every cell's own layout in place of its LEF abstract (flow/stream.py).
 
-The detailed router takes each lane its own way: in one run the converter's output came out at 4.07 to 5.79 fF across the four lanes, because only lane 0's Metal3 run passed next to the VDDIO stripe. So ``make block`` copies lane 0's wires into the other three lanes (``python -m dovetail.lanes step``, which shifts each lane-0 net's route by the lane pitch onto the net of the same name and pins), and OpenROAD reads the result back for the database, the Verilog and the extraction (flow/stepped.tcl). The routed DEF is build/block/routed.def and the stepped one build/block/dovetail_block.def.
+The detailed router takes each lane its own way: in one run the converter's output came out at 4.07 to 5.79 fF across the four lanes, because only lane 0's Metal3 run passed next to the VDDIO stripe. So ``make block`` copies lane 0's wires into the other three lanes (``python -m dovetail.block.lanes step``, which shifts each lane-0 net's route by the lane pitch onto the net of the same name and pins), and OpenROAD reads the result back for the database, the Verilog and the extraction (flow/stepped.tcl). The routed DEF is build/block/routed.def and the stepped one build/block/dovetail_block.def.
 
 ``make block lanes`` gave 153 instances (120 of them fill), 508 um of signal wire (338 um on Metal2 and 169 um on Metal3) and 16 vias, with no router violation (build/block/openroad.log). In each lane the matching delay's output reaches the 1.2 V taper over a 0.5 um Metal2 jog, and the converter's output runs 45.0 um on Metal2 and Metal3 to both paths (read from the DEF). signoff's routed check passes on the stepped block (``signoff run signoff/dovetail.toml``, build/signoff/dovetail/): every row cell is used as now drawn, the kit's DRC finds no violation, and LVS matches (210 devices in netgen's report).
 
-``make lanes`` runs our own check of the routed DEF (``python -m dovetail.lanes check``). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 25.0 um on the right in every lane now.
+``make lanes`` runs our own check of the routed DEF (``python -m dovetail.block.lanes check``). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 25.0 um on the right in every lane now.
 
 Lane wires
 ----------
 
-OpenROAD extracts the block's wires with the kit's OpenRCX rules (``extract_parasitics``, in flow/stepped.tcl) into build/block/dovetail_block.spef. ``python -m dovetail.lanewires spice`` turns lane 0's five nets into build/lane/lane_wires.sp, one subcircuit per net whose ports are the net's pins, and benches/skew.sp includes it between the cells. A bench run without that file fails. Coupling to other nets is grounded at its full value, as a delay calculation without crosstalk takes it. The largest coupling is 1.27 fF between the PU and PD wires, which run side by side to the pad.
+OpenROAD extracts the block's wires with the kit's OpenRCX rules (``extract_parasitics``, in flow/stepped.tcl) into build/block/dovetail_block.spef. ``python -m dovetail.block.lanewires spice`` turns lane 0's five nets into build/lane/lane_wires.sp, one subcircuit per net whose ports are the net's pins, and benches/skew.sp includes it between the cells. A bench run without that file fails. Coupling to other nets is grounded at its full value, as a delay calculation without crosstalk takes it. The largest coupling is 1.27 fF between the PU and PD wires, which run side by side to the pad.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ OpenROAD extracts the block's wires with the kit's OpenRCX rules (``extract_para
 
 With the wires in benches/skew.sp, skew_rise moves by +1.3 to +5.2 ps (the pull-up comes later) and skew_fall by less than 0.8 ps, against the same bench with the wires shorted (``python -m dovetail.study.lane_skew``, run build/study/lane_skew/extracted/). Of the lane's 12.9 fF of wire, 4.2 fF is on the converter's output, whose branch to dovetail_taper_hv is the longer one (56.7 against 0.6 ohm past the fork), and 0.04 fF on the sensitive link from the matching delay to dovetail_taper_lv.
 
-``make wires`` checks the extraction two ways (``python -m dovetail.lanewires check``):
+``make wires`` checks the extraction two ways (``python -m dovetail.block.lanewires check``):
 
 * Each lane net's total capacitance must agree between the four lanes within 1% (greatest over least), so that lane 0 stands for all. After stepping, the widest spread is 0.27% on the converter's output, from its neighbours' coupling. Without the step the router's own wires differ by 2.3% on D and 3.0% on the converter's output in the current block (42.2% in an earlier one), which the fault lanes_not_stepped plants. The bound was 5% until the current placement, where the router's own lanes came within it.
 * D[0], one straight Metal2 run, is held to a formula in its length from the DEF and the kit's own figures: 18.18 aF/um2 of area and 34.80 aF/um of edge capacitance to substrate (the kit's Magic extraction rules, nominal variant) and 0.088 ohm/square at 0.20 um (the kit's layer stack). The formula gives 1.95 fF and 11.64 ohm, and OpenRCX gives 2.27 fF (+16.1%) and 11.64 ohm. The check fails past 30% on capacitance and 10% on resistance, so a factor of 2 or a unit slip cannot pass.

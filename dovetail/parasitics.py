@@ -5,7 +5,7 @@ variant lists per layer an area and a perimeter capacitance to the substrate, an
 capacitance to each layer below and a sidewall capacitance between facing edges (written by
 capiche, and read by KLayout-PEX too), and the layer stack (libs.tech/parasitics/itf) with each
 dielectric's thickness and permittivity and each conductor's thickness, least width and sheet
-resistance. dovetail.lanewires, dovetail.study.hand_cap and dovetail.study.field2d read them here.
+resistance. dovetail.block.lanewires, dovetail.study.hand_cap and dovetail.study.field2d read them here.
 """
 
 import re

@@ -112,5 +112,5 @@ global_route
 detailed_route -or_seed 7 -droute_end_iter 64
 
 # The router takes each lane its own way, so make block copies lane 0's wires into the
-# others (python -m dovetail.lanes step) and flow/stepped.tcl reads the result back.
+# others (python -m dovetail.block.lanes step) and flow/stepped.tcl reads the result back.
 write_def $out/routed.def

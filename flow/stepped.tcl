@@ -1,5 +1,5 @@
 # The block with every lane wired as lane 0, read back for the database, the netlist and the
-# wires' parasitics. make block runs it after python -m dovetail.lanes step.
+# wires' parasitics. make block runs it after python -m dovetail.block.lanes step.
 
 set out build/block
 source flow/libraries.tcl

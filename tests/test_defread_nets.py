@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from dovetail.defread import DefError, parse_def, read_def
+from dovetail.block.defread import DefError, parse_def, read_def
 
 CASE = Path(__file__).resolve().parent / "cases" / "block" / "two_lanes.def"
 

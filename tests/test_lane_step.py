@@ -1,8 +1,8 @@
 import pytest
 
-from dovetail import lanes
-from dovetail.defread import parse_def
-from dovetail.lanes import LaneError
+from dovetail.block import lanes
+from dovetail.block.defread import parse_def
+from dovetail.block.lanes import LaneError
 
 HEADER = """VERSION 5.8 ;
 DESIGN dovetail_block ;

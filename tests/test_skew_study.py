@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dovetail.study import pu_kit, skew_study as study
+from dovetail.study import pu_kit, skew_runs, skew_study as study
 
 LIMITS = """
 [[spec]]
@@ -86,16 +86,16 @@ def test_a_miss_must_stand_in_pending_with_its_value(tmp_path):
 
 
 def test_ratios_are_klayout_pex_over_magic_in_either_order():
-    runs_kpex = {"typ_27C": {path: 90e-12 for path in study.PATHS}}
-    runs_magic = {"typ_27C": {path: 100e-12 for path in study.PATHS}}
-    one = study.delay_ratios(("kpex", runs_kpex), ("magic", runs_magic))
-    other = study.delay_ratios(("magic", runs_magic), ("kpex", runs_kpex))
+    runs_kpex = {"typ_27C": {path: 90e-12 for path in skew_runs.PATHS}}
+    runs_magic = {"typ_27C": {path: 100e-12 for path in skew_runs.PATHS}}
+    one = skew_runs.delay_ratios(("kpex", runs_kpex), ("magic", runs_magic))
+    other = skew_runs.delay_ratios(("magic", runs_magic), ("kpex", runs_kpex))
     assert one == other
     assert one["typ_27C"]["t_pu_rise"] == pytest.approx(0.9)
     with pytest.raises(study.StudyError):
-        study.delay_ratios(("kpex", runs_kpex), ("kpex", runs_magic))
+        skew_runs.delay_ratios(("kpex", runs_kpex), ("kpex", runs_magic))
     with pytest.raises(study.StudyError, match="different corners"):
-        study.delay_ratios(("kpex", runs_kpex), ("magic", {"slow_125C": runs_magic["typ_27C"]}))
+        skew_runs.delay_ratios(("kpex", runs_kpex), ("magic", {"slow_125C": runs_magic["typ_27C"]}))
 
 
 CELL_SCHEMATIC = """* cell

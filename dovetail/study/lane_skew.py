@@ -14,7 +14,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dovetail import lanewires, spice
+from dovetail import spice
+from dovetail.block import lanewires
 from dovetail.study import pu_kit, skew_fit
 from dovetail.study.levelup import load_corners
 

@@ -1,4 +1,5 @@
-"""The hand calculation on the matching delay's Y and doc/skew_study.rst, for dovetail.study.skew_study."""
+"""The hand calculation on the matching delay's Y and doc/skew_study.rst, from the results that
+dovetail.study.skew_study made (dovetail.study.skew_runs)."""
 
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -7,7 +8,7 @@ from pathlib import Path
 from dovetail import spice
 from dovetail.kit import KIT, read_lef
 from dovetail import parasitics
-from dovetail.study import field2d, hand_cap, kpex, skew_study
+from dovetail.study import field2d, hand_cap, kpex, skew_runs
 from dovetail.study.delay_report import ps, table
 
 REPO = Path(__file__).resolve().parents[2]
@@ -41,7 +42,7 @@ class Hand:
 
 
 def hand_figures(results, jobs=None, pdk=None):
-    """The hand calculation on Y of the matching delay, from the KLayout-PEX run of the skew_study."""
+    """The hand calculation on Y of the matching delay, from the KLayout-PEX run of the skew study."""
     pdk = Path(pdk or spice.pdk_root())
     coefficients = hand_cap.read_table((pdk / parasitics.MAGIC_RULES).read_text())
     stack = parasitics.read_stack((pdk / parasitics.LAYER_STACK).read_text())
@@ -60,7 +61,7 @@ def hand_figures(results, jobs=None, pdk=None):
     lvsdb, _, _ = kpex.outputs(extraction.folder / "kpex", HAND_CELL)
     unit = kpex.UNIT.format(cell=HAND_CELL)
     schematic = (REPO / "cells" / f"{HAND_CELL}.spice").read_text()
-    spelling = {net.upper(): net for net in ["VDD", "VDDIO", "VSS"] + skew_study.signal_nets(HAND_CELL, schematic)}
+    spelling = {net.upper(): net for net in ["VDD", "VDDIO", "VSS"] + skew_runs.signal_nets(HAND_CELL, schematic)}
     names = {layout: spelling.get(name.upper(), name)
              for layout, name in kpex.net_names(kpex.cross_reference(lvsdb), HAND_CELL).items()}
     geometry = hand_cap.load(lvsdb, extraction.folder / f"{unit}.gds", unit, names)
@@ -135,7 +136,7 @@ def kit_areas(pdk=None):
 
 def corner_rows(results, corner):
     rows = []
-    for source, label in skew_study.SOURCES.items():
+    for source, label in skew_runs.SOURCES.items():
         values = results.runs[source][corner]
         rows.append([label, ps(values["t_pu_rise"]), ps(values["t_pu_fall"]), ps(values["t_pd_rise"]),
                      ps(values["t_pd_fall"]), f"{values['skew_rise_ps']:+.1f}", f"{values['skew_fall_ps']:+.1f}",
@@ -203,11 +204,11 @@ def write_page(results, limits, found, hand, page=PAGE, lef_dir=LEF, pdk=None):
             "Each path delay on the KLayout-PEX netlists over the same path on the Magic netlists (runs "
             f"{run}/kpex/<corner>/ and {run}/magic/<corner>/). These are figures, not gates: R19 of the design "
             "review explains why no 5 % bound between extractors can hold.", ""]
-    ratios = skew_study.delay_ratios(("kpex", results.runs["kpex"]), ("magic", results.runs["magic"]))
+    ratios = skew_runs.delay_ratios(("kpex", results.runs["kpex"]), ("magic", results.runs["magic"]))
     path_names = {"t_y_rise": "Y, rising D", "t_y_fall": "Y, falling D", "t_pu_rise": "PU, rising D",
                   "t_pu_fall": "PU, falling D", "t_pd_rise": "PD, rising D", "t_pd_fall": "PD, falling D"}
-    rows = [[corner] + [f"{ratios[corner][path]:.3f}" for path in skew_study.PATHS] for corner in corners]
-    out += table(["Corner"] + [path_names[path] for path in skew_study.PATHS], rows)
+    rows = [[corner] + [f"{ratios[corner][path]:.3f}" for path in skew_runs.PATHS] for corner in corners]
+    out += table(["Corner"] + [path_names[path] for path in skew_runs.PATHS], rows)
     every = [value for values in ratios.values() for value in values.values()]
     out += [f"Over the seven corners the ratios run from {min(every):.3f} to {max(every):.3f}.", "",
             "Total capacitance on each signal net of the four cells, every capacitor that touches the net "
@@ -291,7 +292,7 @@ def hand_section(hand, run):
 
 
 def delay_gate_section(results, run):
-    target = results.runs["magic"][skew_study.TYPICAL]
+    target = results.runs["magic"][skew_runs.TYPICAL]
     out = ["Kit delay gates in the pull-down path", "-------------------------------------", "",
            "The pull-down path is rebuilt from the kit's delay gates: D runs through a chain of "
            "sg13g2_dlygate4sd1_1 to sd3_1 into dovetail_taper_lv, in place of the converter and the matching "
@@ -299,12 +300,12 @@ def delay_gate_section(results, run):
            f"typ_27C ({run}/chain_<gates>/), and the chain whose skews lie nearest our own on the worse edge "
            f"(skew_rise {target['skew_rise_ps']:+.1f} ps, skew_fall {target['skew_fall_ps']:+.1f} ps on the "
            f"Magic netlists) is {' '.join(results.chain)}.", ""]
-    picked = skew_study.tuning_error(results.tuning[results.chain], target)
+    picked = skew_runs.tuning_error(results.tuning[results.chain], target)
     out += [f"That chain is {picked:.1f} ps off ours on its worse edge: the gates come in steps too coarse to "
             "come nearer with four of them or fewer.", ""]
-    ranked = sorted(results.tuning.items(), key=lambda item: skew_study.tuning_error(item[1], target))[:5]
+    ranked = sorted(results.tuning.items(), key=lambda item: skew_runs.tuning_error(item[1], target))[:5]
     rows = [[" ".join(chain), f"{values['skew_rise_ps']:+.1f}", f"{values['skew_fall_ps']:+.1f}",
-             f"{skew_study.tuning_error(values, target):.1f}"] for chain, values in ranked]
+             f"{skew_runs.tuning_error(values, target):.1f}"] for chain, values in ranked]
     out += table(["Chain (the five nearest)", "skew_rise (ps)", "skew_fall (ps)", "Worse edge off ours (ps)"], rows)
     rows = []
     for corner, values in results.runs["gates"].items():
@@ -345,7 +346,7 @@ def converter_section(results, lef_dir, pdk):
                   "Ours, Magic: rise (ps)", "fall (ps)", "energy (fJ)",
                   "Kit: rise (ps)", "fall (ps)", "energy (fJ)"], rows)
     ours = our_area("dovetail_levelup", lef_dir)
-    path = sum(our_area(cell, lef_dir) for cell in skew_study.CELLS)
+    path = sum(our_area(cell, lef_dir) for cell in skew_runs.CELLS)
     kit = kit_areas(pdk)
     out += [f"Area: dovetail_levelup is {ours:.1f} um2 against {kit['sg13g2_LevelUp']:.1f} um2 for "
             f"sg13g2_LevelUp ({ours / kit['sg13g2_LevelUp']:.2f} times); our four path cells take {path:.1f} um2 "

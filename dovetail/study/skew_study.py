@@ -33,23 +33,19 @@ from dovetail import spice
 from dovetail.kit import KIT
 from dovetail.study import kpex, levelup_kit, pu_kit, stage
 from dovetail.study.levelup import LIMITS, load_corners
+from dovetail.study import skew_report
+from dovetail.study.skew_runs import (CELLS, KIT_FIGURES, OURS_FIGURES, SKEWS, SOURCES, TYPICAL, Results,
+                                      StudyError, signal_nets, tuning_error)
 
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "study" / "skew"
 PAGE = REPO / "doc" / "skew_study.rst"
 PENDING = REPO / "signoff" / "pending"
-CELLS = pu_kit.OUR_CELLS
-TYPICAL = "typ_27C"
 STDCELL_NETLIST = Path(KIT, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 # a KLayout-PEX run's LVS takes several threads whatever --threads says (it passes thr=22)
 KPEX_CORES = 4
 
-PATHS = ("t_y_rise", "t_y_fall", "t_pu_rise", "t_pu_fall", "t_pd_rise", "t_pd_fall")
-SKEWS = ("skew_rise_ps", "skew_fall_ps")
-CROWBARS = ("crowbar_rise_pc", "crowbar_fall_pc")
-OURS_FIGURES = PATHS + SKEWS + CROWBARS
-KIT_FIGURES = ("t_pu_rise", "t_pu_fall", "t_pd_rise", "t_pd_fall") + SKEWS + CROWBARS
 SKEW_ROWS = ("skew_rise", "skew_fall", "skew_rise_typ", "skew_fall_typ")
 
 # The delay-gate variant: the pull-down path from D through a chain of the kit's delay gates into
@@ -59,14 +55,6 @@ GATES = ("sd3", "sd2", "sd1")
 GATE_CELL = "sg13g2_dlygate4{gate}_1"
 MAX_CHAIN = 4
 DELAY_LINE = re.compile(r"^Xdelay\s+(\S+)\s+(\S+)\s+.*\bdovetail_delay_fixed\s*$", re.M)
-
-SOURCES = {"magic": "ours, Magic", "kpex": "ours, KLayout-PEX", "kit": "kit pre-driver",
-           "gates": "kit delay gates"}
-
-
-class StudyError(RuntimeError):
-    pass
-
 
 # limits
 
@@ -168,11 +156,6 @@ def chains():
             for chain in itertools.combinations_with_replacement(GATES, length)]
 
 
-def tuning_error(figures, target):
-    """The greater miss of either edge's skew against the target's."""
-    return max(abs(figures[name] - target[name]) for name in SKEWS)
-
-
 def pick_chain(tried, target):
     """The chain whose typical skews lie nearest the target's on the worse edge; on a tie the
     shorter chain, then the first in chains()'s order."""
@@ -214,29 +197,6 @@ def by_source(first, second):
     return found["kpex"], found["magic"]
 
 
-def delay_ratios(first, second):
-    """corner -> path -> KLayout-PEX delay over Magic's; each argument is (source, corner -> figures)."""
-    runs = dict((first, second))
-    if set(runs) != {"kpex", "magic"}:
-        raise StudyError("the delay ratios need runs on both extractions")
-    kpex_runs, magic_runs = runs["kpex"], runs["magic"]
-    if set(kpex_runs) != set(magic_runs):
-        raise StudyError("the two extractions were run at different corners")
-    return {corner: {path: kpex_runs[corner][path] / magic_runs[corner][path] for path in PATHS}
-            for corner in magic_runs}
-
-
-def signal_nets(cell, schematic_text):
-    """The schematic's nets of a cell other than its supplies, ports first."""
-    ports, body = kpex.subckt(schematic_text, cell)
-    nets = [port for port in ports if port not in ("VDD", "VDDIO", "VSS")]
-    for line in body:
-        for net in line.split()[1:5]:
-            if net not in nets and net not in ("VDD", "VDDIO", "VSS"):
-                nets.append(net)
-    return nets
-
-
 def capacitance_ratios(first, second, cells_dir=REPO / "cells"):
     """(cell, net, KLayout-PEX fF, Magic fF, ratio) of every signal net of the path cells."""
     kpex_netlists, magic_netlists = by_source(first, second)
@@ -260,17 +220,6 @@ def capacitance_ratios(first, second, cells_dir=REPO / "cells"):
 
 
 # the study's runs
-
-@dataclass
-class Results:
-    """Every figure of one study run, by source and corner."""
-    runs: dict                 # source -> corner -> figures
-    tuning: dict               # chain -> figures at typ_27C
-    chain: tuple
-    levelup: dict              # label -> levelup_kit.Figures
-    caps: list
-    extractions: list
-
 
 def run_benches(corners, magic, kpex_netlists, jobs, folder=BUILD):
     """The bench runs of the study, on a pool of jobs workers; every failure raises."""
@@ -379,7 +328,6 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true")
     options = parser.parse_args(argv)
 
-    from dovetail.study import skew_report
     start = time.monotonic()
     try:
         limits = skew_limits()

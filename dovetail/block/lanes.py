@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dovetail import kit
-from dovetail.defread import WIRING, DefError, parse_def, read_def
+from dovetail.block.defread import WIRING, DefError, parse_def, read_def
 from dovetail.slice import HEIGHT
 
-GENERATOR = "python -m dovetail.lanes tcl"
+GENERATOR = "python -m dovetail.block.lanes tcl"
 LANES = (0, 1, 2, 3)
 
 
@@ -213,7 +213,7 @@ def read_macros(paths):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dovetail.lanes", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m dovetail.block.lanes", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("tcl", help="write the pad's width and the row height for the block's Tcl")
     write.add_argument("--out", required=True)

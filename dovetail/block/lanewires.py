@@ -8,10 +8,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dovetail import kit, parasitics
-from dovetail.defread import DefError, read_def
+from dovetail.block.defread import DefError, read_def
 
-GENERATOR = "python -m dovetail.lanewires spice"
-IDEAL_GENERATOR = "python -m dovetail.lanewires ideal"
+GENERATOR = "python -m dovetail.block.lanewires spice"
+IDEAL_GENERATOR = "python -m dovetail.block.lanewires ideal"
 LANES = (0, 1, 2, 3)
 # Greatest over least total capacitance of a lane net, less one. Stepped lanes differ only by
 # their neighbours' coupling (0.27% at most), while the router's own wires differed by 2 to 42%.
@@ -394,7 +394,7 @@ def report(found, formula):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dovetail.lanewires")
+    parser = argparse.ArgumentParser(prog="python -m dovetail.block.lanewires")
     commands = parser.add_subparsers(dest="command", required=True)
     spice = commands.add_parser("spice", help="write one lane's wires as a SPICE fragment")
     spice.add_argument("--spef", required=True)
