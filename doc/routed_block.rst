@@ -51,6 +51,49 @@ The detailed router takes each lane its own way: in one run the converter's outp
 
 ``make lanes`` runs our own check of the routed DEF (``python -m dovetail.block.lanes check``). Every instance named laneN/ must lie inside the Nth 80 um window, PU[N] and PD[N] inside that window's c2p span, and D[N] inside the window. It prints each lane's least margin to the window's edges, 0.0 um on the left and 25.0 um on the right in every lane now.
 
+Antennas
+--------
+
+Every signal pin in our LEFs carries antenna figures, written by the LEF writer (``python -m dovetail.views.lef``) from the cell's GDS. The writer follows the pin's net with klayout.db from its Metal2 down through Via1, Metal1 and Cont, and takes the GatPoly over Activ on that net as the pin's gate area and the contacted Activ beside the gates as its diffusion area. As in the kit's standard-cell LEF, an input carries ``ANTENNAGATEAREA`` under an ``ANTENNAMODEL`` and an output carries ``ANTENNADIFFAREA``. A pin that reaches both, such as the matching delay's Y, which also drives its own latch, carries both. A signal pin that reaches neither is an error, so a LEF is never written without its figures.
+
+The kit's layout rules apply one set of antenna rules to both gate oxides (SG13G2 Layout Rules, section 7.1 Antenna Rules, note 1), and the tech LEF gives its ratios for OXIDE1 alone. OpenROAD checks a pin against its OXIDE1 figures only, so a thick-oxide gate written under OXIDE2 would never be checked. We therefore write every gate, thin or thick, under OXIDE1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - A gate area (um2)
+     - Y diffusion area (um2)
+     - Y gate area (um2)
+   * - dovetail_levelup
+     - 6.1488 (5.4000 of it thick oxide)
+     - 1.1040
+     -
+   * - dovetail_taper_hv
+     - 1.2150
+     - 4.9764
+     -
+   * - dovetail_taper_lv
+     - 1.1232
+     - 3.4992
+     -
+   * - dovetail_delay_fixed
+     - 0.8100
+     - 4.6524
+     - 0.4548
+   * - dovetail_inv_lv
+     - 0.2418
+     - 0.9393
+     -
+   * - dovetail_inv_hv
+     - 1.3500
+     - 1.0350
+     -
+
+Every gate area equals the sum of W x L over the schematic's gates on that net, which tests/test_lef.py checks for each cell.
+
+``make block`` runs OpenROAD's ``check_antennas`` on the stepped block (flow/stepped.tcl) and writes its report to build/block/antenna.rpt. A violation, or a check that writes no report, fails the target. On the current block it finds no violation on the 24 signal nets. The highest cumulative metal ratio is 15.2 against 200, on OBSERVE_IN into dovetail_inv_lv, the smallest gate.
+
 Lane wires
 ----------
 

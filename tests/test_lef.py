@@ -6,7 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dovetail import kit
+from dovetail import catalog, kit
+from dovetail.cells import build as cells
+from dovetail.cells import schematic
 from dovetail.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +37,21 @@ def lef_text(**changes):
 
 def without(rows, *layers):
     return [row for row in rows if row[0] not in layers]
+
+
+def antenna(text, pin):
+    """Gate area by model and diffusion area of one pin, each by layer."""
+    block = text.split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}\n", 1)[0]
+    figures = {"gate": {}, "diffusion": {}}
+    model = None
+    for words in (line.split() for line in block.splitlines()):
+        if words[0] == "ANTENNAMODEL":
+            model = words[1]
+        elif words[0] == "ANTENNAGATEAREA":
+            figures["gate"][model, words[3]] = float(words[1])
+        elif words[0] == "ANTENNADIFFAREA":
+            figures["diffusion"][words[3]] = float(words[1])
+    return figures
 
 
 # a well-formed cell
@@ -109,6 +126,66 @@ def test_pin_off_the_site_grid_is_reported_as_drawn():
               for layer, x, y, net in CASE["labels"]]
     text = lef_text(shapes=shapes, labels=labels)
     assert "RECT 0.185 3.000 0.325 6.000 ;" in text
+
+
+# antenna figures
+
+THIN_GATE = ["1/0", 0.05, 1.0, 0.55, 2.0]
+Y_VIA = ["19/0", 1.68, 9.2, 1.82, 9.34]
+
+
+def test_input_gate_area_over_both_oxides():
+    assert antenna(lef_text(), "A") == {"gate": {("OXIDE1", "Metal2"): 0.58}, "diffusion": {}}
+
+
+def test_output_diffusion_area():
+    assert antenna(lef_text(), "Y") == {"gate": {}, "diffusion": {"Metal2": 0.35}}
+
+
+def test_thick_oxide_gate_takes_the_kit_model():
+    text = lef_text(shapes=[row for row in CASE["shapes"] if row != THIN_GATE])
+    assert antenna(text, "A")["gate"] == {("OXIDE1", "Metal2"): 0.45}
+
+    # the kit's tech LEF has antenna ratios for this model alone
+    tech = kit.pdk_root() / kit.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    models = {line.split()[1] for line in tech.read_text().splitlines()
+              if line.strip().startswith("ANTENNAMODEL")}
+    assert models == {lef.OXIDE_MODELS["thick"]} == {lef.OXIDE_MODELS["thin"]}
+
+
+def test_pin_reaching_no_device_fails():
+    shapes = [row for row in CASE["shapes"] if row != Y_VIA]
+    with pytest.raises(lef.LefError, match="pin Y of dovetail_levelup reaches no gate and no diffusion"):
+        lef_text(shapes=shapes)
+
+
+LOGIC_CELLS = [cell.name for cell in catalog.CELLS.values() if cell.pins]
+
+
+def _drawn_lef(name):
+    layout = db.Layout()
+    layout.dbu = lef.DBU
+    return lef.cell_lef(layout, cells.GENERATORS[name](layout))
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return {name: _drawn_lef(name) for name in LOGIC_CELLS}
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_gate_area_matches_schematic(drawn, name):
+    devices = schematic.read(name).values()
+    for pin in catalog.cell(name).pins:
+        expected = sum(device.w * device.l * device.m for device in devices if device.nodes[1] == pin.name)
+        found = sum(antenna(drawn[name], pin.name)["gate"].values())
+        assert found == pytest.approx(expected, abs=1e-6), pin.name
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_every_output_has_diffusion_area(drawn, name):
+    for pin in catalog.cell(name).outputs:
+        assert antenna(drawn[name], pin.name)["diffusion"]["Metal2"] > 0
 
 
 # failures

@@ -24,6 +24,19 @@ RAIL_METAL = "Metal1"
 RAILS = ("VDD", "VSS")
 SUPPLY_USE = {"VDD": "POWER", "VDDIO": "POWER", "VSS": "GROUND"}
 
+# front end and vias, for tracing a pin's net down to its gates and diffusion
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+THICK_OXIDE = (44, 0)
+VIA_ABOVE = {"Metal1": (19, 0), "Metal2": (29, 0)}
+
+# The kit's layout rules apply one set of antenna rules to both gate oxides (SG13G2 Layout Rules,
+# section 7.1 Antenna Rules, note 1), and its tech LEF gives ratios for OXIDE1 alone. OpenROAD
+# checks a pin against its OXIDE1 figures only, so thick-oxide gates go under OXIDE1 too, where
+# OXIDE2 would leave them unchecked.
+OXIDE_MODELS = {"thin": "OXIDE1", "thick": "OXIDE1"}
+
 HEADER = """\
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
@@ -44,6 +57,8 @@ class Pin:
     direction: str
     use: str
     ports: list = field(default_factory=list)        # (metal, polygon)
+    gate_areas: dict = field(default_factory=dict)   # by antenna model, database units squared
+    diffusion_area: int = 0
 
 
 @dataclass
@@ -128,6 +143,7 @@ def abstract(layout, cell):
     width, height = _outline(layout, cell)
     macro = Macro(cell.name, width, height)
     ports = {name: [] for name in entry.ports}
+    probes = {name: [] for name in entry.ports}
 
     for metal, (drawing, pin, label) in METALS.items():
         pins = _region(layout, cell, pin).merged()
@@ -152,6 +168,7 @@ def abstract(layout, cell):
             other = owners.setdefault(index, net)
             if other != net:
                 raise LefError(f"labels {other} and {net} of {cell.name} are on one {metal} shape")
+            probes[net].append((metal, point))
 
         for index, piece in enumerate(pieces):
             if index in owners:
@@ -167,7 +184,86 @@ def abstract(layout, cell):
             macro.pins.append(Pin(name, "INOUT", SUPPLY_USE[name], ports[name]))
         else:
             macro.pins.append(Pin(name, directions[name], "SIGNAL", ports[name]))
+
+    _antennas(layout, cell, macro, probes)
     return macro
+
+
+# antenna figures
+
+def _flat_copy(layout, cell):
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    top = flat.create_cell(cell.name)
+    top.copy_tree(cell)
+    top.flatten(True)
+    return flat, top
+
+
+def _extractor(layout, cell):
+    """Nets from gate and diffusion up to Metal3, and the pin layer of each metal to probe."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(spec, name):
+        index = _layer(layout, spec)
+        if index is None:
+            return extractor.make_layer(name)
+        return extractor.make_layer(index, name)
+
+    activ = layer(ACTIV, "Activ")
+    poly = layer(GATPOLY, "GatPoly")
+    gate = poly & activ
+    diffusion = activ - poly
+    extractor.register(gate, "gate")
+    extractor.register(diffusion, "diffusion")
+
+    below = layer(CONT, "Cont")
+    pairs = [(gate, poly), (poly, below), (diffusion, below)]
+    markers = {}
+    for metal, (drawing, pin, _) in METALS.items():
+        wire = layer(drawing, metal)
+        markers[metal] = layer(pin, f"{metal} pin")
+        pairs += [(below, wire), (below, markers[metal]), (wire, markers[metal])]
+        if metal in VIA_ABOVE:
+            via = layer(VIA_ABOVE[metal], f"via above {metal}")
+            pairs += [(wire, via), (markers[metal], via)]
+            below = via
+
+    for first, second in pairs:
+        extractor.connect(first)
+        extractor.connect(second)
+        extractor.connect(first, second)
+    extractor.extract_netlist()
+    return extractor, gate, diffusion, markers
+
+
+def _antennas(layout, cell, macro, probes):
+    """Gate area by antenna model and diffusion area of every signal pin's net in the cell."""
+    flat, top = _flat_copy(layout, cell)
+    extractor, gate, diffusion, markers = _extractor(flat, top)
+    thick_oxide = _region(flat, top, THICK_OXIDE)
+
+    for pin in macro.pins:
+        if pin.use != "SIGNAL":
+            continue
+        gates = db.Region()
+        diffusions = db.Region()
+        for metal, point in probes[pin.name]:
+            net = extractor.probe_net(markers[metal], point)
+            gates += extractor.shapes_of_net(net, gate, True)
+            diffusions += extractor.shapes_of_net(net, diffusion, True)
+        gates.merge()
+
+        thick = (gates & thick_oxide).area()
+        for oxide, area in (("thin", gates.area() - thick), ("thick", thick)):
+            if area:
+                model = OXIDE_MODELS[oxide]
+                pin.gate_areas[model] = pin.gate_areas.get(model, 0) + area
+        pin.diffusion_area = diffusions.merged().area()
+
+        if not pin.gate_areas and not pin.diffusion_area:
+            raise LefError(f"pin {pin.name} of {cell.name} reaches no gate and no diffusion "
+                           f"inside the cell, so it has no antenna figures")
 
 
 # writing
@@ -201,6 +297,23 @@ def _geometry(shapes, indent):
     return lines
 
 
+def _area(value):
+    return f"{value * DBU * DBU:.6f}"
+
+
+def _antenna_lines(pin):
+    """Diffusion first, then each model with its gate area, in the kit's order, on each pin metal."""
+    metals = [metal for metal in METALS if any(port[0] == metal for port in pin.ports)]
+    lines = []
+    if pin.diffusion_area:
+        lines += [f"    ANTENNADIFFAREA {_area(pin.diffusion_area)} LAYER {metal} ;"
+                  for metal in metals]
+    for model, area in sorted(pin.gate_areas.items()):
+        lines.append(f"    ANTENNAMODEL {model} ;")
+        lines += [f"      ANTENNAGATEAREA {_area(area)} LAYER {metal} ;" for metal in metals]
+    return lines
+
+
 def _port_order(port):
     metal, polygon = port
     box = polygon.bbox()
@@ -221,6 +334,7 @@ def macro_text(macro):
         lines += [f"  PIN {pin.name}",
                   f"    DIRECTION {pin.direction} ;",
                   f"    USE {pin.use} ;"]
+        lines += _antenna_lines(pin)
         if pin.name in RAILS and any(metal == RAIL_METAL for metal, _ in pin.ports):
             lines.append("    SHAPE ABUTMENT ;")
         for port in sorted(pin.ports, key=_port_order):

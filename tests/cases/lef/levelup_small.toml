@@ -30,6 +30,24 @@ shapes = [
     ["8/0", 0.5, 2.0, 1.5, 2.3],
     ["8/0", 1.3, 2.0, 1.5, 5.0],
     ["10/0", 0.68, 7.0, 0.82, 9.0],
+
+    # A down to a thin-oxide gate of 0.13 by 1.0 and a thick-oxide gate of 0.45 by 1.0
+    ["19/0", 0.18, 3.3, 0.32, 3.44],
+    ["8/0", 0.1, 3.2, 0.45, 3.6],
+    ["6/0", 0.19, 3.32, 0.35, 3.48],
+    ["5/0", 0.12, 3.2, 0.42, 3.6],
+    ["5/0", 0.2, 0.8, 0.33, 3.2],
+    ["1/0", 0.05, 1.0, 0.55, 2.0],
+    ["5/0", 0.2, 3.6, 0.65, 6.2],
+    ["1/0", 0.0, 4.5, 0.9, 5.5],
+    ["44/0", 0.0, 4.0, 1.2, 6.0],
+
+    # Y down to a drain of 0.35 by 1.0 beside a gate on no pin
+    ["19/0", 1.68, 9.2, 1.82, 9.34],
+    ["8/0", 1.6, 9.1, 1.9, 9.5],
+    ["6/0", 1.67, 9.2, 1.83, 9.36],
+    ["1/0", 1.0, 8.8, 1.9, 9.8],
+    ["5/0", 1.1, 8.6, 1.55, 10.0],
 ]
 
 # layer, x, y, net (um)
