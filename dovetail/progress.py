@@ -33,6 +33,13 @@ class Progress:
                         self._line()
                         break
 
+    def end(self):
+        """Ends a bar that stopped short, so that what is written next starts on its own line."""
+        with self.lock:
+            if self.terminal and 0 < self.done < self.planned:
+                self.stream.write("\n")
+                self.stream.flush()
+
     def _bar(self):
         filled = WIDTH * self.done // self.planned if self.planned else WIDTH
         end = "\n" if self.done == self.planned else ""
@@ -45,19 +52,30 @@ class Progress:
         self.stream.flush()
 
 
+def follow(futures, what, stream=None):
+    """Counts each of the futures as it ends, in whatever order; a cancelled one is not counted."""
+    futures = list(futures)
+    progress = Progress(len(futures), what, stream)
+    for future in futures:
+        future.add_done_callback(lambda finished: finished.cancelled() or progress.step())
+    return progress
+
+
 def run_all(pool, function, items, what, stream=None):
     """function over items on the pool, results in the items' order, counting each run as it ends.
     The first run that raises cancels those not yet started and is raised here."""
     items = list(items)
-    progress = Progress(len(items), what, stream)
     futures = [pool.submit(function, item) for item in items]
-    for future in futures:
-        future.add_done_callback(lambda finished: finished.cancelled() or progress.step())
+    progress = follow(futures, what, stream)
     _, pending = wait(futures, return_when=FIRST_EXCEPTION)
     failed = [future for future in futures
               if future.done() and not future.cancelled() and future.exception() is not None]
     if failed:
         for future in pending:
             future.cancel()
+
+        # Let the runs already started finish before raising, so that no bar is drawn after the error.
+        wait(futures)
+        progress.end()
         raise failed[0].exception()
     return [future.result() for future in futures]

@@ -2,6 +2,7 @@
 
 import pytest
 
+from dovetail import spice
 from dovetail.study import chain_fit
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
@@ -93,3 +94,26 @@ def test_choice_passes_over_a_typical_skew_past_the_bound():
     held = point(chain_fit.Chain(0.44, 1.1), 15.0, 200.0)
     for points in ([past, held], [held, past]):
         assert chain_fit.choose(points, CORNERS) is held
+
+
+def test_sweep_keeps_each_chain_with_its_own_runs(monkeypatch, tmp_path, capsys):
+    chains = [chain_fit.Chain(0.40, 1.00), chain_fit.Chain(0.42, 1.20), chain_fit.Chain(0.44, 1.10)]
+    monkeypatch.setattr(chain_fit, "BUILD", tmp_path)
+    monkeypatch.setattr(chain_fit, "measure", lambda chain, corner, bench, netlists: (chain.label, corner.name))
+    points = chain_fit.sweep(chains, CORNERS, [], jobs=2)
+    assert [point.label for point in points] == [chain.label for chain in chains]
+    for point in points:
+        assert point.runs == [(point.label, corner.name) for corner in CORNERS]
+    assert capsys.readouterr().err.splitlines()[-1] == f"chain fit: {3 * len(CORNERS)} of {3 * len(CORNERS)} runs done"
+
+
+def test_sweep_stops_at_a_failed_run(monkeypatch, tmp_path):
+    def measure(chain, corner, bench, netlists):
+        if corner.name == "fs_125C":
+            raise spice.MeasureError(f"{chain.label} at {corner.name}: no skew")
+        return corner.name
+
+    monkeypatch.setattr(chain_fit, "BUILD", tmp_path)
+    monkeypatch.setattr(chain_fit, "measure", measure)
+    with pytest.raises(spice.MeasureError, match="no skew"):
+        chain_fit.sweep([chain_fit.Chain(0.40, 1.00)], CORNERS, [], jobs=2)

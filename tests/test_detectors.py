@@ -224,3 +224,12 @@ def test_the_lost_vdd_case_is_the_late_vdd_bench_at_one_volt(tmp_path):
     bench.write_text("* late\n.tran 2n 14u\n")
     with pytest.raises(ValueError, match="one .param line"):
         detectors.lost_vdd_deck(bench)
+
+
+def test_run_jobs_keeps_each_value_with_its_run(monkeypatch, tmp_path, capsys):
+    corner = load_corners()[0]
+    jobs = [detectors.Job(f"trip/{index}", "trip", corner, "", ()) for index in range(12)]
+    monkeypatch.setattr(detectors, "simulate", lambda job, out: float(job.run.split("/")[1]))
+    values = detectors.run_jobs(jobs, tmp_path, 2, "detector trips")
+    assert values == {f"trip/{index}": float(index) for index in range(12)}
+    assert capsys.readouterr().err.splitlines()[-1] == "detector trips: 12 of 12 runs done"

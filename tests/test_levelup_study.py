@@ -316,3 +316,18 @@ def test_study_and_report_import_one_way():
     assert report in imported(STUDY / "levelup.py")
     assert study not in imported(STUDY / "levelup_report.py")
     assert not {study, report} & imported(STUDY / "levelup_common.py")
+
+
+# the process pool
+
+def counted_run(job):
+    return levelup.Result(job.run, {"lines": len(job.deck)})
+
+
+def test_run_jobs_keeps_each_result_with_its_run(monkeypatch, capsys):
+    monkeypatch.setattr(levelup, "run_job", counted_run)
+    jobs = [levelup.Job(f"sweep/{count}", ("*",) * count, "", ()) for count in range(9)]
+    results = levelup.run_jobs(jobs, workers=2, what="level converter sweep")
+    assert list(results) == [job.run for job in jobs]
+    assert [result.values["lines"] for result in results.values()] == list(range(9))
+    assert capsys.readouterr().err.splitlines()[-1] == "level converter sweep: 9 of 9 runs done"

@@ -1,9 +1,11 @@
 import io
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from dovetail.progress import Progress, run_all
+from dovetail.progress import Progress, follow, run_all
 
 
 class Terminal(io.StringIO):
@@ -64,3 +66,62 @@ def test_a_failed_run_is_raised():
     with ThreadPoolExecutor(max_workers=1) as pool:
         with pytest.raises(RuntimeError, match="run 5 failed"):
             run_all(pool, run, range(50), "runs", io.StringIO())
+
+
+def test_a_bar_that_stops_short_ends_its_line():
+    screen = Terminal()
+    progress = Progress(4, "fit", screen)
+    progress.end()
+    assert screen.getvalue() == ""
+    progress.step(2)
+    progress.end()
+    assert screen.getvalue().endswith("2/4\n")
+
+
+def test_a_finished_bar_or_a_log_gets_nothing_at_the_end():
+    screen = Terminal()
+    progress = Progress(2, "fit", screen)
+    progress.step(2)
+    progress.end()
+    assert screen.getvalue().count("\n") == 1
+
+    log = io.StringIO()
+    progress = Progress(4, "fit", log)
+    progress.step()
+    progress.end()
+    assert log.getvalue() == "fit: 1 of 4 runs done\n"
+
+
+def test_follow_counts_futures_but_not_cancelled_ones():
+    log = io.StringIO()
+    release = threading.Event()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        futures = [pool.submit(release.wait) for _ in range(3)]
+        progress = follow(futures, "runs", log)
+        assert futures[2].cancel()
+        release.set()
+    assert progress.done == 2
+    assert log.getvalue().splitlines() == ["runs: 1 of 3 runs done", "runs: 2 of 3 runs done"]
+
+
+def test_a_failed_run_waits_for_the_runs_started_and_ends_the_bar():
+    screen = Terminal()
+    started = threading.Event()
+    ran, finished = [], []
+
+    def run(value):
+        ran.append(value)
+        if value == 0:
+            started.wait()
+            raise RuntimeError("run 0 failed")
+        if value == 1:
+            started.set()
+            time.sleep(0.2)
+            finished.append(value)
+        return value
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(RuntimeError, match="run 0 failed"):
+            run_all(pool, run, range(10), "runs", screen)
+        assert finished == [1]
+        assert screen.getvalue().endswith(f" {len(ran)}/10\n")

@@ -8,6 +8,7 @@ from pathlib import Path
 from dovetail import spice
 from dovetail.catalog import Cell
 from dovetail.characterise import bench, logic, measure
+from dovetail.progress import follow
 from dovetail.views.liberty import Arc, CellView, Pin
 
 # A window that is too short is doubled, at most this many times.
@@ -139,7 +140,7 @@ def plan(cells, corners, netlists, work, grids=None):
     return groups
 
 
-def execute(groups, jobs):
+def execute(groups, jobs, what="lib"):
     # Look for the start-up file once, because without it every run fails alike.
     spice.spiceinit()
 
@@ -147,6 +148,7 @@ def execute(groups, jobs):
     failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run.run): run for run in runs}
+        follow(futures, what)
         for future, run in futures.items():
             try:
                 future.result()

@@ -99,12 +99,14 @@ def write_part(part, out):
     return path
 
 
-def read_report(run_dir):
-    """Markers per rule in a run of the kit's run_drc.py; every deck's log must say it completed."""
+def read_report(run_dir, topcell):
+    """Markers per rule in a run of the kit's run_drc.py on topcell; every deck's log must say it completed."""
     run_dir = pathlib.Path(run_dir)
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise ReportError(f"{run_dir}: expected one *_full.lyrdb, found {len(reports)}")
+    if not reports[0].name.endswith(f"_{topcell}_full.lyrdb"):
+        raise ReportError(f"{reports[0]}: not named for {topcell}")
     logs = [path for path in run_dir.glob("*.log") if not path.name.startswith("drc_run_")]
     if not logs:
         raise ReportError(f"{run_dir}: no deck logs")
@@ -118,11 +120,23 @@ def read_report(run_dir):
         raise ReportError(f"{reports[0]}: {error}") from error
     if root.tag != "report-database":
         raise ReportError(f"{reports[0]}: not a KLayout report database")
+
+    # A run folder left from another part must not pass for this one.
+    top = (root.findtext("top-cell") or "").strip()
+    if top != topcell:
+        raise ReportError(f"{reports[0]}: a report of {top or 'no top cell'}, not of {topcell}")
+    cells = {(name.text or "").strip() for name in root.iterfind("cells/cell/name")}
+    if topcell not in cells:
+        raise ReportError(f"{reports[0]}: {topcell} is not among the report's cells")
+
     counts = collections.Counter()
     for item in root.iter("item"):
         category = item.find("category")
         if category is None or not (category.text or "").strip("' "):
             raise ReportError(f"{reports[0]}: a marker without a rule")
+        cell = (item.findtext("cell") or "").strip()
+        if cell not in cells:
+            raise ReportError(f"{reports[0]}: a marker in {cell or 'no cell'}, not among the report's cells")
         counts[category.text.strip("' ")] += item_multiplicity(item)
     return counts
 
@@ -180,7 +194,7 @@ def main(argv=None):
     failed = False
     for part in PARTS:
         try:
-            counts = read_report(runs[part.name])
+            counts = read_report(runs[part.name], part.name)
         except ReportError as error:
             print(f"{part.name:20s} no result: {error}")
             failed = True

@@ -4,12 +4,13 @@ import argparse
 import math
 import os
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from dovetail import spice
 from dovetail.slice import snap
+from dovetail.progress import run_all
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
 
@@ -114,18 +115,13 @@ def sweep(chains, corners, netlists, jobs):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "chain.spice").write_text(subckt(chain))
 
+    work = [(chain, corner) for chain in chains for corner in corners]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(measure, chain, corner, bench, netlists): chain
-                   for chain in chains for corner in corners}
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in pending:
-            future.cancel()
-        for future in done:
-            future.result()
+        runs = run_all(pool, lambda job: measure(*job, bench, netlists), work, "chain fit")
 
     points = {chain: skew_fit.Point(chain.label, chain.sizes()) for chain in chains}
-    for future, chain in futures.items():
-        points[chain].runs.append(future.result())
+    for (chain, _), run in zip(work, runs):
+        points[chain].runs.append(run)
     return list(points.values())
 
 

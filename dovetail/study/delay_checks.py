@@ -22,6 +22,7 @@ from pathlib import Path
 from dovetail import spice
 from dovetail.cells import delay
 from dovetail.views import liberty
+from dovetail.progress import run_all
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
 from dovetail.study.pu_kit import deck
@@ -213,7 +214,7 @@ def run(jobs):
         return label, _a_to_y(corner, BUILD / label, netlists)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(pool.map(one, jobs_list))
+        results = dict(run_all(pool, one, jobs_list, "delay checks"))
     return results
 
 

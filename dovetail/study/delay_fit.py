@@ -32,6 +32,7 @@ from dovetail.slice import snap
 from dovetail import spice
 from dovetail.cells import delay, taper
 from dovetail.pcells import rules as r
+from dovetail.progress import run_all
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
 
@@ -322,7 +323,8 @@ def run_points(grid_points, corners, folder, jobs):
             return point, None, str(error)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for point, run, error in pool.map(job, [(p, c) for p in grid_points for c in corners]):
+        done = run_all(pool, job, [(p, c) for p in grid_points for c in corners], "matching delay fit")
+        for point, run, error in done:
             if run is None:
                 point.error = point.error or error
             else:
@@ -345,7 +347,7 @@ def run_mismatch(grid_points, typical, folder, jobs):
         return point.label, seed, run.skew("rise"), run.skew("fall")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(job, [(p, seed) for p in grid_points for seed in SEEDS]))
+        return run_all(pool, job, [(p, seed) for p in grid_points for seed in SEEDS], "matching delay mismatch")
 
 
 MISMATCH_FIELDS = ("label", "seed", "skew_rise_ps", "skew_fall_ps")

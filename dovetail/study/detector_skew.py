@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dovetail.cells import schematic
+from dovetail.progress import run_all
 from dovetail.study import delay_checks, skew_fit
 from dovetail.study.levelup import load_corners
 
@@ -84,7 +85,7 @@ def run(jobs, folder=EXTRACTED):
                                                      [paths[cell] for cell in PATH_CELLS])
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(one, cases))
+        results = run_all(pool, one, cases, "detector skew")
     with_runs = {corner: result for label, corner, result in results if label == "with"}
     without_runs = {corner: result for label, corner, result in results if label == "without"}
     return costs(with_runs, without_runs)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from dovetail import spice
 from dovetail.cells import schematic
+from dovetail.progress import run_all
 from dovetail.study import skew_fit
 from dovetail.study.levelup import load_corners
 from dovetail.study.pu_kit import deck
@@ -208,9 +209,9 @@ def simulate(job, out):
     return read_figure(log, job.figure, str(folder))
 
 
-def run_jobs(jobs, out, workers):
+def run_jobs(jobs, out, workers, what="detectors"):
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        values = list(pool.map(lambda job: simulate(job, out), jobs))
+        values = run_all(pool, lambda job: simulate(job, out), jobs, what)
     return {job.run: value for job, value in zip(jobs, values)}
 
 
@@ -284,7 +285,7 @@ def trip_pairs(table):
 def trip_levels(netlists, out, workers, corners, levels=VDDIO_LEVELS):
     paths = netlist_paths(netlists)
     jobs = trip_jobs(paths, corners, levels)
-    return trip_figures(jobs, run_jobs(jobs, out, workers))
+    return trip_figures(jobs, run_jobs(jobs, out, workers, "detector trips"))
 
 
 # the feed's sizing
@@ -355,7 +356,7 @@ def sizing(netlists, out, workers, corners, lengths=FEED_LENGTHS):
     """The candidates with their static currents and lowest PU at every corner."""
     paths = netlist_paths(netlists)
     jobs = sizing_jobs(paths, corners, lengths)
-    values = run_jobs(jobs, out, workers)
+    values = run_jobs(jobs, out, workers, "detector feed sizing")
     candidates = []
     for length in lengths:
         candidate = Candidate(length)

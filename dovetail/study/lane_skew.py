@@ -16,6 +16,7 @@ from pathlib import Path
 
 from dovetail import spice
 from dovetail.block import lanewires
+from dovetail.progress import run_all
 from dovetail.study import pu_kit, skew_fit
 from dovetail.study.levelup import load_corners
 
@@ -79,7 +80,8 @@ def main(argv=None):
     runs = {label: {} for label in decks}
     try:
         with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-            for label, corner, run in pool.map(one, [(label, corner) for label in decks for corner in corners]):
+            done = run_all(pool, one, [(label, corner) for label in decks for corner in corners], "lane skew")
+            for label, corner, run in done:
                 runs[label][corner] = run
     except (spice.MeasureError, OSError) as error:
         print(f"lane_skew: {error}", file=sys.stderr)

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from dovetail.kit import KIT
+from dovetail.progress import run_all
 from dovetail.spice import MeasureError, ngspice, parse_measures, pdk_root
 from dovetail.study.levelup_common import (
     BALANCE_LIMIT, BROWNOUT_DIP, BROWNOUT_FALL, BROWNOUT_HOLD, BROWNOUT_LOW, BROWNOUT_MAX_STEP,
@@ -275,10 +276,10 @@ def run_job(job):
         return Result(job.run, {}, f"{error} (ngspice exit {code})")
 
 
-def run_jobs(jobs, workers=None):
+def run_jobs(jobs, workers=None, what="level converter study"):
     workers = workers or os.cpu_count() or 1
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        return {result.run: result for result in pool.map(run_job, jobs)}
+        return {result.run: result for result in run_all(pool, run_job, jobs, what)}
 
 
 def make_job(run, deck_lines, sizing, measures, kit_text=None):
@@ -361,7 +362,7 @@ def evaluate(prefix, sizings, corners, kit_text=None):
     jobs = []
     for sizing in sizings:
         jobs += delay_jobs(prefix, sizing, corners, kit_text)
-    results = run_jobs(jobs)
+    results = run_jobs(jobs, what=f"level converter {prefix}")
     return [collect(prefix, sizing, corners, results) for sizing in sizings]
 
 
@@ -497,7 +498,7 @@ def powerup(prefix, sizings, kit_text=None):
                 jobs.append(make_job(run, powerup_deck(label, process, temp, ramp), sizing,
                                      POWERUP_MEASURES, kit_text))
                 keys.append((label, process, temp, ramp, run))
-    results = run_jobs(jobs)
+    results = run_jobs(jobs, what=f"level converter {prefix}")
     return [Check(label, process, temp, ramp, results[run].values, results[run].error)
             for label, process, temp, ramp, run in keys]
 
@@ -512,7 +513,7 @@ def brownout(prefix, sizings, kit_text=None):
             jobs.append(make_job(run, brownout_deck(label, process, temp), sizing,
                                  BROWNOUT_MEASURES, kit_text))
             keys.append((label, process, temp, run))
-    results = run_jobs(jobs)
+    results = run_jobs(jobs, what=f"level converter {prefix}")
     return [Brownout(label, process, temp, results[run].values, results[run].error)
             for label, process, temp, run in keys]
 
@@ -525,7 +526,7 @@ def static_current(prefix, sizing, corners):
             run = f"{prefix}/{sizing.label}/{corner.name}_a_{state}"
             jobs[corner.name, state] = make_job(run, static_deck(sizing.label, corner, level),
                                                 sizing, STATIC_MEASURES)
-    results = run_jobs(list(jobs.values()))
+    results = run_jobs(list(jobs.values()), what=f"level converter {prefix}")
     values = {corner.name: {} for corner in corners}
     for (name, state), job in jobs.items():
         result = results[job.run]

@@ -125,7 +125,7 @@ def compare(prefix, netlist, corners, with_kit=True):
     every = []
     for label, dut, instance in work:
         every += jobs(prefix, label, dut, instance, corners)
-    results = study.run_jobs(every)
+    results = study.run_jobs(every, what="level converter against the kit")
     return [collect(prefix, label, corners, results) for label, _, _ in work]
 
 

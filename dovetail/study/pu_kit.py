@@ -26,6 +26,7 @@ from typing import NamedTuple
 
 from dovetail import spice
 from dovetail.kit import KIT
+from dovetail.progress import follow
 from dovetail.study.levelup import KIT_IO_NETLIST, LIMITS, load_corners
 
 REPO = Path(__file__).resolve().parents[2]
@@ -192,6 +193,7 @@ def main(argv=None):
     out = BUILD / options.run
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         futures = [pool.submit(measure, corner, out / corner.name, netlists) for corner in corners]
+        follow(futures, "pull-up against the kit")
         try:
             rows = [future.result() for future in futures]
         except spice.MeasureError as error:

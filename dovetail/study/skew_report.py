@@ -8,6 +8,7 @@ from pathlib import Path
 from dovetail import spice
 from dovetail.kit import KIT, read_lef
 from dovetail import parasitics
+from dovetail.progress import run_all
 from dovetail.study import field2d, hand_cap, kpex, skew_runs
 from dovetail.study.delay_report import ps, table
 
@@ -48,7 +49,7 @@ def hand_figures(results, jobs=None, pdk=None):
     stack = parasitics.read_stack((pdk / parasitics.LAYER_STACK).read_text())
     work = [(stack, layer, spacing) for layer in ITF_NAMES for spacing in field2d.SPACINGS]
     with ProcessPoolExecutor(max_workers=max(1, jobs or 1)) as pool:
-        solved = dict(pool.map(_pair_job, work))
+        solved = dict(run_all(pool, _pair_job, work, "field solver"))
     points = {layer: [(spacing, solved[(layer, spacing)]) for spacing in field2d.SPACINGS] for layer in ITF_NAMES}
     by_table = hand_cap.table_pair(coefficients)
 

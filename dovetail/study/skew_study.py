@@ -31,6 +31,7 @@ from pathlib import Path
 
 from dovetail import spice
 from dovetail.kit import KIT
+from dovetail.progress import run_all
 from dovetail.study import kpex, levelup_kit, pu_kit, stage
 from dovetail.study.levelup import LIMITS, load_corners
 from dovetail.study import skew_report
@@ -249,7 +250,7 @@ def run_benches(corners, magic, kpex_netlists, jobs, folder=BUILD):
         return key, corner.name, simulate(text, corner, folder / name, netlists, names)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = list(pool.map(one, work))
+        done = run_all(pool, one, work, "skew study")
     runs = {source: {} for source in ("magic", "kpex", "kit", "gates")}
     tuning = {}
     for key, corner, values in done:
@@ -262,10 +263,13 @@ def run_benches(corners, magic, kpex_netlists, jobs, folder=BUILD):
     # the picked chain at every corner; its typical run is the tuning run
     deck = delay_gate_deck(ours_text, chain)
     others = [corner for corner in corners if corner.name != TYPICAL]
+
+    def gates(corner):
+        return corner.name, simulate(deck, corner, folder / "gates" / corner.name, magic_paths + [stdcells],
+                                     OURS_FIGURES)
+
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = list(pool.map(lambda corner: (corner.name, simulate(deck, corner, folder / "gates" / corner.name,
-                                                                   magic_paths + [stdcells], OURS_FIGURES)),
-                             others))
+        done = run_all(pool, gates, others, "skew study gates")
     runs["gates"] = {TYPICAL: tuning[chain], **dict(done)}
     runs["gates"] = {corner.name: runs["gates"][corner.name] for corner in corners}
     return runs, tuning, chain
@@ -274,7 +278,7 @@ def run_benches(corners, magic, kpex_netlists, jobs, folder=BUILD):
 def extract_all(cells, folder, jobs):
     workers = max(1, jobs // KPEX_CORES)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(lambda cell: kpex.extract(cell, folder / cell), cells))
+        done = run_all(pool, lambda cell: kpex.extract(cell, folder / cell), cells, "skew study extraction")
     return done
 
 

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dovetail import spice
+from dovetail.progress import run_all
 from dovetail.study import pu_kit, skew_fit
 from dovetail.study.delay_report import table
 from dovetail.study.levelup import load_corners
@@ -196,7 +197,7 @@ def main(argv=None):
 
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         try:
-            results = list(pool.map(job, jobs))
+            results = run_all(pool, job, jobs, "stage")
         except spice.MeasureError as error:
             print(f"stage: {error}", file=sys.stderr)
             return 1

@@ -24,6 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from dovetail.progress import follow
 from dovetail.spice import MeasureError
 from dovetail.study import pu_kit
 from dovetail.study.levelup import load_corners
@@ -119,6 +120,7 @@ def sweep(sizings, corners, kits, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {(sizing, corner.name): pool.submit(run_variant, sizing, corner, kits[corner.name])
                    for sizing in sizings for corner in corners}
+        follow(futures.values(), "taper sweep")
         for (sizing, corner), future in futures.items():
             try:
                 ratio, ours = future.result()
@@ -136,6 +138,7 @@ def kit_runs(corners, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner.name: pool.submit(pu_kit.kit_delays, corner, BUILD / "kit" / corner.name)
                    for corner in corners}
+        follow(futures.values(), "taper kit runs")
         return {name: future.result() for name, future in futures.items()}
 
 
