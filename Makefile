@@ -24,10 +24,10 @@ BUILT_LIB := $(CORNERS:%=build/lib/dovetail_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find dovetail -name '*.py') $(wildcard cells/*.spice)
 BLOCK := build/block/dovetail_block.def build/block/dovetail_block.odb build/block/dovetail_block.spef \
-	build/block/dovetail_block.gds
+	build/block/dovetail_block.gds build/block/antenna.rpt
 WIRES := build/lane/lane_wires.sp
 
-.PHONY: all venv kpex-venv klayout-venv klayout gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage skew-study detectors fallbacks signoff clean
+.PHONY: all venv kpex-venv klayout-venv klayout gds lef extract lib verilog views block lanes wires update test pytest pu-kit stage supply-sweep skew-study detectors sta-gap fallbacks signoff clean
 
 all: views
 
@@ -127,6 +127,10 @@ pu-kit: $(EXTRACTED) $(WIRES) | venv
 stage: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.stage --check --jobs $(JOBS)
 
+# the skew at every process and temperature with VDD and VDDIO crossed (doc/supply_sweep.rst)
+supply-sweep: $(EXTRACTED) $(WIRES) | venv
+	$(PY) -m dovetail.study.supply_sweep --check --jobs $(JOBS)
+
 # the skew on KLayout-PEX netlists, beside Magic's, the kit's pre-driver and its delay gates
 # (doc/skew_study.rst)
 skew-study: $(EXTRACTED) $(WIRES) $(BUILT_LEF) | venv kpex-venv
@@ -137,11 +141,15 @@ detectors: $(EXTRACTED) $(WIRES) | venv
 	$(PY) -m dovetail.study.detectors --check --jobs $(JOBS)
 	$(PY) -m dovetail.study.detector_skew --check --jobs $(JOBS)
 
+# OpenSTA on the block's netlist and SPEF against the skew bench on lane 0 (doc/sta_gap.rst)
+sta-gap: $(EXTRACTED) $(WIRES) build/block/dovetail_block.spef | venv
+	$(PY) -m dovetail.study.sta_gap --check --jobs $(JOBS)
+
 # what PDKMaster draws in place of each klayout.db fallback, and the rule that the kit's DRC finds
 fallbacks: | venv
 	$(PY) -m dovetail.pcells.fallbacks --out build/fallbacks
 
-test: pytest pu-kit stage skew-study lanes wires detectors signoff
+test: pytest pu-kit stage skew-study lanes wires detectors signoff supply-sweep sta-gap
 
 clean:
 	rm -rf build

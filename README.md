@@ -5,7 +5,7 @@ Cells for the timing side of a 3.3 V output buffer on IHP SG13G2, after Chen and
     D ── dovetail_levelup ──┬── dovetail_taper_hv ─────────────────────────── PU   (0 to VDDIO)
                             └── dovetail_delay_fixed ── dovetail_taper_lv ─── PD   (0 to VDD)
 
-Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so a whole pre-driver sits directly above its pad. The slice is described in [doc/slice.rst](doc/slice.rst).
+Every row cell is drawn on one 80 um slice, the width of the kit's pad cell, so a whole pre-driver sits directly above its pad ([doc/slice.rst](doc/slice.rst)).
 
 ## Cells
 
@@ -44,11 +44,11 @@ dovetail_levelup is a cross-coupled 3.3 V converter; its design and sizing are i
 | sf_m40C | 310/332 | 1470/1449 | 1280 | 1615 | 864 | 0.00 |
 | fs_125C | 203/432 | 371/817 | 675 | 574 | 162 | 0.29 |
 
-The energy is all that both supplies deliver over one full input cycle, the 109 fJ of the load at 3.3 V included. The static current is the larger of the two input states, and almost all of ours is the VDD-missing detector's feed.
+The energy is what both supplies deliver over one input cycle, the load's 109 fJ at 3.3 V included. The static current is the larger of the two input states, and almost all of ours is the VDD-missing detector's feed.
 
 ## Pull-up path
 
-dovetail_taper_hv is three 3.3 V inverters into PU, the gate of the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA, whose drain drives a 10 pF pad. Its sizing is in [doc/taper_study.rst](doc/taper_study.rst). D through dovetail_levelup and dovetail_taper_hv to PU, with every cell as signoff extracts it and lane 0's routed wires between them, takes this fraction of the time of the kit's sg13g2_GateLevelUpInv on the same pull-up and pad, with the kit's own 3.3 V pull-down on its ngate (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/). The last column is the crowbar charge on a falling D, read at the output devices' sources:
+dovetail_taper_hv is three 3.3 V inverters into PU, the gate of the 106.56 um pull-up PMOS of the kit's sg13g2_IOPadOut16mA, whose drain drives a 10 pF pad. Its sizing is in [doc/taper_study.rst](doc/taper_study.rst). D through dovetail_levelup and dovetail_taper_hv to PU, on the extracted cells with lane 0's routed wires, takes this fraction of the time of the kit's sg13g2_GateLevelUpInv on the same pull-up and pad, with the kit's own 3.3 V pull-down on its ngate (`python -m dovetail.study.pu_kit`, run build/study/pu_kit/extracted/). The last column is the crowbar charge on a falling D, read at the output devices' sources:
 
 | Corner | Ours rise/fall (ps) | Kit rise/fall (ps) | Ratio rise/fall | Crowbar ours/kit, falling D (pC) |
 |---|---|---|---|---|
@@ -62,11 +62,11 @@ dovetail_taper_hv is three 3.3 V inverters into PU, the gate of the 106.56 um pu
 
 The limit is 0.85 on each edge at every corner (rows pu_vs_kit_rise and pu_vs_kit_fall, pending with a 'tool:' reason, since signoff cannot take the kit's I/O cells into a bench; `make test` runs `python -m dovetail.study.pu_kit --check` in their place). The kit's cell runs from its netlist with no wiring, which favours the kit. Its pull-down turns on while its pull-up is still on, so on a falling D it passes 0.9 to 1.4 pC through both devices against at most 0.073 pC for ours.
 
-With VDD at 0 V and VDDIO ramped in 100 ns and in 10 us, PU stays at 99.81% of VDDIO or more at every corner above 1.5 V of VDDIO (row powerup_pu). With D = 1, VDD lost and VDDIO dipping to 1 V and back (the second review's case 1), PU ends at 100.0% of VDDIO (row brownout_pu), and with VDD lost while VDDIO waits at 1.0 to 2.5 V it stays at 99.70% or more (row late_vdd_pu). These are signoff's runs, build/signoff/dovetail/spec/.
+With VDD missing, PU holds at least 99.81% of VDDIO while VDDIO ramps in 100 ns or 10 us (row powerup_pu), ends at 100.0% after VDDIO dips to 1 V (brownout_pu), and holds 99.70% while VDDIO waits at 1.0 to 2.5 V (late_vdd_pu), in signoff's runs (build/signoff/dovetail/spec/).
 
 ## Pull-down path and skew
 
-dovetail_delay_fixed takes the converter's output through three 3.3 V inverters that follow the 3.3 V taper edge for edge, into a level-down latch whose two 3.3 V NMOS pull against cross-coupled 1.2 V PMOS on VDD. A 3.3 V NMOS from VDD, gated from VDDIO, helps the latch node rise, so that VDD hardly moves the rising-D edge. Its output drives dovetail_taper_lv, which drives PD. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners and the supply box ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
+dovetail_delay_fixed follows the 3.3 V taper edge for edge and steps the converter's output back down to 1.2 V in a latch, and dovetail_taper_lv drives PD from it. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners and the supply box ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
 
 PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull-up onto a 10 pF pad, and a 40 um thin-oxide pull-down under a 960 um 3.3 V cascode gated on VDD ([doc/output_stage.rst](doc/output_stage.rst)). The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, with every cell as signoff extracts it and lane 0's routed wires between them. The box columns hold VDD at 1.08 and 1.32 V and VDDIO at 3.0 and 3.6 V at each corner, and the crowbar is the charge through both output devices at once, read at their sources. All are signoff's run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/).
 
@@ -80,15 +80,19 @@ PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull
 | sf_m40C | -9.09 | -23.65 | -9.8 to +33.3 | -23.7 to -3.4 | 0.0006/0.0167 |
 | fs_125C | +5.53 | +2.04 | -32.9 to +5.5 | -21.2 to +2.0 | 0.0012/0.0001 |
 
-Every corner and box point holds the 50 ps limit on both edges (rows skew_rise, skew_fall, skew_rise_box, skew_fall_box), typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ), and the crowbar stays under 0.10 pC (crowbar_rise, crowbar_fall). Over 30 mismatch samples at typ_27C skew_rise runs from -9.1 to +10.7 ps and skew_fall from -12.8 to -2.8 ps (skew_rise_mc, skew_fall_mc). The 20 ps stretch target is missed at slow_125C and sf_m40C, break-before-make at four corners, and the 0.02 pC crowbar stretch at fast_m40C on a falling D. Those misses, and everything of the plan that is not built yet, are listed with their values in [signoff/pending](signoff/pending), which is one of the library's results.
+Every corner and box point holds the 50 ps limit on both edges (rows skew_rise, skew_fall, skew_rise_box, skew_fall_box), typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ), and the crowbar stays under 0.10 pC (crowbar_rise, crowbar_fall). Over 30 mismatch samples at typ_27C skew_rise runs from -9.1 to +10.7 ps and skew_fall from -12.8 to -2.8 ps (skew_rise_mc, skew_fall_mc). The 20 ps stretch target is missed at slow_125C and sf_m40C, break-before-make at four corners, and the 0.02 pC crowbar stretch at fast_m40C on a falling D. Those misses and every part not built yet are listed with their values in [signoff/pending](signoff/pending).
 
 On netlists that KLayout-PEX extracts every skew row holds too: skew_rise from -22.8 to +18.0 ps and skew_fall from -11.5 to +21.6 ps, +4.2 and +5.9 ps at typ_27C. On the same bench the kit's pre-driver skews +122 to +223 ps on a rising D and +406 to +810 ps on a falling one, and a pull-down path of the kit's delay gates tuned at typ_27C spans 296 and 451 ps over the corners against our 47 and 35 ([doc/skew_study.rst](doc/skew_study.rst), run build/study/skew/).
 
-Each fF on the matching delay's output moves skew_rise by -0.88 ps at typ_27C and -1.48 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short. The load slopes of the cells' Liberty tables give -0.69 and -1.17 ps, 21% less, just past the 20% at which that cross-check fails (signoff/pending).
+Each fF on the matching delay's output moves skew_rise by -0.88 ps at typ_27C and -1.48 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short.
+
+With every process and temperature crossed with VDD from 1.08 to 1.32 V and VDDIO from 3.0 to 3.6 V (135 points), skew_rise runs from -50.2 to +54.3 ps and skew_fall from -34.5 to +7.0 ps. Three points pass 50 ps, all on a rising D: -50.2 ps at ss, -40 C, 1.08/3.0 V, and +54.3 and +50.4 ps at sf, 125 C, VDD 1.32 V with VDDIO at 3.0 and 3.3 V ([doc/supply_sweep.rst](doc/supply_sweep.rst), run build/study/supply_sweep/).
+
+OpenSTA on our Liberty and the block's SPEF lands within 8.4 ps of benches/skew.sp on skew_rise and 7.8 to 26.4 ps from it on skew_fall, so the skew is signed off at transistor level ([doc/sta_gap.rst](doc/sta_gap.rst), run build/study/sta_gap/).
 
 ## Routed block
 
-flow/ places and routes dovetail_block with OpenROAD: four 80 um pad lanes and a 40 um observation lane in one row, 360 by 45.36 um, with every row cell used. Each pad lane's cells sit at fixed sites with PU and PD over the pad's c2p pin, and lane 0's wires are copied into the other lanes so that all four carry the same. signoff's routed check passes on the streamed block: the kit's DRC finds no violation and LVS matches its 210 devices. [doc/routed_block.rst](doc/routed_block.rst) has the lane check and lane 0's wires.
+flow/ places and routes dovetail_block with OpenROAD: four 80 um pad lanes and a 40 um observation lane in one row, 360 by 45.36 um, with every row cell used. Each pad lane's cells sit at fixed sites with PU and PD over the pad's c2p pin, and lane 0's wires are copied into the other lanes so that all four carry the same. signoff's routed check passes on the streamed block: the kit's DRC finds no violation and LVS matches its 210 devices. Every signal pin in our LEFs carries its antenna figures, and OpenROAD's check_antennas passes on the block ([doc/routed_block.rst](doc/routed_block.rst)).
 
 ## Layout generation
 
@@ -96,7 +100,7 @@ The cells are generated in Python by `dovetail/pcells` and `dovetail/cells`. Eve
 
 ## PCells in KLayout
 
-The primitive PCells form the KLayout library `dovetail`, which these commands load into the application:
+The primitive PCells form the KLayout library `dovetail`, loaded into the application by:
 
     make klayout-venv        # once: the pinned packages for the application's own Python
     make klayout             # KLayout in edit mode with the library loaded
@@ -117,10 +121,10 @@ On a fresh machine:
     make            # every cell and view into build/
     make block      # the routed block into build/block/
     make wires      # lane 0's extracted wires for the skew bench, and the lanes compared
-    make test       # what CI runs: pytest, the kit-ratio, output-stage and skew-study checks, the lane, wire and detector checks, then the whole sign-off
+    make test       # what CI runs: pytest, the studies' checks, the lane, wire and detector checks, the whole sign-off, then the supply sweep and STA studies
     make fallbacks  # PDKMaster's drawing of each klayout.db part, with the kit's DRC on it
 
-`make` makes its own Python 3.11 venv in `.venv` from the pinned `requirements.txt`, `make kpex-venv` a Python 3.12 venv for KLayout-PEX in `.venv-kpex` from `requirements-kpex.txt`, and `make klayout-venv` one for the KLayout application's Python in `.venv-klayout`. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
+The venvs come from the pinned requirements: `.venv` (Python 3.11) for the build, `.venv-kpex` (3.12) for KLayout-PEX and `.venv-klayout` for the KLayout application's own Python. `make update` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
 The project needs these tools on the machine: Python 3.11, 3.12 and the version that KLayout embeds (3.13), each on PATH or under pyenv's root (`tools/find_python.sh`), ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout, OpenROAD, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
@@ -132,12 +136,12 @@ The project needs these tools on the machine: Python 3.11, 3.12 and the version 
 
 | Path | Holds |
 |---|---|
-| dovetail/ | the Python package: slice, PCells and PDKMaster device strings (pcells/), cell generators, view writers, characteriser, studies, the ngspice runner that the last two share (spice.py), the routed block's DEF reader, lane check and lane stepping (defread.py, lanes.py), the lane wires from the block's SPEF (lanewires.py), and the kit's layer capacitances and stack (parasitics.py) |
+| dovetail/ | the Python package: slice, PCells and PDKMaster device strings (pcells/), cell generators (cells/), view writers (views/), characteriser (characterise/), studies (study/), the routed block's DEF reader, lane check and stepping and lane wires (block/), the ngspice runner (spice.py), the kit's layer capacitances and stack (parasitics.py) and the progress counter of long runs |
 | cells/ | schematics, one SPICE file per cell, written as source; the layout reads its device sizes from them |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for the planted faults |
 | benches/ | ngspice decks for signoff's spec rows, and benches/skew_kit.sp for the kit's pre-driver |
-| tools/ | find_python.sh, which finds the Python of a given version for a venv, and klayout.sh, which starts KLayout with the PCell library |
+| tools/ | find_python.sh (a Python of a given version for a venv) and klayout.sh (KLayout with the PCell library) |
 | flow/ | the routed block: its structural Verilog, the OpenROAD Tcl (place and route, then the stepped block read back and extracted) and the KLayout stream-out |
-| doc/ | slice, layout generation and PCells, supply detectors, routed block, sign-off rows and faults, converter and taper sizing studies, the matching delay and skew studies, design review |
+| doc/ | slice, layout generation and PCells, supply detectors, routed block, sign-off rows and faults, converter and taper sizing studies, the matching delay, skew, supply sweep and STA studies, design review |
