@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dovetail.study import sta_gap
+from dovetail.study import gate_hand, sta_gap
 from dovetail.study.levelup import Corner
 from dovetail.views import liberty
 
@@ -212,3 +212,173 @@ def test_a_gap_past_the_limit_needs_the_pending_row():
     assert sta_gap.unlisted(results, {sta_gap.ROW: "measured"}) is None
     close = [result("typ_27C", 1, 0, -2, 1, (1.0, -3.0))]
     assert sta_gap.unlisted(close, {}) is None
+
+
+# the gate loads against the model card
+
+LV_CARD = """* two cards, so the reader must pick its own
+.model sg13g2_lv_nmos_psp psp103va             type          =  +1
++ lvaro         =  0.0                         lvarl         =  0.0                         lvarw         =  0.0
++ lap           =  2.9423e-08                  wvaro         =  0.0                         wvarl         =  0.0
++ wvarw         =  0.0                         wot           = -1e-08
++ dlq           = '-1.3721e-08 -((1-pre_layout)*2e-08 )'     dwq           = -1e-08
++ toxo          =  '2.2404e-09*sg13g2_lv_nmos_toxo'          epsroxo       =  3.9
++ toxovo        =  '2.2404e-09*sg13g2_lv_nmos_toxovo'
++ lov           =  '2.9423e-08 -((1-pre_layout)*9e-09 )'     lovd          =  0.0
++ cgbovl        =  4.4409e-28
++ cfrw          =  '2e-16 / ng'
+.model sg13g2_lv_pmos_psp psp103va             type          =  -1
++ lvaro         =  0.0                         lvarl         =  0.0                         lvarw         =  0.0
++ lap           =  2.5254e-08                  wvaro         =  0.0                         wvarl         =  0.0
++ wvarw         =  0.0                         wot           =  1.5e-08
++ dlq           = '-9.5922e-08 -((1-pre_layout)*3e-08 )'     dwq           =  1.5e-08
++ toxo          =  '1.9704e-09*sg13g2_lv_pmos_toxo'          epsroxo       =  3.9
++ toxovo        =  '1.9704e-09*sg13g2_lv_pmos_toxovo'
++ lov           =  '2.5254e-08 -((1-pre_layout)*8.85e-09 ) ' cgbovl        =  2.186e-17
++ cfrw          =  '1e-16 / ng'
+"""
+HV_CARD = """.model sg13g2_hv_pmos_psp psp103va             type          =  -1
++ lvaro         = -1.735e-09                   lvarl         =  0.0                         lvarw         =  0.0
++ lap           =  3.471e-08                   wvaro         =  0.0                         wvarl         =  0.0
++ wvarw         =  0.0                         wot           =  0.0
++ dlq           =  '3.537e-08 -((1-pre_layout)*1e-07 )'       dwq           =  3e-08
++ toxo          =  '6.945e-09*sg13g2_hv_pmos_toxo'            epsroxo       =  3.9
++ toxovo        =  '6.945e-09*sg13g2_hv_pmos_toxovo'
++ lov           =  '3.471e-08 -((1-pre_layout)*2.4e-08 )'     cgbovl        = -4.669e-16
++ cfrw          =  'pre_layout * 0.0/ng'
+"""
+LV_CORNERS = """.LIB mos_tt
+  .param sg13g2_lv_nmos_toxo   = 1.0000
+  .param sg13g2_lv_nmos_toxovo = 1.0000
+  .include sg13g2_moslv_mod.lib
+.ENDL mos_tt
+
+.LIB mos_ss
+  .param sg13g2_lv_nmos_toxo   = 1.0400
+  .param sg13g2_lv_nmos_toxovo = 1.0400
+.ENDL mos_ss
+"""
+HV_CORNERS = LV_CORNERS.replace("lv_nmos", "hv_pmos")
+
+
+@pytest.fixture
+def models(tmp_path):
+    for name, text in (("sg13g2_moslv_parm.lib", LV_CARD), ("cornerMOSlv.lib", LV_CORNERS),
+                       ("sg13g2_moshv_parm.lib", HV_CARD), ("cornerMOShv.lib", HV_CORNERS)):
+        (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+def hands(folder):
+    return {port: gate_hand.gate_capacitance(device, gate_hand.device_parameters(device, "tt", folder))
+            for port, device in sta_gap.STAGE.items()}
+
+
+def test_hand_figure_of_the_pull_down(models):
+    hand = hands(models)["PD"]
+    # 3.9 * 8.8542e-12 / 2.2404e-9 = 15.413 fF/um2 over a gate of 4.01 um (4 + 0.02 - 0.01)
+    # by 0.057433 um (0.13 - 0.058846 - 0.013721): 3.5497 fF a finger
+    assert hand.width == pytest.approx(4.01e-6)
+    assert hand.length == pytest.approx(0.057433e-6)
+    assert hand.channel * 1e15 == pytest.approx(35.497, abs=0.01)
+    # two overlaps of 15.413 fF/um2 by 4.01 um by 0.029423 um, and 0.2 fF/um by 3.99 um on each side
+    assert hand.overlap * 1e15 == pytest.approx(36.370, abs=0.01)
+    assert hand.fringe * 1e15 == pytest.approx(15.96, abs=0.001)
+    assert hand.total * 1e15 == pytest.approx(87.83, abs=0.01)
+
+
+def test_hand_figure_of_the_pull_up(models):
+    hand = hands(models)["PU"]
+    # 4.9720 fF/um2 over 6.69 um by 0.564215 um (0.60 - 0.001735 - 0.06942 + 0.03537), and two
+    # overlaps of 0.03471 um; no fringe, and the negative gate-bulk overlap counts nothing
+    assert hand.channel * 1e15 == pytest.approx(16 * 4.9720 * 6.69 * 0.564215, rel=1e-4)
+    assert hand.overlap * 1e15 == pytest.approx(16 * 2 * 4.9720 * 6.69 * 0.03471, rel=1e-4)
+    assert hand.fringe == 0 and hand.bulk == 0
+    assert hand.total * 1e15 == pytest.approx(337.23, abs=0.01)
+
+
+def test_hand_figure_takes_the_corner_section(models):
+    parameters = gate_hand.device_parameters(sta_gap.STAGE["PD"], "ss", models)
+    assert parameters["toxo"] == pytest.approx(1.04 * 2.2404e-9)
+
+
+def test_the_deck_runs_the_devices_of_the_hand_figure():
+    deck = sta_gap.gate_deck(CORNERS[0], 240)
+    for device in sta_gap.STAGE.values():
+        line = f"{device.subckt} w={device.width * 1e6:g}u l={device.length * 1e6:.2f}u m={device.fingers}"
+        assert deck.count(line) == 2
+
+
+def loads_at(port, factor, hand):
+    """The measured loads with one port's off its hand figure by factor, the other on it."""
+    loads = {key: 0.0 for key in sta_gap.PATHS}
+    for other, edge in sta_gap.HAND_EDGES.items():
+        loads[(other, edge)] = hand[other].total * (factor if other == port else 1.0)
+    return loads
+
+
+@pytest.mark.parametrize("port", ["PU", "PD"])
+@pytest.mark.parametrize("factor", [1.249, 0.751])
+def test_load_just_inside_the_tolerance_passes(models, port, factor):
+    hand = hands(models)
+    sta_gap.check_hand(loads_at(port, factor, hand), hand)
+
+
+@pytest.mark.parametrize("port", ["PU", "PD"])
+@pytest.mark.parametrize("factor", [1.251, 0.749, 2.0, 0.5])
+def test_load_past_the_tolerance_fails(models, port, factor):
+    hand = hands(models)
+    with pytest.raises(sta_gap.StaError, match=rf"{re.escape(sta_gap.PORTS[port])} takes .* from the model card"):
+        sta_gap.check_hand(loads_at(port, factor, hand), hand)
+
+
+def test_load_that_is_not_a_number_fails(models):
+    hand = hands(models)
+    with pytest.raises(sta_gap.StaError, match="from the model card"):
+        sta_gap.check_hand(loads_at("PD", float("nan"), hand), hand)
+
+
+@pytest.mark.parametrize("name", ["lov", "toxo", "cfrw", "dlq"])
+def test_card_without_a_parameter_fails(models, name):
+    card = models / "sg13g2_moslv_parm.lib"
+    card.write_text(re.sub(rf"\b{name}\s*=\s*('[^']*'|\S+)", "", LV_CARD))
+    with pytest.raises(gate_hand.GateError, match=f"sg13g2_lv_nmos_psp has no {name}"):
+        hands(models)
+
+
+def test_missing_card_fails(models):
+    (models / "sg13g2_moshv_parm.lib").unlink()
+    with pytest.raises(gate_hand.GateError, match="no sg13g2_moshv_parm.lib"):
+        hands(models)
+
+
+def test_card_without_the_model_fails(models):
+    (models / "sg13g2_moslv_parm.lib").write_text(LV_CARD.replace("sg13g2_lv_nmos_psp", "sg13g2_lv_nmos_rf"))
+    with pytest.raises(gate_hand.GateError, match="no .model sg13g2_lv_nmos_psp"):
+        hands(models)
+
+
+@pytest.mark.parametrize("name, text, garbled", [
+    ("sg13g2_moslv_parm.lib", "'2.2404e-09*sg13g2_lv_nmos_toxo'", "'2.24O4e-09*sg13g2_lv_nmos_toxo'"),
+    ("sg13g2_moslv_parm.lib", "epsroxo       =  3.9", "epsroxo       =  3,9"),
+    ("sg13g2_moshv_parm.lib", "3.471e-08 -((1", "3.471e-08 -((1("),
+    ("cornerMOSlv.lib", "sg13g2_lv_nmos_toxo   = 1.0000", "sg13g2_lv_nmos_toxo   = 1.00.00"),
+])
+def test_garbled_number_fails(models, name, text, garbled):
+    original = (models / name).read_text()
+    assert text in original
+    (models / name).write_text(original.replace(text, garbled, 1))
+    with pytest.raises(gate_hand.GateError, match="not a number"):
+        hands(models)
+
+
+def test_corner_without_the_factor_fails(models):
+    (models / "cornerMOSlv.lib").write_text(LV_CORNERS.replace("sg13g2_lv_nmos_toxo ", "sg13g2_lv_nmos_tox "))
+    with pytest.raises(gate_hand.GateError, match="needs sg13g2_lv_nmos_toxo"):
+        hands(models)
+
+
+def test_study_without_the_hand_corner_fails(models):
+    with pytest.raises(sta_gap.StaError, match="no corner typ_27C"):
+        sta_gap.hand_loads([CORNERS[1]], models)
+    assert set(sta_gap.hand_loads(CORNERS, models)) == {"PU", "PD"}

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from dovetail import spice
 from dovetail.progress import run_all
-from dovetail.study import pu_kit, stage
+from dovetail.study import gate_hand, pu_kit, stage
 from dovetail.study.delay_report import table
 from dovetail.study.levelup import load_corners
 from dovetail.study.skew_study import pending_rows
@@ -92,6 +92,23 @@ quit
 """
 CHARGES = tuple(f"q_{port.lower()}_{edge}" for port, edge in PATHS)
 
+STAGE = {"PU": gate_hand.Device("sg13_hv_pmos", "sg13g2_hv_pmos_psp", "sg13g2_moshv_parm.lib", "cornerMOShv.lib",
+                                6.66e-6, 0.60e-6, 16),
+         "PD": gate_hand.Device("sg13_lv_nmos", "sg13g2_lv_nmos_psp", "sg13g2_moslv_parm.lib", "cornerMOSlv.lib",
+                                4e-6, 0.13e-6, 10)}
+
+# The hand figure is held against the edge on which the device's drain rests at its source's
+# potential, so that the gate sees neither a moving drain nor a channel pinched off at the drain:
+# the pull-up with the pad high (a falling D) and the pull-down with MID held low (a rising D).
+HAND_CORNER = "typ_27C"
+HAND_EDGES = {"PU": "fall", "PD": "rise"}
+
+# The hand figure is the gate with its channel fully inverted over the whole swing. The model's gate
+# takes some 20 % less, because the part of the swing below threshold (about a third of PD's) sees
+# only the depletion capacitance and the inverted charge sits a little below the oxide (poly
+# depletion and PSP's quantum correction). A factor of 2 either way falls far outside.
+HAND_TOLERANCE = 0.25
+
 STA_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {netlist}
@@ -129,6 +146,28 @@ def gate_loads(corner, fingers, folder):
     charges = stage.read(log, CHARGES, folder)
     swings = {"PU": corner.vddio, "PD": corner.vdd}
     return {(port, edge): abs(charges[f"q_{port.lower()}_{edge}"]) / swings[port] for port, edge in PATHS}
+
+
+def hand_loads(corners, root=None):
+    """Port -> the hand figure (gate_hand.Hand) of its gate at HAND_CORNER."""
+    corner = next((corner for corner in corners if corner.name == HAND_CORNER), None)
+    if corner is None:
+        raise StaError(f"no corner {HAND_CORNER} for the hand figures of the gate loads")
+    return {port: gate_hand.gate_capacitance(device, gate_hand.device_parameters(device, corner.process, root))
+            for port, device in STAGE.items()}
+
+
+def check_hand(loads, hands, tolerance=HAND_TOLERANCE):
+    """Each gate's measured load on its HAND_EDGES edge of D must be within tolerance of its hand figure."""
+    words = {"rise": "rising", "fall": "falling"}
+    misses = []
+    for port, edge in HAND_EDGES.items():
+        measured, hand = loads[(port, edge)], hands[port].total
+        if not abs(measured - hand) <= tolerance * hand:
+            misses.append(f"{PORTS[port]} takes {measured * 1e15:.1f} fF on a {words[edge]} D against "
+                          f"{hand * 1e15:.1f} fF from the model card")
+    if misses:
+        raise StaError(f"{HAND_CORNER}: {' and '.join(misses)}, more than {tolerance:.0%} apart")
 
 
 # OpenSTA
@@ -479,7 +518,7 @@ def share_sentence(results, edge):
             f"{way(means['PD'])} on average), so their gaps partly cancel in skew_{edge}.")
 
 
-def write_page(results, fingers, page=PAGE):
+def write_page(results, fingers, hands, page=PAGE):
     run = BUILD.relative_to(REPO)
     names = {"PU": "pull-up", "PD": "pull-down"}
     words = {"rise": "rising", "fall": "falling"}
@@ -517,6 +556,36 @@ def write_page(results, fingers, page=PAGE):
             for result in results]
     out += table(["Corner", "PU, rising D (fF)", "PU, falling D (fF)", "PD, rising D (fF)",
                   "PD, falling D (fF)"], rows)
+
+    typical = next(result for result in results if result.corner == HAND_CORNER)
+    measured = {port: typical.loads[(port, edge)] for port, edge in HAND_EDGES.items()}
+    out += [f"At {HAND_CORNER} each gate's load is checked against a hand figure from the kit's PSP cards "
+            f"({STAGE['PU'].card} and {STAGE['PD'].card}, with the corner's factors from "
+            f"{STAGE['PU'].corners} and {STAGE['PD'].corners}). Per finger it is the oxide capacitance "
+            "epsroxo e0 / toxo over the charge model's effective gate (W - 2 wot + dwq by "
+            "L + lvaro - 2 lap + dlq), two overlaps of epsroxo e0 / toxovo over lov, and the outer fringe "
+            "cfrw per um of width on each side. We check the edge on which the device's drain rests at its "
+            "source's potential, which is a falling D for the pull-up (pad high) and a rising D for the "
+            "pull-down (MID held low through the cascode). There the gate sees neither a moving drain nor "
+            "a channel pinched off at its drain.", ""]
+    rows = [[port, hands[port].device.subckt, words[edge], f"{hands[port].parameters['toxo'] * 1e9:.3f}",
+             f"{hands[port].width * 1e6:.3f} x {hands[port].length * 1e6:.4f}",
+             f"{hands[port].channel * 1e15:.1f}", f"{hands[port].overlap * 1e15:.1f}",
+             f"{(hands[port].fringe + hands[port].bulk) * 1e15:.1f}", f"{hands[port].total * 1e15:.1f}",
+             f"{measured[port] * 1e15:.1f}", f"{(measured[port] / hands[port].total - 1) * 100:+.1f}"]
+            for port, edge in HAND_EDGES.items()]
+    out += table(["Gate", "Device", "Edge of D", "toxo (nm)", "Effective gate (um)", "Channel (fF)",
+                  "Overlap (fF)", "Fringe and bulk (fF)", "Calculated (fF)", "Measured (fF)", "Difference (%)"],
+                 rows)
+    out += [f"The measured load must be within {HAND_TOLERANCE:.0%} of the hand figure, or the study fails. "
+            f"The pull-up takes {measured['PU'] * 1e15:.1f} fF against {hands['PU'].total * 1e15:.1f} fF "
+            f"from the model card, and the pull-down {measured['PD'] * 1e15:.1f} fF against "
+            f"{hands['PD'].total * 1e15:.1f} fF. The hand figure assumes a fully inverted channel over the "
+            "whole swing. Below threshold the gate sees only the depletion capacitance, and in inversion "
+            "the charge sits a little below the oxide, so the measured loads fall below it, here by "
+            f"{(1 - measured['PU'] / hands['PU'].total) * 100:.0f} and "
+            f"{(1 - measured['PD'] / hands['PD'].total) * 100:.0f} %. A factor of 2 in the run or in the "
+            "arithmetic falls far outside the band.", ""]
 
     out += ["Paths", "-----", "",
             "Delays run from D at half its swing to each port at half of its own. The gap is STA minus "
@@ -608,7 +677,8 @@ def main(argv=None):
         for path in netlists + [BLOCK_NETLIST, BLOCK_SPEF]:
             if not path.is_file():
                 raise StaError(f"no {path}")
-    except StaError as error:
+        hands = hand_loads(corners)
+    except (StaError, gate_hand.GateError) as error:
         print(f"sta_gap: {error}", file=sys.stderr)
         return 1
     fingers = stage.bench_fingers(stage.BENCH.read_text())
@@ -634,8 +704,15 @@ def main(argv=None):
         bench, bench_shared, bench_skew = outcome[("bench", corner.name)]
         results.append(CornerResult(corner.name, loads, sta, sums, sta_shared, bench, bench_shared, bench_skew))
 
+    typical = next(result for result in results if result.corner == HAND_CORNER)
+    try:
+        check_hand(typical.loads, hands)
+    except StaError as error:
+        print(f"sta_gap: {error}", file=sys.stderr)
+        return 1
+
     print(f"wrote {write_csv(results, BUILD / 'figures.csv')}")
-    print(f"wrote {write_page(results, fingers)}")
+    print(f"wrote {write_page(results, fingers, hands)}")
     print(f"{'corner':10} {'PU gap rise/fall (ps)':>22} {'PD gap rise/fall (ps)':>22} {'skew gap rise/fall (ps)':>24}")
     for result in results:
         print(f"{result.corner:10} {result.gap(('PU', 'rise')) * 1e12:+10.1f}/{result.gap(('PU', 'fall')) * 1e12:<+10.1f} "

@@ -1,4 +1,4 @@
-/* small tables for the sta_gap tests, few enough to work a point by hand */
+/* small tables for the sta_gap tests, few enough to check a point against a written calculation */
 library (dovetail_typ_27C) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
