@@ -90,9 +90,9 @@ The kit's layout rules apply one set of antenna rules to both gate oxides (SG13G
      - 1.0350
      -
 
-Every gate area equals the sum of W x L over the schematic's gates on that net, which tests/test_lef.py checks for each cell.
+The table gives the committed LEFs (lef/, from ``make lef``). Every gate area equals the sum of W x L over the schematic's gates on that net, which tests/test_lef.py checks for each cell.
 
-``make block`` runs OpenROAD's ``check_antennas`` on the stepped block (flow/stepped.tcl) and writes its report to build/block/antenna.rpt. A violation, or a check that writes no report, fails the target. On the current block it finds no violation on the 24 signal nets. The highest cumulative metal ratio is 15.2 against 200, on OBSERVE_IN into dovetail_inv_lv, the smallest gate.
+``make block`` runs OpenROAD's ``check_antennas`` on the stepped block (flow/stepped.tcl) and writes its report to build/block/antenna.rpt. A violation, or a check that writes no report, fails the target. On the block of the committed cells it finds no violation on the 24 signal nets (``make block``, build/block/antenna.rpt). The highest cumulative metal ratio is 15.2 against 200, on OBSERVE_IN into dovetail_inv_lv, the smallest gate.
 
 Lane wires
 ----------
