@@ -214,3 +214,10 @@ def test_committed_inverting_cells_keep_their_domain(name, domain, area):
     assert y.attributes["function"] == "!A"
     timing = y.child("timing")
     assert timing.attributes["timing_sense"] == "negative_unate"
+
+
+@pytest.mark.parametrize("slew, load", [(0.6, 0.01), (0.01, 0.01), (0.1, 0.2), (0.1, 0.0005)])
+def test_lookup_with_extrapolate_continues_the_end_segment(slew, load):
+    # the ramp table is a plane, so its end segments continue it exactly
+    assert liberty.lookup(ramp_table(0.5, 0.4, 3.0), slew, load, extrapolate=True) == \
+        pytest.approx(0.5 + 0.4 * slew + 3.0 * load)

@@ -115,17 +115,17 @@ def taper_fall():
 
 
 def test_table_value_on_the_grid():
-    assert sta_gap.table_value(taper_fall(), 0.25, 0.01) == pytest.approx(0.60)
+    assert liberty.lookup(taper_fall(), 0.25, 0.01, extrapolate=True) == pytest.approx(0.60)
 
 
 def test_table_value_between_grid_points():
     # 0.25 * (0.50 + 0.80 + 0.60 + 1.00) at the middle of the cell
-    assert sta_gap.table_value(taper_fall(), 0.15, 0.16) == pytest.approx(0.725)
+    assert liberty.lookup(taper_fall(), 0.15, 0.16, extrapolate=True) == pytest.approx(0.725)
 
 
 def test_table_value_off_the_grid_continues_the_last_segment():
     # at load 0.01: 0.50 + 1.5 * 0.10 = 0.65; at 0.31: 0.80 + 1.5 * 0.20 = 1.10; then 1.5 of the way on in load
-    assert sta_gap.table_value(taper_fall(), 0.35, 0.46) == pytest.approx(0.65 + 1.5 * (1.10 - 0.65))
+    assert liberty.lookup(taper_fall(), 0.35, 0.46, extrapolate=True) == pytest.approx(0.65 + 1.5 * (1.10 - 0.65))
 
 
 def test_liberty_sum_matches_the_report():

@@ -4,7 +4,6 @@
 """
 
 import argparse
-import bisect
 import csv
 import os
 import re
@@ -328,22 +327,6 @@ def read_report(text, where="sta report"):
 
 # Liberty arithmetic
 
-def table_value(table, slew, load):
-    """The table at (slew, load) as OpenSTA reads it: bilinear between the two nearest index
-    values on each axis, and continued along the last segment outside the grid."""
-    def segment(index, value):
-        position = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
-        return position, (value - index[position]) / (index[position + 1] - index[position])
-
-    if len(table.index_1) < 2 or len(table.index_2) < 2:
-        raise liberty.LibertyError("a table needs two points on each index")
-    row, u = segment(table.index_1, slew)
-    column, v = segment(table.index_2, load)
-    values = table.values
-    return ((1 - u) * (1 - v) * values[row][column] + u * (1 - v) * values[row + 1][column]
-            + (1 - u) * v * values[row][column + 1] + u * v * values[row + 1][column + 1])
-
-
 def liberty_delay(path, library):
     """The path's delay with each cell's arc taken from the Liberty tables at the input slew and
     output load that the report gives it, and the wires as the report has them, in s."""
@@ -360,7 +343,7 @@ def liberty_delay(path, library):
             raise StaError(f"{point.pin} follows {driver.pin}, not an input of its own cell")
         kind = "cell_rise" if point.edge == "rise" else "cell_fall"
         arc = liberty.arc_table(library, point.cell, output_pin, input_pin, kind)
-        total += table_value(arc, driver.slew * 1e9, point.cap * 1e12) * 1e-9
+        total += liberty.lookup(arc, driver.slew * 1e9, point.cap * 1e12, extrapolate=True) * 1e-9
     return total
 
 

@@ -404,7 +404,12 @@ def arc_table(library, cell_name, pin, related_pin, kind):
 
 # Lookup
 
-def _bracket(index, value, name):
+def _bracket(index, value, name, extrapolate=False):
+    if extrapolate:
+        for position in range(1, len(index) - 1):
+            if value < index[position]:
+                return position - 1
+        return max(len(index) - 2, 0)
     if not index[0] <= value <= index[-1]:
         raise LibertyError(f"{name} {value:g} lies outside the index {index[0]:g} to {index[-1]:g}")
     for position in range(len(index) - 1):
@@ -413,10 +418,11 @@ def _bracket(index, value, name):
     return len(index) - 2
 
 
-def lookup(table, slew, load):
-    """Bilinear interpolation inside the table; a point outside its indices is refused."""
-    row = _bracket(table.index_1, slew, "slew")
-    column = _bracket(table.index_2, load, "load")
+def lookup(table, slew, load, extrapolate=False):
+    """Bilinear interpolation inside the table. A point outside its indices is refused, or with
+    extrapolate continued along the end segment, as OpenSTA reads a table."""
+    row = _bracket(table.index_1, slew, "slew", extrapolate)
+    column = _bracket(table.index_2, load, "load", extrapolate)
     if len(table.index_1) == 1 or len(table.index_2) == 1:
         raise LibertyError("a table needs two points on each index")
     x0, x1 = table.index_1[row], table.index_1[row + 1]
