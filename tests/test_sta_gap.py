@@ -382,3 +382,16 @@ def test_study_without_the_hand_corner_fails(models):
     with pytest.raises(sta_gap.StaError, match="no corner typ_27C"):
         sta_gap.hand_loads([CORNERS[1]], models)
     assert set(sta_gap.hand_loads(CORNERS, models)) == {"PU", "PD"}
+
+
+@pytest.mark.parametrize("text, implausible", [
+    ("'2.2404e-09*sg13g2_lv_nmos_toxo'", "'2.2404e-06*sg13g2_lv_nmos_toxo'"),
+    ("epsroxo       =  3.9", "epsroxo       =  39"),
+])
+def test_implausible_oxide_fails(models, text, implausible):
+    card = models / "sg13g2_moslv_parm.lib"
+    original = card.read_text()
+    assert text in original
+    card.write_text(original.replace(text, implausible, 1))
+    with pytest.raises(gate_hand.GateError, match="implausible oxide"):
+        hands(models)

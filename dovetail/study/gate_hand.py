@@ -128,9 +128,9 @@ def gate_capacitance(device, parameters):
     global geometry, with the channel fully inverted."""
     p = parameters
     width, length = device.width, device.length
-    if p["toxo"] <= 0 or p["toxovo"] <= 0:
-        raise GateError(f"{device.model}: an oxide of {p['toxo']} m under the gate and {p['toxovo']} m "
-                        "over the overlap")
+    if not (0 < p["toxo"] < 1e-7 and 0 < p["toxovo"] < 1e-7 and 1 < p["epsroxo"] < 10):
+        raise GateError(f"{device.model}: implausible oxide, epsroxo {p['epsroxo']} with {p['toxo']} m "
+                        f"under the gate and {p['toxovo']} m over the overlap")
 
     length_shift = p["lvaro"] * (1 + p["lvarl"] * UNIT_LENGTH / length) * (1 + p["lvarw"] * UNIT_LENGTH / width)
     width_shift = p["wvaro"] * (1 + p["wvarl"] * UNIT_LENGTH / length) * (1 + p["wvarw"] * UNIT_LENGTH / width)

@@ -91,10 +91,7 @@ quit
 """
 CHARGES = tuple(f"q_{port.lower()}_{edge}" for port, edge in PATHS)
 
-STAGE = {"PU": gate_hand.Device("sg13_hv_pmos", "sg13g2_hv_pmos_psp", "sg13g2_moshv_parm.lib", "cornerMOShv.lib",
-                                6.66e-6, 0.60e-6, 16),
-         "PD": gate_hand.Device("sg13_lv_nmos", "sg13g2_lv_nmos_psp", "sg13g2_moslv_parm.lib", "cornerMOSlv.lib",
-                                4e-6, 0.13e-6, 10)}
+STAGE = stage.GATES
 
 # The hand figure is held against the edge on which the device's drain rests at its source's
 # potential, so that the gate sees neither a moving drain nor a channel pinched off at the drain:

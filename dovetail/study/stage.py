@@ -18,7 +18,7 @@ from pathlib import Path
 
 from dovetail import spice
 from dovetail.progress import run_all
-from dovetail.study import pu_kit, skew_fit
+from dovetail.study import gate_hand, pu_kit, skew_fit
 from dovetail.study.delay_report import table
 from dovetail.study.levelup import load_corners
 
@@ -27,6 +27,12 @@ BUILD = REPO / "build" / "study" / "stage"
 PAGE = REPO / "doc" / "output_stage.rst"
 BENCH = REPO / "benches" / "skew.sp"
 CELLS = pu_kit.OUR_CELLS
+
+# the gates that PU and PD drive
+GATES = {"PU": gate_hand.Device("sg13_hv_pmos", "sg13g2_hv_pmos_psp", "sg13g2_moshv_parm.lib", "cornerMOShv.lib",
+                                6.66e-6, 0.60e-6, 16),
+         "PD": gate_hand.Device("sg13_lv_nmos", "sg13g2_lv_nmos_psp", "sg13g2_moslv_parm.lib", "cornerMOSlv.lib",
+                                4e-6, 0.13e-6, 10)}
 
 FINGERS = (60, 120, 180, 240, 300, 360)       # of 4/0.45 um
 FINGER_WIDTH = 4.0
