@@ -68,7 +68,7 @@ With VDD missing, PU holds at least 99.81% of VDDIO while VDDIO ramps in 100 ns 
 
 dovetail_delay_fixed follows the 3.3 V taper edge for edge and steps the converter's output back down to 1.2 V in a latch, and dovetail_taper_lv drives PD from it. The two cells abut with their pins facing, so the sensitive link stays 0.5 um long. The sizes come from a fit on extracted netlists over the seven corners and the supply box ([doc/matching_delay_study.rst](doc/matching_delay_study.rst)).
 
-PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull-up onto a 10 pF pad, and a 40 um thin-oxide pull-down under a 960 um 3.3 V cascode gated on VDD ([doc/output_stage.rst](doc/output_stage.rst)). The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, with every cell as signoff extracts it and lane 0's routed wires between them. The box columns hold VDD at 1.08 and 1.32 V and VDDIO at 3.0 and 3.6 V at each corner, and the crowbar is the charge through both output devices at once, read at their sources. All are signoff's run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/).
+PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull-up onto a 10 pF pad, and a 40 um thin-oxide pull-down under a 960 um 3.3 V cascode gated on VDD ([doc/output_stage.rst](doc/output_stage.rst)). The skew is t(PU) - t(PD), each from D at VDD/2 to half of its own swing, with every cell as signoff extracts it and lane 0's routed wires between them. The figures are for an edge of D that finds the pad settled at a rail. At a 133 MHz output (3.75 ns bits) into 10 pF the 16 mA stage does not settle the pad within a bit at slow_125C and sf_m40C. There skew_fall fails the 50 ps limit at slow_125C with D from a kit buffer, and the crowbar on a rising D fails 0.10 pC at both corners. The crowbar is the charge through both output devices at once, read at their sources, and the box columns hold VDD at 1.08 and 1.32 V and VDDIO at 3.0 and 3.6 V at each corner. All are signoff's run (`signoff run signoff/dovetail.toml`, build/signoff/dovetail/spec/skew/).
 
 | Corner | skew_rise (ps) | skew_fall (ps) | skew_rise over the box (ps) | skew_fall over the box (ps) | Crowbar rise/fall (pC) |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ PU and PD drive a stand-in output stage in benches/skew.sp: the kit's 16 mA pull
 
 Every corner and box point holds the 50 ps limit on both edges (rows skew_rise, skew_fall, skew_rise_box, skew_fall_box), typ_27C holds 15 ps (skew_rise_typ, skew_fall_typ), and the crowbar stays under 0.10 pC (crowbar_rise, crowbar_fall). Over 30 mismatch samples at typ_27C skew_rise runs from -9.1 to +10.7 ps and skew_fall from -12.8 to -2.8 ps (skew_rise_mc, skew_fall_mc). The 20 ps stretch target is missed at slow_125C and sf_m40C, break-before-make at four corners, and the 0.02 pC crowbar stretch at fast_m40C on a falling D. Those misses and every part not built yet are listed with their values in [signoff/pending](signoff/pending).
 
-On netlists that KLayout-PEX extracts every skew row holds too: skew_rise from -22.8 to +18.0 ps and skew_fall from -11.5 to +21.6 ps, +4.2 and +5.9 ps at typ_27C. On the same bench the kit's pre-driver skews +122 to +223 ps on a rising D and +406 to +810 ps on a falling one, and a pull-down path of the kit's delay gates tuned at typ_27C spans 296 and 451 ps over the corners against our 47 and 35 ([doc/skew_study.rst](doc/skew_study.rst), run build/study/skew/).
+On the same bench the kit's pre-driver skews +122 to +223 ps on a rising D and +406 to +810 ps on a falling one, and a pull-down path of the kit's delay gates tuned at typ_27C spans 296 and 451 ps over the corners against our 47 and 35. Every skew row also holds on the netlists that KLayout-PEX extracts ([doc/skew_study.rst](doc/skew_study.rst), run build/study/skew/).
 
 Each fF on the matching delay's output moves skew_rise by -0.88 ps at typ_27C and -1.48 ps at slow_125C (`python -m dovetail.study.delay_checks`, run build/study/delay_checks/sensitivity/), so a routed lane must keep that link short.
 
@@ -136,7 +136,7 @@ The project needs these tools on the machine: Python 3.11, 3.12 and the version 
 
 | Path | Holds |
 |---|---|
-| dovetail/ | the Python package: slice, PCells and PDKMaster device strings (pcells/), cell generators (cells/), view writers (views/), characteriser (characterise/), studies (study/), the routed block's DEF reader, lane check and stepping and lane wires (block/), the ngspice runner (spice.py), the kit's layer capacitances and stack (parasitics.py) and the progress counter of long runs |
+| dovetail/ | the Python package: slice, PCells (pcells/), cell generators (cells/), view writers (views/), characteriser (characterise/), studies (study/), the routed block's lanes (block/) and the ngspice runner |
 | cells/ | schematics, one SPICE file per cell, written as source; the layout reads its device sizes from them |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
