@@ -183,6 +183,6 @@ Three runs outside the project on the extracted cells came first: the pre-driver
      - The skew rows' limits are to hold on the KLayout-PEX netlists, path and net ratios are reported as figures, and a field-solver run or a hand calculation on one net says which extraction it supports.
      - doc/skew_study.rst, from `python -m dovetail.study.skew_study --check` in `make test` (run build/study/skew/). Every skew row holds on the KLayout-PEX netlists at every corner. The path ratios run from 0.891 to 0.934 and the net ratios from 0.568 to 1.118. A hand calculation on the matching delay's Y, with a two-dimensional field solution for the coupling of facing wires, supports Magic's figure.
    * - R20
-     - At 133 MHz into 10 pF the pad has not settled at slow_125C and sf_m40C. skew_fall fails at slow_125C and the rising-D crowbar at both.
-     - The README limits its figures to an edge finding the pad settled.
+     - At 133 MHz into 10 pF the pad does not settle at slow_125C or sf_m40C. The rising-D crowbar fails at both, skew_fall at slow_125C with a kit buffer's D.
+     - The README states the settled-pad condition.
      - None needed.
